@@ -1,0 +1,25 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+
+.PHONY: test unit signoff pending tables plots clean
+
+test: unit pending signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run signoff/lane.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+tables:
+	$(PYTHON) -m bobsled.tables --out tables
+
+plots:
+	$(PYTHON) -m bobsled.plots
+
+clean:
+	rm -rf build

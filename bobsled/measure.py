@@ -1,0 +1,175 @@
+"""Waveform measurements of the lane: crossings, even/odd UI, eye, bit compare, energy, retime margin."""
+
+import numpy as np
+
+
+def _check_waveform(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 3:
+        raise ValueError("waveform needs equal 1-D time and value arrays of 3 or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("waveform holds NaN or infinite points")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("waveform time must rise strictly")
+    return time, value
+
+
+def crossings(time, value, level=0.0):
+    """Times where value crosses level, interpolated, with direction +1 (rising) or -1 (falling)."""
+    time, value = _check_waveform(time, value)
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    times = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    direction = np.where(v1 > v0, 1, -1)
+    return times, direction
+
+
+def boundary_phase(times, ui):
+    """Mean position of crossings on a grid of period ui (circular mean)."""
+    angle = 2 * np.pi * np.mod(times, ui) / ui
+    return float(np.mod(np.angle(np.mean(np.exp(1j * angle))) * ui / (2 * np.pi), ui))
+
+
+def even_odd(time, value, ui, level=0.0):
+    """Mean even UI and mean odd UI from the crossings of a half-rate-serialised NRZ waveform.
+
+    Each crossing is placed on the bit-boundary grid; boundaries alternate between even and odd. The
+    offset of each class is the mean of its rising-edge and falling-edge offsets, so a rise/fall skew
+    common to both classes drops out.
+    """
+    times, direction = crossings(time, value, level)
+    if times.size < 8:
+        raise ValueError("too few crossings for an even/odd measurement")
+    phase = boundary_phase(times, ui)
+    slot = np.round((times - phase) / ui).astype(int)
+    residual = times - phase - slot * ui
+    offsets = []
+    for parity in (0, 1):
+        means = []
+        for sense in (1, -1):
+            pick = (slot % 2 == parity) & (direction == sense)
+            if not np.any(pick):
+                raise ValueError("an edge direction is missing at one boundary class")
+            means.append(np.mean(residual[pick]))
+        offsets.append(np.mean(means))
+    even_ui = ui + offsets[1] - offsets[0]
+    odd_ui = ui + offsets[0] - offsets[1]
+    return even_ui, odd_ui
+
+
+def sample(time, value, times):
+    time, value = _check_waveform(time, value)
+    times = np.asarray(times, dtype=float)
+    if times.min() < time[0] or times.max() > time[-1]:
+        raise ValueError("sampling instants fall outside the waveform")
+    return np.interp(times, time, value)
+
+
+def align(received, sent, max_latency):
+    """Latency L in bits, within +-max_latency, for which received[k] best matches sent[k - L]."""
+    received = np.asarray(received, dtype=np.int8)
+    sent = np.asarray(sent, dtype=np.int8)
+    best = None
+    for latency in range(-max_latency, max_latency + 1):
+        rx = received[max(latency, 0):]
+        tx = sent[max(-latency, 0):]
+        count = min(rx.size, tx.size)
+        if count < 16:
+            continue
+        errors = int(np.count_nonzero(rx[:count] != tx[:count]))
+        if best is None or errors < best[1]:
+            best = (latency, errors)
+    if best is None:
+        raise ValueError("no latency leaves bits to compare")
+    return best
+
+
+def eye(time, value, ui, start, sent, max_latency=64, step=1e-12):
+    """Far-end eye and bit compare of an NRZ waveform against the sent bits.
+
+    Bits are sampled from `start` onwards at every phase of one UI. The latency is found at the phase of
+    the largest opening. Returns a dict with eye height (V), eye width (UI), the best phase, the latency,
+    bit errors and bits checked at that phase.
+    """
+    time, value = _check_waveform(time, value)
+    sent = np.asarray(sent, dtype=np.int8)
+
+    # phase grid from one bit boundary to the next
+    edges, _ = crossings(time, value)
+    edges = edges[edges > start]
+    if edges.size < 4:
+        raise ValueError("too few crossings after the start time")
+    start = start + np.mod(boundary_phase(edges, ui) - start, ui)
+    count = int((time[-1] - start) // ui) - 1
+    if count < 16:
+        raise ValueError("waveform holds too few bits after the start time")
+    phases = np.arange(0.0, ui, step)
+    grid = start + phases[:, None] + ui * np.arange(count)[None, :]
+    levels = np.interp(grid, time, value)
+
+    # latency from the phase whose levels stay furthest from the threshold
+    probe = int(np.argmax(np.abs(levels).min(axis=1)))
+    latency, _ = align((levels[probe] > 0).astype(np.int8), sent, max_latency)
+    # received bit k carries sent bit k - latency
+    source = np.arange(count) - latency
+    expected = np.full(count, -1, dtype=np.int8)
+    inside = (source >= 0) & (source < sent.size)
+    expected[inside] = sent[source[inside]]
+    valid = expected >= 0
+    if np.count_nonzero(valid) < 16:
+        raise ValueError("too few bits overlap the sent stream")
+    ones = np.where(expected[valid] == 1, levels[:, valid], np.inf).min(axis=1)
+    zeros = np.where(expected[valid] == 0, levels[:, valid], -np.inf).max(axis=1)
+    opening = ones - zeros
+    best = int(np.argmax(opening))
+
+    # width: open phases on both sides of the best one
+    width = 0
+    if opening[best] > 0:
+        closed = np.nonzero(opening <= 0)[0]
+        right = closed[closed > best]
+        left = closed[closed < best]
+        width = (right[0] if right.size else phases.size) - (left[-1] + 1 if left.size else 0)
+    decisions = (levels[best, valid] > 0).astype(np.int8)
+    errors = int(np.count_nonzero(decisions != expected[valid]))
+    return {
+        "height": float(opening[best]),
+        "width_ui": float(width * step / ui),
+        "phase": float(phases[best]),
+        "latency": int(latency),
+        "errors": errors,
+        "bits": int(np.count_nonzero(valid)),
+    }
+
+
+def energy_per_bit(time, current, vdd, start, stop, bits):
+    """Supply energy over [start, stop] per bit, from the current drawn out of the supply."""
+    time, current = _check_waveform(time, current)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError("energy window falls outside the waveform")
+    if bits <= 0:
+        raise ValueError("bit count must be positive")
+    pick = (time >= start) & (time <= stop)
+    charge = np.trapezoid(current[pick], time[pick])
+    return vdd * charge / bits
+
+
+def retime_margin(time, data_nets, clock, vdd, start):
+    """Least time between a change of any data net and the nearest rising clock edge, after start."""
+    edges, sense = crossings(time, clock, vdd / 2)
+    rising = edges[sense > 0]
+    if rising.size < 2:
+        raise ValueError("clock has fewer than two rising edges")
+    margin = np.inf
+    for net in data_nets:
+        changes, _ = crossings(time, net, vdd / 2)
+        changes = changes[(changes > start) & (changes > rising[0]) & (changes < rising[-1])]
+        if changes.size == 0:
+            raise ValueError("a data net never changes inside the window")
+        after = rising[np.searchsorted(rising, changes)]
+        before = rising[np.searchsorted(rising, changes) - 1]
+        margin = min(margin, np.min(after - changes), np.min(changes - before))
+    return float(margin)

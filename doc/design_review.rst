@@ -1,0 +1,82 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and arithmetic against the specification and its
+locked rows. Each fault below was shown with a concrete failing case, and the plan was changed. No limit
+was eased. A second reading of the plan added the cases in the second table. The tests and runs named in
+the last column are the ones in this repository; a row that names a part not built yet says so.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At coarse 0 the line is a copy of the set path, so its edge reaches the PD on the PD's own sampling
+       edge. An offset of one sign reads 1 at code 0 and 0 at code 1, the walk stores ``Nc = 0``, the set
+       and reset pulses overlap and ``dl_span_err`` never fires.
+     - high
+     - The coarse walk starts at code 1, and ``Nc`` is the last code of the first run of 1s after a 0.
+       Running out of codes, or ``Nc`` below 4, is a span error.
+     - ``tests/test_calib.py`` (PD offset of either sign, a line too short, ``Nc`` below 4); the ``lane``
+       bench computes its codes with this walk. The logic bench cases come with the logic.
+   * - 2
+     - An edge error ``e`` moves the even UI by ``+e`` and the odd UI by ``-e``. With a 4 ps fine step and a
+       4 ps PD offset at ss the mismatch from quantisation and offset alone is 11.6 ps.
+     - high
+     - Budget restated as UI difference. 7-bit fine bank with a step of at most 1.5 ps at ss, midpoint
+       searches, both PD positions averaged, rebuilt clock carried on the rising edges of Q and QB.
+     - ``dline`` bench (``fine_step_ps``, ``fine_cover``), ``tests/test_calib.py`` (averaging cancels a
+       PD offset), ``lane`` bench ``even_odd_ps`` (met at tt only so far, the other corners pending).
+   * - 3
+     - The pull-down replica on the ``zq`` node can never reach VDD/3, and a one-sided search stacks the
+       pull-up's error onto the pull-down (55.05 ohm at ff).
+     - high
+     - Replica B over six pull-down copies on an internal node at the VDD/3 tap, same comparator input,
+       half-step leg during each search.
+     - Comes with the impedance calibration and the logic (``zcal`` bench). Pending.
+   * - 4
+     - The half period drifts about 1 ps/K after training, 2 ps of UI difference per kelvin, and a busy
+       port never idles to recalibrate.
+     - high
+     - Master line with its own PD tracks in bursts and moves the live fine code.
+     - Comes with the master line, the logic and the model. Pending.
+   * - 5
+     - ``ck500`` and ``ck1g`` start from the same rising edge of ``ck`` through paths of similar depth, so the
+       4:2 outputs change inside the setup window of the retiming latch.
+     - medium
+     - The divider that makes ``ck500`` runs on the falling edge of ``ck``.
+     - ``lane`` bench ``retime_margin_ps``; ``prbs_errors_tt``.
+   * - 6
+     - The 8:4 stage takes half of each word 2 ns after launch, while the logic's outputs can arrive 2 to
+       2.5 ns after launch at ss.
+     - medium
+     - Master-slave capture flops on the rising edge of ``ck250`` at the 8:4 input.
+     - ``lane`` bench, whose words are launched by kit flip-flops on the lane's own ``ck250``. The flow's
+       port budgets come with the logic.
+   * - 7
+     - An open or shorted ``zq`` pin still ends the binary search on a code, so ``ready`` asserts with no
+       error.
+     - medium
+     - The neighbouring code must flip the comparator; a code at 0 or 15 without that flip sets ``zq_err``.
+     - Comes with the logic and the model. Pending.
+   * - 8
+     - The resistor spread (1.44:1 from ff to ss) and the switch spread use up a 1.60:1 trim range.
+     - low
+     - Each switch carries at most 15% of its leg, one step is at most 5% of the slice, range at least
+       1.7:1.
+     - Driver sweep in ``bobsled/driver.py`` (``tests/test_driver.py``); the ``lane`` bench prints the
+       chosen codes. The codes over mismatch come with the ``zcal`` bench.
+   * - 9
+     - On repeated bits the post slices oppose the main slices, so the driver draws 23.4 mW at the
+       strongest preset, not 16.5 mW.
+     - low
+     - The driver is budgeted at the strongest preset, and energy is measured at the trained preset.
+     - ``lane`` bench ``energy_pj_per_bit`` at tt.

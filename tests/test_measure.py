@@ -1,0 +1,138 @@
+import numpy as np
+import pytest
+
+from bobsled import measure
+from bobsled.prbs import prbs7, post_stream, words
+
+UI = 500e-12
+
+
+def nrz(bits, amplitude=0.2, rise=60e-12, even_shift=0.0, odd_shift=0.0, rise_skew=0.0, delay=1e-9, dt=1e-12):
+    """Linear-edge NRZ wave; boundary k sits at delay + k*UI plus its class shift."""
+    time = np.arange(0, delay + (len(bits) + 2) * UI, dt)
+    value = np.full(time.shape, -amplitude if bits[0] == 0 else amplitude)
+    for k in range(1, len(bits)):
+        if bits[k] == bits[k - 1]:
+            continue
+        centre = delay + k * UI + (even_shift if k % 2 == 0 else odd_shift)
+        centre += rise_skew if bits[k] else 0.0
+        level = amplitude if bits[k] else -amplitude
+        ramp = np.clip((time - centre) / rise + 0.5, 0, 1)
+        after = time >= centre - rise / 2
+        value[after] = (-level + 2 * level * ramp)[after]
+    return time, value
+
+
+def test_prbs7_period_and_balance():
+    bits = prbs7(254)
+    assert np.array_equal(bits[:127], bits[127:])
+    assert np.count_nonzero(bits[:127]) == 64
+    assert not np.array_equal(prbs7(127, seed=1), bits[:127])
+
+
+def test_prbs7_rejects_zero_seed():
+    with pytest.raises(ValueError):
+        prbs7(10, seed=0)
+
+
+def test_post_stream_is_late_and_inverted():
+    main = np.array([1, 0, 0, 1, 1, 1, 0, 1], dtype=np.int8)
+    post = post_stream(main)
+    assert np.array_equal(post[1:], 1 - main[:-1])
+    assert words(np.zeros(16)).shape == (2, 8)
+    with pytest.raises(ValueError):
+        words(np.zeros(12))
+
+
+def test_crossings_direction_and_time():
+    time = np.linspace(0, 1, 101)
+    value = np.sin(2 * np.pi * 2 * time + 0.1)
+    times, direction = measure.crossings(time, value)
+    assert direction[0] == -1 and direction[1] == 1
+    assert times[0] == pytest.approx((np.pi - 0.1) / (4 * np.pi), abs=2e-3)
+
+
+@pytest.mark.parametrize("even, odd", [(3e-12, 0.0), (0.0, 3e-12)])
+def test_even_odd_known_split(even, odd):
+    time, value = nrz(prbs7(200), even_shift=even, odd_shift=odd)
+    even_ui, odd_ui = measure.even_odd(time, value, UI)
+    assert abs(even_ui - odd_ui) == pytest.approx(6e-12, abs=0.3e-12)
+    assert even_ui + odd_ui == pytest.approx(2 * UI, abs=0.1e-12)
+
+
+def test_even_odd_sign_follows_shift():
+    time, value = nrz(prbs7(200), even_shift=4e-12)
+    first = measure.even_odd(time, value, UI)
+    time, value = nrz(prbs7(200), odd_shift=4e-12)
+    second = measure.even_odd(time, value, UI)
+    assert (first[0] - first[1]) * (second[0] - second[1]) < 0
+
+
+def test_even_odd_ignores_rise_fall_skew():
+    time, value = nrz(prbs7(200), rise_skew=8e-12)
+    even_ui, odd_ui = measure.even_odd(time, value, UI)
+    assert abs(even_ui - odd_ui) < 0.3e-12
+
+
+def test_even_odd_rejects_flat_input():
+    time = np.linspace(0, 1e-8, 1000)
+    with pytest.raises(ValueError):
+        measure.even_odd(time, np.zeros_like(time), UI)
+
+
+def test_eye_known_height_width_and_latency():
+    sent = prbs7(300)
+    time, value = nrz(sent, amplitude=0.15, rise=40e-12, even_shift=20e-12, odd_shift=-20e-12)
+    result = measure.eye(time, value, UI, start=1e-9 + 0.1 * UI, sent=sent)
+    assert result["height"] == pytest.approx(0.30, abs=2e-3)
+    assert result["width_ui"] == pytest.approx((UI - 40e-12) / UI, abs=0.01)
+    assert result["errors"] == 0
+    assert result["bits"] > 250
+
+
+def test_eye_counts_errors_of_a_flipped_bit():
+    sent = prbs7(300)
+    wrong = sent.copy()
+    wrong[150] ^= 1
+    time, value = nrz(wrong)
+    result = measure.eye(time, value, UI, start=1e-9 + 0.1 * UI, sent=sent)
+    assert result["errors"] == 1
+    assert result["height"] < 1e-6
+
+
+def test_eye_rejects_garbled_waveform():
+    sent = prbs7(300)
+    time, value = nrz(sent)
+    value[100] = np.nan
+    with pytest.raises(ValueError):
+        measure.eye(time, value, UI, start=1e-9, sent=sent)
+
+
+def test_energy_per_bit_known_answer():
+    time = np.linspace(0, 100e-9, 1001)
+    current = np.full_like(time, 10e-3)
+    energy = measure.energy_per_bit(time, current, 1.8, 0.0, 100e-9, 200)
+    assert energy == pytest.approx(1.8 * 10e-3 * 100e-9 / 200)
+    with pytest.raises(ValueError):
+        measure.energy_per_bit(time, current, 1.8, 0.0, 200e-9, 200)
+
+
+def square(time, period, delay, vdd=1.8):
+    return np.where(np.mod(time - delay, period) < period / 2, vdd, 0.0)
+
+
+def test_retime_margin_picks_nearest_edge():
+    time = np.arange(0, 20e-9, 1e-12)
+    clock = square(time, 1e-9, 0.3e-9)
+    early = square(time, 2e-9, 0.1e-9)
+    late = square(time, 2e-9, 0.45e-9)
+    assert measure.retime_margin(time, [early], clock, 1.8, 1e-9) == pytest.approx(0.2e-9, abs=2e-12)
+    assert measure.retime_margin(time, [early, late], clock, 1.8, 1e-9) == pytest.approx(0.15e-9, abs=2e-12)
+    assert measure.retime_margin(time, [late, early], clock, 1.8, 1e-9) == pytest.approx(0.15e-9, abs=2e-12)
+
+
+def test_retime_margin_rejects_still_data():
+    time = np.arange(0, 20e-9, 1e-12)
+    clock = square(time, 1e-9, 0.3e-9)
+    with pytest.raises(ValueError):
+        measure.retime_margin(time, [np.zeros_like(time)], clock, 1.8, 1e-9)
