@@ -13,8 +13,8 @@ from bobsled.prbs import post_stream, prbs7, words
 UI = 500e-12
 PERIOD = 2 * UI
 WORD_PERIOD = 8 * UI
-WORDS = 46  # 368 bits sent
-SETTLE = 24e-9  # clock receiver, dividers and pipeline before the first word
+WORDS = 38  # 304 bits sent
+SETTLE = 12e-9  # clock receiver and dividers before the first word
 EDGE = 30e-12
 
 ASSEMBLY = ["clk_div", "clk_rebuild", "dl_setpath", "dl_line", "ser_tree", "drv_side", "driver", "lane"]
@@ -47,9 +47,10 @@ def kit_flop(run_dir):
     text = spice.KIT_CELLS.read_text()
     start = text.index(".subckt sky130_fd_sc_hd__dfxtp_1 ")
     end = text.index(".ends", start) + len(".ends")
+    Path(run_dir).mkdir(parents=True, exist_ok=True)
     path = Path(run_dir) / "kit_dfxtp_1.sp"
     path.write_text(text[start:end] + "\n")
-    return path
+    return path.resolve()
 
 
 def data_sources(word_edges, vdd):
@@ -103,7 +104,7 @@ def word_clock_deck(header, netlist, vdd, stop):
         + "xlane ckp ckn iref ck250 vdd_lane 0 lane_clocks\n"
         + "cload250 ck250 0 80f\n"
         + divider_start(vdd)
-        + f".tran 2p {stop}\n"
+        + f".tran 5p {stop}\n"
         + ".control\nrun\nwrdata ck250.txt v(ck250)\n.endc\n.end\n"
     )
 
@@ -137,6 +138,7 @@ def lane_deck(header, netlist, vdd, codes, word_edges, stop, run_dir):
         + f".include {spice.ROOT / 'benches' / 'channel.sp'}\n"
         + f".include {spice.ROOT / 'benches' / 'far_end.sp'}\n"
         + f".include {kit_flop(run_dir)}\n"
+        + ".options klu\n"
         + "\n* SUPPLIES\n"
         + f"vsup vdd_lane 0 {vdd}\n"
         + f"vbench vdd_bench 0 {vdd}\n"
@@ -153,7 +155,7 @@ def lane_deck(header, netlist, vdd, codes, word_edges, stop, run_dir):
         + "xchn txn rxn 0 channel\n"
         + "xfar rxp rxn 0 far_end\n"
         + divider_start(vdd)
-        + f".tran 2p {stop}\n"
+        + f".tran 5p {stop}\n"
         + ".control\n"
         + f"save {vectors}\n"
         + "run\n"
@@ -176,6 +178,27 @@ def rising_edges(time, value, vdd):
 
 
 # TRAINED CODES
+def delay_codes(header, netlist, run_dir, vdd):
+    """Delay-line code from the plan's calibration arithmetic over this corner's block measurements."""
+    from bobsled import calib, dline
+
+    found = dline.measure_line(header, netlist, Path(run_dir) / "dline", vdd)
+    result = calib.calibrate(found.delays())
+    if result.span_error:
+        raise spice.SimulationError(f"delay-line calibration failed: {result.reason}")
+    levels = {f"c{index}": level for index, level in enumerate(dline.coarse_levels(result.coarse))}
+    levels.update({f"f{index}": level for index, level in enumerate(dline.fine_levels(result.fine))})
+    report = {
+        "dl_nc": result.nc,
+        "dl_nr": result.nr,
+        "dl_nf": result.nf,
+        "dl_coarse_code": result.coarse,
+        "dl_fine_code": result.fine,
+        "dl_half_error_ps": result.error_ps,
+    }
+    return levels, report
+
+
 def trim_codes(header, netlist, run_dir, vdd):
     from bobsled import driver
 

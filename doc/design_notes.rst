@@ -1,0 +1,73 @@
+Design notes
+============
+
+These notes keep each design failure met while the lane was built: what failed, the cause and the fix.
+Figures are from schematic simulations at the typical corner (tt, 1.8 V, 27 C) unless a note says otherwise.
+
+Device tables
+-------------
+
+- The pfet gm/ID resampling stopped the generator. The curve was taken in sweep order, which runs VSG
+  backwards, and the short pfet has a second gm/ID peak (about 22) at picoamp currents. The generator now
+  sorts by VGS and walks down from strong inversion to the first peak, so the pfet tables stop early (gm/ID
+  15 at tt for l = 0.15 um).
+- The model's own operating-point Cgg leaves out overlap and fringe capacitance (0.86 against 1.25 fF/um for
+  the short nfet), which would put fT about 45% high. Cgg is taken from the gate charge under a ramp instead.
+
+Channel
+-------
+
+- With the DC resistance left free in the skin-effect fit, DC came out at twice ``r_dc`` and one RL branch went
+  negative. The fit now holds ``r_dc`` exactly, places its poles three times past both ends of the band and
+  uses a non-negative least-squares fit.
+- Four and sixteen segments gave 0.38 dB of error at 4 GHz, because the loss is lumped between T lines and the
+  error falls as 1/N². Twelve and twenty segments give 0.085 dB.
+- The skin-effect tail folded back into a 16 ns FFT window (0.4% peak error). The window is 64 ns.
+- The first lengths (20 and 80 mm) gave a package route whose R exceeded ωL at 1 GHz. The route is 25 mm and
+  the breakout 100 mm.
+- The scaling term of the wideband Debye dielectric was wrong in the first cut. A test now holds G/ωC equal to
+  tan δ at 1 GHz.
+
+Clock receiver, dividers and rebuild
+------------------------------------
+
+- The receiver's tail device ran in triode (0.11 V) because the bias device needed 1.1 V of VGS at
+  50 uA/um. The pair is lvt at 40 um, the mirror is l = 0.3 um at 20/200 um, and the tail sits at 0.21 V.
+- A 6 um pfet mirror load balanced the first stage at 0.49 V, far below the inverter threshold. At 24 um it
+  balances at 0.81 V.
+- ``mult=`` on a kit MOS subcircuit scales only its mismatch in ngspice, not its current. Wide single devices
+  (or ``m=``) are used.
+- A maximum step of 1 ps stopped a bench with "timestep too small" at a pulse-source breakpoint. The benches
+  use 1.5 or 2 ps.
+- The first divider took 312 ps from ck to ck500 (three-stage output buffer, weak clock inverter, minimum
+  slave stack). The output is now one stage after q, and ck to ck500 is 216 ps.
+- Five delay inverters made a 183 ps pulse. Three make 125 ps.
+- The first ck1g buffer took 130 ps. It was upsized to 113 ps.
+
+Serializer
+----------
+
+- The first local ck250 buffers took about 200 ps from the pin, and the capture flops sat on a further delayed
+  clock, so their master closed only 46 ps after the launching flops' data changed. The buffers are stronger,
+  the capture flops sit on the first local clock, and the flop has two more output inverters to keep the hold
+  margin of the 8:4 latches.
+- The final mux pull-up (2 + 2 um PMOS) took 137 ps, so outn fell 125 ps after outp rose. It is 10 um.
+- A data PMOS next to vdd left a stack node whose charge depended on the previous bit, giving 5.5 ps of
+  pattern jitter. The clock PMOS now sits at vdd and the data PMOS at the output. The spread is 0.5 ps.
+- ``pfet_01v8_lvt`` has no model at l = 0.15 um, so the final mux pull-ups use ``pfet_01v8``.
+- An output route capacitor repeated the route that each predriver input already carries (2 fF per slice).
+  It was removed.
+
+Driver and predrivers
+---------------------
+
+- A transient with ``.tran 1p`` capped the step at 1 ps and ran for over 30 minutes. The driver benches use a
+  5 ps step and save only the vectors they read.
+- ``m=6`` on a ``drv_slice`` instance is not six copies in ngspice (5.4 times in DC, 5.3 to 7.2 times in AC),
+  so the assemblies keep twelve explicit slices. ``m=`` on the kit's own MOS instances agrees with ``nf``.
+- Gate drivers sized by logical effort alone let the two switches of one leg, which share its resistor, overlap
+  by 17 and 48 ps. The turn-off devices were widened (NOR nfet 1 to 3 um, NAND pfet 4 to 8 um).
+- The 0.42 um trim nfets carried 14.3% of their leg. They are 0.5 and 0.9 um.
+- The pull-down step from code 0 was 5.04% at ss. The weight-1 leg was made 2% weaker.
+- A separate idle-forcing NAND cost a stage. Idle is folded into the data select stage.
+- The pad fall time rose to 46 ps after that change. The NOR pull-up stack was widened (44.6 ps).

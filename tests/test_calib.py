@@ -1,0 +1,118 @@
+import math
+
+import numpy as np
+import pytest
+
+from bobsled import calib
+
+
+def linear(step=75.0, lsb=1.25, normal=0.0, swapped=0.0, codes=calib.COARSE_CODES, base=400.0):
+    """An ideal line: the set path is the zero-code path and one coarse step is 60 fine steps."""
+    coarse = base + step * np.arange(codes)
+    return calib.LineDelays(
+        coarse_ps=tuple(coarse), fine_ps=tuple(base + lsb * np.arange(calib.FINE_CODES)), set_ps=base,
+        set_switched_ps=base + step, period_ps=1000.0, high_ps=450.0, offset_normal_ps=normal,
+        offset_swapped_ps=swapped)
+
+
+def test_ideal_line_gives_known_codes():
+    cal = calib.calibrate(linear())
+    assert not cal.span_error
+    assert (cal.nc, cal.nr, cal.nf, cal.half) == (13, 20.0, 60.0, 400)
+    assert (cal.coarse, cal.fine) == (6, 40)
+    assert cal.error_ps == pytest.approx(0.0)
+
+
+def test_searches_end_on_midpoints_each_side_of_the_edge():
+    cal = calib.calibrate(linear())
+    assert (cal.nr_normal, cal.nr_swapped) == (19.5, 20.5)
+    assert (cal.nf_normal, cal.nf_swapped) == (59.5, 60.5)
+
+
+@pytest.mark.parametrize("normal, swapped", [(-5.0, 5.0), (5.0, -5.0)])
+def test_offsets_of_either_sign_cancel(normal, swapped):
+    cal = calib.calibrate(linear(normal=normal, swapped=swapped))
+    assert (cal.nr, cal.nf, cal.half, cal.coarse, cal.fine) == (20.0, 60.0, 400, 6, 40)
+    assert cal.nf_normal - cal.nf_swapped == pytest.approx(2 * normal / 1.25 - 1)
+
+
+def test_one_position_alone_keeps_the_offset():
+    delays = linear(normal=-5.0, swapped=5.0)
+    nc = calib.coarse_walk(delays)
+    nr = calib.rest_search(delays, nc)[0]
+    nf = calib.fine_search(delays)[0]
+    half = calib.half_period(nc, nf, nr)[0]
+    assert half != calib.calibrate(delays).half
+    assert half == math.floor((13 * 55.5 + 15.5) / 2 + 0.5)
+
+
+def test_swapped_read_must_be_inverted():
+    delays = linear(normal=-5.0, swapped=5.0)
+    raw = calib.sar_search(lambda fine: calib.read(delays, 0, fine, swapped=True, switched=True))
+    nf = (calib.fine_search(delays)[0] + raw) / 2
+    assert raw == 0.5
+    assert nf != calib.calibrate(delays).nf
+
+
+def test_read_windows_in_both_positions():
+    delays = linear()
+    d = lambda coarse, fine: calib.relative_ps(delays, coarse, fine)
+    assert d(8, 0) == 600.0 and calib.read(delays, 8, 0) == 1
+    assert calib.read(delays, 7, 0) == 0
+    assert d(13, 0) == 975.0 and calib.read(delays, 13, 0) == 1
+    assert calib.read(delays, 14, 0) == 0
+    assert calib.read(delays, 1, 0) == 0 and calib.read(delays, 1, 0, swapped=True) == 1
+    assert calib.read(delays, 6, 0, swapped=True) == 0
+    assert calib.read(delays, 0, 20, switched=True) == 1
+    assert calib.read(delays, 0, 20, swapped=True, switched=True) == 0
+
+
+def test_walk_skips_ones_before_the_first_zero():
+    cal = calib.calibrate(linear(normal=80.0, swapped=-80.0))
+    assert calib.read(linear(normal=80.0, swapped=-80.0), 1, 0) == 1
+    assert cal.nc == 14
+
+
+def test_line_too_short_is_a_span_error():
+    cal = calib.calibrate(linear(step=20.0, lsb=0.4))
+    assert cal.span_error and "run out" in cal.reason
+
+
+def test_few_coarse_cells_in_a_period_is_a_span_error():
+    cal = calib.calibrate(linear(step=300.0, lsb=5.0))
+    assert cal.span_error and cal.nc == 3
+
+
+def test_loaded_fine_code_sits_between_a_quarter_and_five_quarters_of_nf():
+    for step in (60.0, 75.0, 90.0, 100.0):
+        cal = calib.calibrate(linear(step=step, lsb=step / 60))
+        assert not cal.span_error
+        assert cal.nf / 4 <= cal.fine < 5 * cal.nf / 4
+        assert abs(cal.error_ps) <= step / 60
+
+
+@pytest.mark.parametrize("change", [
+    dict(coarse_ps=tuple(range(31))),
+    dict(fine_ps=(0.0,) * 127),
+    dict(coarse_ps=tuple([1.0] * 32)),
+    dict(fine_ps=tuple([float("nan")] * 128)),
+    dict(coarse_ps=("a",) * 32),
+    dict(high_ps=1000.0),
+    dict(period_ps=-1.0),
+    dict(set_switched_ps=400.0),
+    dict(offset_normal_ps=float("inf")),
+    dict(set_ps=None),
+])
+def test_garbled_input_raises(change):
+    good = linear()
+    fields = {name: getattr(good, name) for name in good.__dataclass_fields__}
+    fields.update(change)
+    with pytest.raises(calib.CalibrationError):
+        calib.LineDelays(**fields)
+
+
+def test_missing_input_raises():
+    with pytest.raises(TypeError):
+        calib.LineDelays(coarse_ps=tuple(range(32)), fine_ps=tuple(range(128)), set_ps=0.0)
+    with pytest.raises(calib.CalibrationError):
+        calib.calibrate(None)

@@ -1,0 +1,149 @@
+import numpy as np
+import pytest
+
+from bobsled import dline
+
+
+def test_coarse_levels_are_a_thermometer():
+    assert dline.coarse_levels(0) == [0] * 31
+    assert dline.coarse_levels(31) == [1] * 31
+    assert dline.coarse_levels(5) == [1] * 5 + [0] * 26
+
+
+def test_fine_levels_start_at_the_lsb():
+    assert dline.fine_levels(5) == [1, 0, 1, 0, 0, 0, 0]
+    assert dline.fine_levels(64) == [0, 0, 0, 0, 0, 0, 1]
+    assert dline.fine_levels(127) == [1] * 7
+
+
+@pytest.mark.parametrize("levels, code", [
+    (dline.coarse_levels, -1), (dline.coarse_levels, 32), (dline.fine_levels, 128), (dline.fine_levels, -1)])
+def test_code_out_of_range_raises(levels, code):
+    with pytest.raises(ValueError):
+        levels(code)
+
+
+@pytest.mark.parametrize("code", [1.5, True, "3", None])
+def test_code_that_is_no_integer_raises(code):
+    with pytest.raises(TypeError):
+        dline.fine_levels(code)
+
+
+def test_step_source_ramps_only_on_changes():
+    line = dline._pwl("c0", "c0", 1.8, [(1e-9, 0), (2e-9, 1), (3e-9, 1)], 0)
+    assert line == "vc0 c0 0 pwl(0 0 2.000000e-09 0 2.030000e-09 1.8)"
+
+
+def test_pd_offset_is_the_midpoint_of_the_last_one_and_first_zero():
+    relative = np.array([-30.0, -20.0, -10.0, 0.0, 10.0, 20.0])
+    ones = np.array([True, True, True, False, False, False])
+    assert dline.pd_offset(relative, ones) == -5.0
+    order = np.array([4, 0, 5, 2, 1, 3])
+    assert dline.pd_offset(relative[order], ones[order]) == -5.0
+
+
+@pytest.mark.parametrize("relative, ones", [
+    ([-20.0, -10.0, 0.0, 10.0], [True, False, True, False]),
+    ([-20.0, -10.0, 0.0], [True, True, True]),
+    ([-20.0, -10.0, 0.0], [False, False, False]),
+    ([-20.0, float("nan"), 0.0], [True, False, False]),
+    ([-20.0, 0.0], [1, 0]),
+    ([-20.0, 0.0], [True]),
+])
+def test_pd_offset_refuses_a_sweep_it_cannot_read(relative, ones):
+    with pytest.raises(dline.MeasurementError):
+        dline.pd_offset(np.array(relative), np.array(ones))
+
+
+def square(time, rises, high, vdd=1.8, edge=20e-12):
+    value = np.zeros_like(time)
+    for rise in rises:
+        value += np.clip((time - rise) / edge + 0.5, 0, 1) - np.clip((time - rise - high) / edge + 0.5, 0, 1)
+    return value * vdd
+
+
+def test_judge_reads_compares_q_with_the_sampled_level():
+    time = np.arange(0, 4e-9, 1e-12)
+    data = square(time, [0.2e-9, 1.2e-9, 2.2e-9], 0.45e-9)
+    samples = np.array([0.5e-9, 1.9e-9, 2.5e-9])
+    reads = samples + 0.3e-9
+    right = square(time, [0.6e-9, 2.6e-9], 0.9e-9)
+    assert dline.judge_reads(time, right, data, 1.8, samples, reads)[:2] == (0, 3)
+    wrong = square(time, [0.6e-9], 0.9e-9)
+    assert dline.judge_reads(time, wrong, data, 1.8, samples, reads)[:2] == (1, 3)
+    near_edge = np.array([0.64e-9, 1.9e-9, 2.5e-9])
+    assert dline.judge_reads(time, right, data, 1.8, near_edge, near_edge + 0.3e-9)[1] == 2
+
+
+def test_judge_reads_counts_a_read_between_the_rails_as_an_error():
+    time = np.arange(0, 2e-9, 1e-12)
+    data = square(time, [0.2e-9], 0.45e-9)
+    half_way = np.full_like(time, 0.9)
+    assert dline.judge_reads(time, half_way, data, 1.8, [0.5e-9], [0.8e-9])[:2] == (1, 1)
+
+
+def test_judge_reads_refuses_a_read_before_its_sample():
+    time = np.arange(0, 2e-9, 1e-12)
+    data = square(time, [0.2e-9], 0.45e-9)
+    with pytest.raises(dline.MeasurementError):
+        dline.judge_reads(time, data, data, 1.8, [0.5e-9], [0.4e-9])
+
+
+def test_output_edges_pair_with_clock_edges():
+    clock = np.arange(4) * 1e-9
+    output = clock + 0.3e-9
+    assert np.allclose(dline._one_per_edge(clock, output, 4, "out"), output)
+    with pytest.raises(dline.MeasurementError):
+        dline._one_per_edge(clock, output[:3], 4, "out")
+    with pytest.raises(dline.MeasurementError):
+        dline._one_per_edge(clock, np.sort(np.append(output, 0.5e-9)), 4, "out")
+
+
+def test_swapped_window_centres_on_minus_the_normal_offset():
+    relative = -70.0 + np.arange(128)
+    window = dline.swapped_window(relative, -30.0, 8.0)
+    assert window == list(range(92, 109))
+    with pytest.raises(dline.MeasurementError):
+        dline.swapped_window(relative, -60.0, 8.0)
+    with pytest.raises(dline.MeasurementError):
+        dline.swapped_window(relative[:100], -30.0, 8.0)
+
+
+def measurement(coarse_steps, fine_steps):
+    coarse = 500.0 + np.concatenate([[0.0], np.cumsum(coarse_steps)])
+    fine = 500.0 + np.concatenate([[0.0], np.cumsum(fine_steps)])
+    return dline.LineMeasurement(
+        coarse_ps=tuple(coarse), fine_ps=tuple(fine), set_ps=500.0, set_switched_ps=575.0, line_high_ps=460.0,
+        set_high_ps=460.0, offset_normal_ps=-20.0, offset_swapped_ps=20.0, normal_errors=0, normal_reads=5,
+        swapped_errors=0, swapped_reads=5, coarse_power_uw=tuple(np.full(32, 800.0)),
+        fine_power_uw=tuple(np.zeros(128)), set_power_uw=500.0)
+
+
+@pytest.mark.parametrize("where", [0, -1])
+def test_figures_pick_the_largest_steps_wherever_they_are(where):
+    coarse_steps = np.full(31, 75.0)
+    coarse_steps[where] = 80.0
+    fine_steps = np.full(127, 1.0)
+    fine_steps[where] = 2.5
+    found = dline.figures(measurement(coarse_steps, fine_steps))
+    assert found["span_ps"] == pytest.approx(30 * 75.0 + 80.0)
+    assert found["fine_step_ps"] == pytest.approx(2.5)
+    assert found["fine_cover"] == pytest.approx((126 + 2.5) / 80.0)
+    assert found["coarse_step_min_ps"] == pytest.approx(75.0)
+
+
+def test_figures_run_the_calibration_on_the_measured_line():
+    found = dline.figures(measurement(np.full(31, 75.0), np.full(127, 1.25)))
+    assert found["cal_span_error"] == 0
+    assert (found["cal_nc"], found["cal_h"]) == (13, 400)
+    assert found["power_uw"] == pytest.approx(1300.0)
+
+
+def test_own_header_refuses_an_unknown_corner(tmp_path):
+    with pytest.raises(dline.MeasurementError):
+        dline.own_header(tmp_path, "sf")
+
+
+def test_measure_line_refuses_missing_files(tmp_path):
+    with pytest.raises(dline.MeasurementError):
+        dline.measure_line(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8)
