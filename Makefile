@@ -19,7 +19,7 @@ tables:
 	$(PYTHON) -m bobsled.tables --out tables
 
 plots:
-	$(PYTHON) -m bobsled.plots
+	$(PYTHON) -m bobsled.plots $(if $(EYE),--eye $(EYE))
 
 clean:
 	rm -rf build

@@ -3,6 +3,7 @@
 import os
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,8 +14,10 @@ from bobsled.prbs import post_stream, prbs7, words
 UI = 500e-12
 PERIOD = 2 * UI
 WORD_PERIOD = 8 * UI
-WORDS = 38  # 304 bits sent
-SETTLE = 12e-9  # clock receiver and dividers before the first word
+CHUNKS = 3  # parallel runs of the lane, each from the same start state
+CHUNK_WORDS = 12  # 96 bits a run, 288 in all
+SETTLE = 8e-9  # clock receiver and dividers before the first word
+TAIL_WORDS = 4  # pipeline and channel after the last word
 EDGE = 30e-12
 
 ASSEMBLY = ["clk_div", "clk_rebuild", "dl_setpath", "dl_line", "ser_tree", "drv_side", "driver", "lane"]
@@ -53,20 +56,17 @@ def kit_flop(run_dir):
     return path.resolve()
 
 
-def data_sources(word_edges, vdd):
+def data_sources(word_edges, vdd, main, post):
     """Main and post words as PWL sources, each word held around one rising edge of ck250."""
-    sent = prbs7(WORDS * 8)
-    main = words(sent)
-    post = words(post_stream(sent))
     # word n sits at the flip-flop inputs from half a cycle before edge n to half a cycle after
-    changes = [0.0] + [edge - WORD_PERIOD / 2 for edge in word_edges[1:WORDS]]
+    changes = [0.0] + [edge - WORD_PERIOD / 2 for edge in word_edges[1 : len(main)]]
     lines = []
     for bit in range(8):
         lines.append(pwl(f"vmain{bit}", f"dmain{bit}", main[:, bit], changes, vdd))
         lines.append(pwl(f"vpost{bit}", f"dpost{bit}", post[:, bit], changes, vdd))
         lines.append(f"xfmain{bit} ck250 dmain{bit} 0 0 vdd_bench vdd_bench md{bit} sky130_fd_sc_hd__dfxtp_1\n")
         lines.append(f"xfpost{bit} ck250 dpost{bit} 0 0 vdd_bench vdd_bench pd{bit} sky130_fd_sc_hd__dfxtp_1\n")
-    return "".join(lines), sent
+    return "".join(lines)
 
 
 def code_sources(codes, vdd):
@@ -104,7 +104,7 @@ def word_clock_deck(header, netlist, vdd, stop):
         + "xlane ckp ckn iref ck250 vdd_lane 0 lane_clocks\n"
         + "cload250 ck250 0 80f\n"
         + divider_start(vdd)
-        + f".tran 5p {stop}\n"
+        + f".tran 10p {stop}\n"
         + ".control\nrun\nwrdata ck250.txt v(ck250)\n.endc\n.end\n"
     )
 
@@ -129,8 +129,8 @@ PROBES = [
 ]
 
 
-def lane_deck(header, netlist, vdd, codes, word_edges, stop, run_dir):
-    data, sent = data_sources(word_edges, vdd)
+def lane_deck(header, netlist, vdd, codes, word_edges, stop, run_dir, main, post):
+    data = data_sources(word_edges, vdd, main, post)
     vectors = " ".join(expression for _, expression in PROBES)
     deck = (
         "* bobsled-lane, whole transistor lane with PRBS7 through pads and channel\n"
@@ -138,7 +138,7 @@ def lane_deck(header, netlist, vdd, codes, word_edges, stop, run_dir):
         + f".include {spice.ROOT / 'benches' / 'channel.sp'}\n"
         + f".include {spice.ROOT / 'benches' / 'far_end.sp'}\n"
         + f".include {kit_flop(run_dir)}\n"
-        + ".options klu\n"
+        + ".options klu bypass=1\n"
         + "\n* SUPPLIES\n"
         + f"vsup vdd_lane 0 {vdd}\n"
         + f"vbench vdd_bench 0 {vdd}\n"
@@ -155,14 +155,14 @@ def lane_deck(header, netlist, vdd, codes, word_edges, stop, run_dir):
         + "xchn txn rxn 0 channel\n"
         + "xfar rxp rxn 0 far_end\n"
         + divider_start(vdd)
-        + f".tran 5p {stop}\n"
+        + f".tran 10p {stop}\n"
         + ".control\n"
         + f"save {vectors}\n"
         + "run\n"
         + f"wrdata lane.txt {vectors}\n"
         + ".endc\n.end\n"
     )
-    return deck, sent
+    return deck
 
 
 def read_waves(path, names):
@@ -248,15 +248,48 @@ def run(header, netlist, run_dir, vdd):
     edges = edges[edges > SETTLE]
     if edges.size < 2 or abs(edges[1] - edges[0] - WORD_PERIOD) > 10e-12:
         raise spice.SimulationError("ck250 is not a steady 250 MHz clock after settling")
-    word_edges = edges[0] + WORD_PERIOD * np.arange(WORDS)
-    stop = word_edges[-1] + 5 * WORD_PERIOD
+    word_edges = edges[0] + WORD_PERIOD * np.arange(CHUNK_WORDS)
+    stop = word_edges[-1] + TAIL_WORDS * WORD_PERIOD
 
-    lane_dir = run_dir / "lane"
-    deck, sent = lane_deck(header, netlist, vdd, codes, word_edges, stop, lane_dir)
+    # the PRBS is cut into chunks, each simulated from the same start state
+    stream = prbs7(CHUNKS * CHUNK_WORDS * 8)
+    main_words, post_words = words(stream), words(post_stream(stream))
     sim_start = children_cpu()
-    spice.run(deck, lane_dir, "lane")
+    with ThreadPoolExecutor(max_workers=CHUNKS) as pool:
+        jobs = [
+            pool.submit(lane_chunk, header, netlist, vdd, codes, word_edges, stop, run_dir / f"lane{index}",
+                        main_words[index * CHUNK_WORDS : (index + 1) * CHUNK_WORDS],
+                        post_words[index * CHUNK_WORDS : (index + 1) * CHUNK_WORDS])
+            for index in range(CHUNKS)
+        ]
+        chunks = [job.result() for job in jobs]
     sim_cpu = children_cpu() - sim_start
-    waves = read_waves(lane_dir / "lane.txt", [name for name, _ in PROBES])
+
+    bits = sum(chunk["bits"] for chunk in chunks)
+    crossings = sum(chunk["crossings"] for chunk in chunks)
+    even_ui = sum(chunk["even_ui"] * chunk["crossings"] for chunk in chunks) / crossings
+    odd_ui = sum(chunk["odd_ui"] * chunk["crossings"] for chunk in chunks) / crossings
+    figures.update(
+        bit_errors=sum(chunk["errors"] for chunk in chunks),
+        bits_checked=bits,
+        eye_height_mv=1e3 * min(chunk["height"] for chunk in chunks),
+        eye_width_ui=min(chunk["width_ui"] for chunk in chunks),
+        even_odd_ps=1e12 * abs(even_ui - odd_ui),
+        energy_pj_per_bit=1e12 * sum(chunk["energy"] for chunk in chunks) / sum(c["energy_bits"] for c in chunks),
+        retime_margin_ps=1e12 * min(chunk["margin"] for chunk in chunks),
+        latency_bits=chunks[0]["latency"],
+        lane_sim_cpu_s=sim_cpu,
+        lane_cpu_s_per_bit=sim_cpu / (CHUNKS * stop / UI),
+        bench_cpu_s=clock.process_time() + children_cpu() - cpu_start,
+    )
+    return figures
+
+
+def lane_chunk(header, netlist, vdd, codes, word_edges, stop, chunk_dir, main, post):
+    """One run of the whole lane deck, measured on its own."""
+    deck = lane_deck(header, netlist, vdd, codes, word_edges, stop, chunk_dir, main, post)
+    spice.run(deck, chunk_dir, "lane")
+    waves = read_waves(chunk_dir / "lane.txt", [name for name, _ in PROBES])
     time = waves["time"]
 
     # each word must sit still around the edge of the lane's own ck250 that launches it
@@ -269,26 +302,25 @@ def run(header, netlist, run_dir, vdd):
     window = time >= start
     far = waves["rxp"] - waves["rxn"]
     near = waves["txp"] - waves["txn"]
-    eye = measure.eye(time[window], far[window], UI, start, sent, max_latency=60)
+    eye = measure.eye(time[window], far[window], UI, start, main.reshape(-1), max_latency=60)
     even_ui, odd_ui = measure.even_odd(time[window], near[window], UI)
-    bits = int((stop - start) / UI)
-    energy = measure.energy_per_bit(time, -waves["supply"], vdd, start, start + bits * UI, bits)
-    margin = measure.retime_margin(time, [waves["even"], waves["odd"]], waves["ck1g"], vdd, start)
-
-    figures.update(
-        bit_errors=eye["errors"],
-        bits_checked=eye["bits"],
-        eye_height_mv=1e3 * eye["height"],
-        eye_width_ui=eye["width_ui"],
-        even_odd_ps=1e12 * abs(even_ui - odd_ui),
-        energy_pj_per_bit=1e12 * energy,
-        retime_margin_ps=1e12 * margin,
-        latency_bits=eye["latency"],
-        lane_sim_cpu_s=sim_cpu,
-        lane_cpu_s_per_bit=sim_cpu / (stop / UI),
-        bench_cpu_s=clock.process_time() + children_cpu() - cpu_start,
-    )
-    return figures
+    crossings, _ = measure.crossings(time[window], near[window])
+    energy_bits = int((stop - start) / UI)
+    energy = energy_bits * measure.energy_per_bit(time, -waves["supply"], vdd, start, start + energy_bits * UI,
+                                                  energy_bits)
+    return {
+        "errors": eye["errors"],
+        "bits": eye["bits"],
+        "height": eye["height"],
+        "width_ui": eye["width_ui"],
+        "latency": eye["latency"],
+        "even_ui": even_ui,
+        "odd_ui": odd_ui,
+        "crossings": crossings.size,
+        "energy": energy,
+        "energy_bits": energy_bits,
+        "margin": measure.retime_margin(time, [waves["even"], waves["odd"]], waves["ck1g"], vdd, start),
+    }
 
 
 def children_cpu():

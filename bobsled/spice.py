@@ -57,15 +57,11 @@ def run(deck, workdir, name="deck", timeout_s=None):
     path = workdir / f"{name}.sp"
     path.write_text(deck)
     (workdir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset skywaterpdk\n")
-    proc = subprocess.run(
-        ["ngspice", "-b", path.name],
-        cwd=workdir,
-        capture_output=True,
-        text=True,
-        timeout=timeout_s,
-    )
-    log = proc.stdout + proc.stderr
-    (workdir / f"{name}.log").write_text(log)
+    log_path = workdir / f"{name}.log"
+    with open(log_path, "w") as log_file:
+        proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=log_file,
+                              stderr=subprocess.STDOUT, text=True, timeout=timeout_s)
+    log = log_path.read_text(errors="replace")
     if proc.returncode != 0:
         raise SimulationError(f"ngspice exit {proc.returncode} on {path}; see {name}.log")
     for line in log.splitlines():
@@ -73,7 +69,7 @@ def run(deck, workdir, name="deck", timeout_s=None):
             raise SimulationError(f"{path}: {line.strip()}")
         if "timestep too small" in line.lower():
             raise SimulationError(f"{path}: {line.strip()}")
-    return parse_figures(proc.stdout)
+    return parse_figures(log)
 
 
 def load_wrdata(path, columns):

@@ -71,3 +71,33 @@ Driver and predrivers
 - The pull-down step from code 0 was 5.04% at ss. The weight-1 leg was made 2% weaker.
 - A separate idle-forcing NAND cost a stage. Idle is folded into the data select stage.
 - The pad fall time rose to 46 ps after that change. The NOR pull-up stack was widened (44.6 ps).
+
+Delay line and phase detector
+-----------------------------
+
+- A coarse cell of a buffer and a 2:1 selector measured 176 ps per step at tt. With a step that large the
+  7-bit fine bank cannot cover 1.5 coarse steps at ss with its own step at 1.5 ps or less. The clock is now
+  broadcast to every cell, as in the multiplexer chain of *All-Digital Standard-Cell Based Audio Clock
+  Synthesis*, section 4.2, and one step is two NAND gates (73 ps at tt). Each line input loads ``ck`` with
+  about 50 fF.
+- An inverting NAND chain gave steps alternating 82 and 107 ps, because the rise delay from a NAND's bottom
+  input differs from the top one. The step is a non-inverting pair of gates.
+- A fine bank on two nodes did not settle inside the 450 ps high time at ss, so its steps shrank at high codes
+  and its range stopped tracking the coarse step. The loads are spread over four identical nodes.
+- nfet switches with pfet loads on a rising node under-scaled at ss, because the load leaves inversion near the
+  switching threshold, and transmission gates doubled the load. The bank uses pfet switches and nfet gate
+  loads on falling nodes.
+- One minimum driver per bit made the step from code 63 to 64 twice the LSB. Each unit load has its own
+  driver.
+- Switched-out loads floated and shared charge with the node when the code changed. A small pfet holds them at
+  vdd.
+- The PD flip-flop was first netlisted with gate and drain swapped on its transmission gates. The truth-table
+  check in the ``dline`` bench caught it.
+- A weak local ``swapb`` driver let the line's delay move by about 1 ps with the PD position. Strong local
+  inverters fixed it.
+- The PD showed about 10 ps of hysteresis, because the slave's old level pushed an undecided master back. A
+  separate inverter now feeds the slave, and the offsets are within 1 ps in both positions.
+- A 20 ps bench step moved a coarse step by 2 ps (the bench uses 5 ps), fine-code changes collided with bank
+  edges at ss (moved to phase 0.15 of the cycle), ``q`` was read before its clock-to-output time at ss (now
+  500 ps after the sample), and toggling the PD position every cycle disturbed the edges (each walk keeps one
+  position).

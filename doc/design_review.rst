@@ -80,3 +80,61 @@ First review
      - low
      - The driver is budgeted at the strongest preset, and energy is measured at the trained preset.
      - ``lane`` bench ``energy_pj_per_bit`` at tt.
+
+Second review
+-------------
+
+A second reading of the plan found five more cases. Each held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Tracking starts the master at the period code, whose fine part can sit anywhere from 0 to ``Nf``. At
+       ``Nr = 2`` and 1.5 ps per step the master needs a code below 0 after about 2 K of heating, and the
+       live line stops with it. The live line has only ``Nf/4`` of room either way, about 10 ps at ff
+       against some 145 ps of drift from -40 to 105 C, and no flag is raised.
+     - high
+     - Both lines must trade one coarse step for ``Nf`` fine steps during data, without a glitch, before a fine
+       code reaches its end, and the master's start code is normalised like the live one. A temperature ramp
+       over the whole range runs in the model.
+     - Not built yet (master line, logic, model); listed as ``tracking_handover`` in ``signoff/pending``.
+   * - 2
+     - With its inputs swapped the PD samples the set path on the line's edge, so it reads 1 for
+       ``D`` in ``(0, Th)`` and ``(T0, T0 + Th)``. The unswapped search rules then find the wrong edge (a
+       false span error at ff, a half period near 625 ps at ss).
+     - high
+     - The swapped read is inverted, and both rest searches use one common ``Nc``. The PD's truth table is
+       simulated in both positions on transistors.
+     - ``tests/test_calib.py`` (the swapped read left uninverted gives a wrong ``H``); ``dline`` bench
+       ``pd_normal_errors`` and ``pd_swapped_errors`` at every corner.
+   * - 3
+     - Calibration measures all ``Nc`` cells but uses about half of them, so the half period carries the
+       mismatch of the first half against the second (about 10 ps of UI difference at 3 sigma at ss with
+       1% per cell), which identical cells in the lane deck never show.
+     - medium
+     - Coarse-cell mismatch belongs in the even/odd budget, with the cells sized for it, and calibration must
+       be run over fixed-seed mismatch samples in the ``dline`` bench against the 10 ps limit.
+     - Not built yet; listed as ``coarse_mismatch`` in ``signoff/pending``.
+   * - 4
+     - The master line has its own PD, never swapped while tracking. A PD2 offset plus line mismatch of
+       15 ps walks the master ten fine steps from the period code at constant temperature, and the live
+       code follows by 7.5 ps, 15 ps of UI difference, after the 150 ns lane deck has ended.
+     - high
+     - After each calibration the master settles on its own PD with the live code frozen, that code is
+       stored as the reference, and the live code moves only with later changes from it.
+     - Not built yet (master line, logic); listed as ``tracking_reference``.
+   * - 5
+     - The host clears idle half-way through a periodic recalibration, while the live line is being searched.
+       Stopping at once leaves a coarse code near 3 in the line (a reset edge 120 to 380 ps after the set
+       edge), and finishing first loses the host's words for microseconds.
+     - medium
+     - On an idle exit the search aborts, the saved codes are restored, the line settles, and only then is
+       ``ready`` asserted. Data is sent only while ``ready`` is high. The case joins the logic bench.
+     - Not built yet (logic); listed as ``recal_idle_exit``.
