@@ -164,13 +164,17 @@ def front_deck(corner, vdd, temp, stop, max_step):
             f"i(vrx{t})", f"i(vdiv{t})",
         ]
     parts.append(".ic " + " ".join(initial) + "\n")
-    parts.append(
+    parts.append(transient_tail(stop, max_step, "front_wave.dat", probes))
+    return "".join(parts), probes
+
+
+def transient_tail(stop, max_step, data, probes):
+    return (
         f".tran 1p {stop:.4e} 0 {max_step:.4e}\n"
         ".control\nrun\n"
-        f"wrdata front_wave.dat {' '.join(probes)}\n"
+        f"wrdata {data} {' '.join(probes)}\n"
         ".endc\n.end\n"
     )
-    return "".join(parts), probes
 
 
 def front_figures(wave, vdd, duty):
@@ -243,12 +247,7 @@ def rebuild_deck(corner, vdd, temp, stop, max_step):
             f"v(set_in{t})", f"v(line_in{t})", f"v(ck1g_{t})", f"v(ck1g_b_{t})", f"v(xrb{t}.set_b)",
             f"v(xrb{t}.reset_b)", f"i(vrb{t})",
         ]
-    parts.append(
-        f".tran 1p {stop:.4e} 0 {max_step:.4e}\n"
-        ".control\nrun\n"
-        f"wrdata rebuild_wave.dat {' '.join(probes)}\n"
-        ".endc\n.end\n"
-    )
+    parts.append(transient_tail(stop, max_step, "rebuild_wave.dat", probes))
     return "".join(parts), probes
 
 

@@ -60,7 +60,7 @@ def plot_eye(wave_path, path, ui=500e-12, title="far-end eye, tt, schematic"):
     waves = lane.read_waves(wave_path, [name for name, _ in lane.PROBES])
     time = waves["time"]
     far = waves["rxp"] - waves["rxn"]
-    start = time[0] + lane.SETTLE + 16 * lane.WORD_PERIOD
+    start = time[0] + lane.SETTLE + 5 * lane.WORD_PERIOD
     pick = time >= start
     edges, _ = measure.crossings(time[pick], far[pick])
     phase = measure.boundary_phase(edges, ui)

@@ -101,3 +101,19 @@ Delay line and phase detector
   edges at ss (moved to phase 0.15 of the cycle), ``q`` was read before its clock-to-output time at ss (now
   500 ps after the sample), and toggling the PD position every cycle disturbed the edges (each walk keeps one
   position).
+
+Lane deck
+---------
+
+- The first lane deck used a 2 ps maximum step and the default Sparse solver, and 6 ns of the lane took more
+  than five CPU minutes. A probe deck of the clock path, the delay line and one serializer tree spent most of
+  its time loading the kit's BSIM4 devices (about 6 ms per Newton iteration). KLU (``.options klu``) made the
+  same deck 1.6 times faster, and device bypass (``bypass=1``) about 1.45 times faster again. The lane deck
+  uses both, with a 10 ps maximum step, and the step is still cut by truncation error at every edge.
+- With the driver removed, the same lane ran about three times faster, so the 1492 MOS of the driver and the
+  activity it sends down the channel set the cost. Replacing the channel's 128 short T lines by lumped LC
+  sections was 1.3 times faster, but its pulse response missed the channel check (1.4% peak error against a 1%
+  limit, 9.5 ps of peak time against 5 ps), so the channel keeps its T lines.
+- A single run of 288 bits took well over an hour of CPU at tt. The lane bench now cuts the PRBS into three runs
+  of 96 bits, simulated in parallel from the same start state, and sums their bit compares. The eye height and
+  width it reports are the smallest of the three runs.
