@@ -289,6 +289,10 @@ def lane_chunk(header, netlist, vdd, codes, word_edges, stop, chunk_dir, main, p
     """One run of the whole lane deck, measured on its own."""
     deck = lane_deck(header, netlist, vdd, codes, word_edges, stop, chunk_dir, main, post)
     spice.run(deck, chunk_dir, "lane")
+    return measure_chunk(chunk_dir, vdd, word_edges, main)
+
+
+def measure_chunk(chunk_dir, vdd, word_edges, main):
     waves = read_waves(chunk_dir / "lane.txt", [name for name, _ in PROBES])
     time = waves["time"]
 
@@ -305,7 +309,7 @@ def lane_chunk(header, netlist, vdd, codes, word_edges, stop, chunk_dir, main, p
     eye = measure.eye(time[window], far[window], UI, start, main.reshape(-1), max_latency=60)
     even_ui, odd_ui = measure.even_odd(time[window], near[window], UI)
     crossings, _ = measure.crossings(time[window], near[window])
-    energy_bits = int((stop - start) / UI)
+    energy_bits = int((time[-1] - start) / UI) - 1
     energy = energy_bits * measure.energy_per_bit(time, -waves["supply"], vdd, start, start + energy_bits * UI,
                                                   energy_bits)
     return {

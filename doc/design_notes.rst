@@ -117,3 +117,11 @@ Lane deck
 - A single run of 288 bits took well over an hour of CPU at tt. The lane bench now cuts the PRBS into three runs
   of 96 bits, simulated in parallel from the same start state, and sums their bit compares. The eye height and
   width it reports are the smallest of the three runs.
+- The 288-bit run at tt took 9314 CPU seconds of ngspice for three runs of 70 ns, about 22 CPU seconds per bit
+  simulated, in 55 minutes of wall time. CI runs it at three corners at once.
+- The even/odd figure from near-end crossings moves by about ±30 ps between runs of 96 bits, because the
+  crossings carry the pattern's reflections from the channel. The mean over 335 crossings was 2.3 ps at tt,
+  but a short run at ss read 86 ps. The measurement needs a longer run or a clock-side figure before the
+  even/odd row can be trusted.
+- The energy window of a run could end a few femtoseconds past its last saved point, which stopped the bench.
+  The window now ends one bit before the last point.

@@ -20,7 +20,34 @@ later, so the duty error of the bench clock (45/55) never reaches the output UI.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from schematic simulations (no layout is drawn yet), at the typical corner (tt,
+1.8 V, 27 C) unless the row says otherwise. The lane figures come from the `lane` bench flow
+(`bobsled/lane.py`) run on this machine on 2026-12-20: the delay-line code, the trim codes and the preset are
+computed from block measurements at that corner, then the whole transistor lane carries PRBS7 from the capture
+flops through the driver, pads and channel to the far-end pads. CI reruns the bench at tt, ss and ff and
+prints its own figures, which `signoff` judges.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| PRBS7 bit errors at the far-end pads, tt | 0 of 288 bits compared | 0 errors, 254 bits or more | lane flow, three runs of 96 bits |
+| Far-end eye height, tt | 717 mVppd | (250 at ss) | same run, smallest of the three |
+| Far-end eye width, tt | 0.856 UI | (0.6 at ss) | same run, smallest of the three |
+| Even/odd UI difference, tt | 2.3 ps | 10 ps | same run, near-end crossings (pattern spread ±30 ps between runs) |
+| Energy, tt, calibration idle | 15.5 pJ/bit | 35 pJ/bit | same run, all lane supply current |
+| Least 4:2 change to ck1g time | 162 ps | | same run |
+| Trained codes, tt | coarse 6, fine 66; trim 7 and 7; 1 post slice | | `dline` and driver sweep of the lane flow |
+| Short runs at ss and ff (24 bits each) | 0 errors; eye 787 and 916 mV | | lane flow with one run of 24 bits |
+| Delay-line span at ff | 1728 ps | 1200 ps or more | `dline` bench |
+| Largest fine step at ss | 1.31 ps | 4 ps | `dline` bench |
+| Fine range at ss | 1.58 coarse steps | 1 or more | `dline` bench |
+| Channel loss at 1 GHz | 7.00 dB | 7.0 dB | `bobsled/channel_spice.py --check` |
+
+The 288-bit run used the delay-line code 6/62 from an earlier calibration at tt, where the bench flow now
+computes 6/66, so its even/odd figure is indicative only. ![Far-end eye at tt](doc/plots/eye_tt.png)
+
+A few hundred bits prove no low error rate: the counts above are the bits simulated and compared, and ngspice's
+devices carry no noise in a transient. Rows of the specification that are not built or not met yet are listed,
+with their reasons, in `signoff/pending`.
 
 ## Blocks
 
