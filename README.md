@@ -35,7 +35,7 @@ prints its own figures, which `signoff` judges.
 | Even/odd UI difference, tt | 2.3 ps | 10 ps | same run, near-end crossings (pattern spread ±30 ps between runs) |
 | Energy, tt, calibration idle | 15.5 pJ/bit | 35 pJ/bit | same run, all lane supply current |
 | Least 4:2 change to ck1g time | 162 ps | | same run |
-| Trained codes, tt | coarse 6, fine 66; trim 7 and 7; 1 post slice | | `dline` and driver sweep of the lane flow |
+| Trained codes, tt | coarse 6, fine 66; trim 7 and 7; 1 post slice | | `dline` bench at tt, driver sweep, channel pulse response |
 | Short runs at ss and ff (24 bits each) | 0 errors; eye 787 and 916 mV | | lane flow with one run of 24 bits |
 | Delay-line span at ff | 1728 ps | 1200 ps or more | `dline` bench |
 | Largest fine step at ss | 1.31 ps | 4 ps | `dline` bench |
