@@ -14,8 +14,11 @@ from bobsled.prbs import post_stream, prbs7, words
 UI = 500e-12
 PERIOD = 2 * UI
 WORD_PERIOD = 8 * UI
-CHUNKS = 3  # parallel runs of the lane, each from the same start state
-CHUNK_WORDS = 12  # 96 bits a run, 288 in all
+# Each run of the lane deck holds about 2.8 GB, because every kit MOS instance expands the 48 binned
+# models of its subcircuit (about 0.8 MB an instance). Signoff runs the three corners at once, so the
+# bench keeps to two runs a corner: six at a time fit in the 23 GB of this machine, and nine did not.
+CHUNKS = 2  # parallel runs of the lane, each from the same start state
+CHUNK_WORDS = 16  # 128 bits a run, 256 in all
 SETTLE = 8e-9  # clock receiver and dividers before the first word
 TAIL_WORDS = 4  # pipeline and channel after the last word
 EDGE = 30e-12
@@ -123,6 +126,9 @@ PROBES = [
     ("rxn", "v(rxn)"),
     ("supply", "i(vsup)"),
     ("ck1g", "v(xlane.ck1g)"),
+    ("ck1g_b", "v(xlane.ck1g_b)"),
+    ("main_p", "v(xlane.main_p)"),
+    ("main_n", "v(xlane.main_n)"),
     ("ck250", "v(ck250)"),
     ("even", "v(xlane.xser_main.m42_even)"),
     ("odd", "v(xlane.xser_main.m42_odd)"),
@@ -266,15 +272,16 @@ def run(header, netlist, run_dir, vdd):
     sim_cpu = children_cpu() - sim_start
 
     bits = sum(chunk["bits"] for chunk in chunks)
-    crossings = sum(chunk["crossings"] for chunk in chunks)
-    even_ui = sum(chunk["even_ui"] * chunk["crossings"] for chunk in chunks) / crossings
-    odd_ui = sum(chunk["odd_ui"] * chunk["crossings"] for chunk in chunks) / crossings
+    even_ui, odd_ui, _ = joined_even_odd([chunk["mux_edges"] for chunk in chunks])
+    pads_even_ui, pads_odd_ui, _ = joined_even_odd([chunk["pad_edges"] for chunk in chunks])
     figures.update(
         bit_errors=sum(chunk["errors"] for chunk in chunks),
         bits_checked=bits,
         eye_height_mv=1e3 * min(chunk["height"] for chunk in chunks),
         eye_width_ui=min(chunk["width_ui"] for chunk in chunks),
         even_odd_ps=1e12 * abs(even_ui - odd_ui),
+        even_odd_pads_ps=1e12 * abs(pads_even_ui - pads_odd_ui),
+        clock_even_odd_ps=1e12 * abs(chunks[0]["clock_halves"][0] - chunks[0]["clock_halves"][1]),
         energy_pj_per_bit=1e12 * sum(chunk["energy"] for chunk in chunks) / sum(c["energy_bits"] for c in chunks),
         retime_margin_ps=1e12 * min(chunk["margin"] for chunk in chunks),
         latency_bits=chunks[0]["latency"],
@@ -283,6 +290,12 @@ def run(header, netlist, run_dir, vdd):
         bench_cpu_s=clock.process_time() + children_cpu() - cpu_start,
     )
     return figures
+
+
+def joined_even_odd(records):
+    """even_odd_records over the edges of several runs on the same time base."""
+    times, direction, bits = (np.concatenate(parts) for parts in zip(*records))
+    return measure.even_odd_records(times, direction, bits, UI)
 
 
 def lane_chunk(header, netlist, vdd, codes, word_edges, stop, chunk_dir, main, post):
@@ -307,8 +320,11 @@ def measure_chunk(chunk_dir, vdd, word_edges, main):
     far = waves["rxp"] - waves["rxn"]
     near = waves["txp"] - waves["txn"]
     eye = measure.eye(time[window], far[window], UI, start, main.reshape(-1), max_latency=60)
-    even_ui, odd_ui = measure.even_odd(time[window], near[window], UI)
-    crossings, _ = measure.crossings(time[window], near[window])
+    # Even/odd UI at the final 2:1 output, where the rebuilt clock sets each boundary. The predrivers and
+    # slices treat every bit alike and add no even/odd term, while the pad crossings carry about 15 ps rms
+    # of pattern jitter from the channel; the pad figure is printed beside it for comparison.
+    # Runs share one time base and one clock, so their edges are joined before the classes are named.
+    mux = waves["main_p"] - waves["main_n"]
     energy_bits = int((time[-1] - start) / UI) - 1
     energy = energy_bits * measure.energy_per_bit(time, -waves["supply"], vdd, start, start + energy_bits * UI,
                                                   energy_bits)
@@ -318,9 +334,9 @@ def measure_chunk(chunk_dir, vdd, word_edges, main):
         "height": eye["height"],
         "width_ui": eye["width_ui"],
         "latency": eye["latency"],
-        "even_ui": even_ui,
-        "odd_ui": odd_ui,
-        "crossings": crossings.size,
+        "mux_edges": measure.edge_records(time[window], mux[window], UI),
+        "pad_edges": measure.edge_records(time[window], near[window], UI),
+        "clock_halves": measure.clock_halves(time, waves["ck1g"], waves["ck1g_b"], vdd / 2, start),
         "energy": energy,
         "energy_bits": energy_bits,
         "margin": measure.retime_margin(time, [waves["even"], waves["odd"]], waves["ck1g"], vdd, start),

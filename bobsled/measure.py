@@ -33,31 +33,84 @@ def boundary_phase(times, ui):
     return float(np.mod(np.angle(np.mean(np.exp(1j * angle))) * ui / (2 * np.pi), ui))
 
 
-def even_odd(time, value, ui, level=0.0):
-    """Mean even UI and mean odd UI from the crossings of a half-rate-serialised NRZ waveform.
-
-    Each crossing is placed on the bit-boundary grid; boundaries alternate between even and odd. The
-    offset of each class is the mean of its rising-edge and falling-edge offsets, so a rise/fall skew
-    common to both classes drops out.
-    """
+def edge_records(time, value, ui, level=0.0, history=2):
+    """Crossings of an NRZ waveform with what even_odd needs of each: time, direction (+1 or -1) and the
+    `history` bits before the two that make the edge, read from the waveform at mid-bit. Crossings whose
+    history starts before the waveform are left out."""
+    time, value = _check_waveform(time, value)
     times, direction = crossings(time, value, level)
     if times.size < 8:
         raise ValueError("too few crossings for an even/odd measurement")
     phase = boundary_phase(times, ui)
     slot = np.round((times - phase) / ui).astype(int)
+    # bit s lies between boundary s and boundary s + 1; the edge at s follows bits s-2 ... s-1-history
+    lags = np.arange(2, 2 + history)
+    centres = phase + (slot[:, None] - lags[None, :] + 0.5) * ui
+    inside = np.all((centres >= time[0]) & (centres <= time[-1]), axis=1)
+    bits = (np.interp(centres, time, value) > level).astype(np.int8)
+    return times[inside], direction[inside], bits[inside]
+
+
+def even_odd_records(times, direction, bits, ui):
+    """Mean even UI and mean odd UI from edge records on one time base (several runs may be joined).
+
+    Each crossing is placed on the bit-boundary grid; boundaries alternate between even and odd. A
+    crossing's time also depends on the bits before it (de-emphasis, reflections, ISI), and a short
+    pattern need not hold each history equally often at both classes. So crossings are grouped by
+    direction and history; the odd-minus-even offset is taken inside each group that holds both classes
+    and averaged with weights n_even * n_odd / (n_even + n_odd). A rise/fall skew and a data-dependent
+    shift common to both classes drop out. Returns (even_ui, odd_ui, weight), weight being the sum of
+    group weights. Which class is called even follows the time base, so only the difference is a figure.
+    """
+    times = np.asarray(times, dtype=float)
+    direction = np.asarray(direction)
+    bits = np.asarray(bits)
+    if times.size < 8 or direction.shape != times.shape or bits.shape[:1] != times.shape:
+        raise ValueError("edge records need equal numbers of times, directions and histories, 8 or more")
+    phase = boundary_phase(times, ui)
+    slot = np.round((times - phase) / ui).astype(int)
     residual = times - phase - slot * ui
-    offsets = []
-    for parity in (0, 1):
-        means = []
-        for sense in (1, -1):
-            pick = (slot % 2 == parity) & (direction == sense)
-            if not np.any(pick):
-                raise ValueError("an edge direction is missing at one boundary class")
-            means.append(np.mean(residual[pick]))
-        offsets.append(np.mean(means))
-    even_ui = ui + offsets[1] - offsets[0]
-    odd_ui = ui + offsets[0] - offsets[1]
-    return even_ui, odd_ui
+    groups = {}
+    for index in range(times.size):
+        key = (int(direction[index]), tuple(int(b) for b in np.atleast_1d(bits[index])))
+        groups.setdefault(key, ([], []))[slot[index] % 2].append(residual[index])
+
+    total = 0.0
+    weight = 0.0
+    for even, odd in groups.values():
+        if even and odd:
+            w = len(even) * len(odd) / (len(even) + len(odd))
+            total += w * (np.mean(odd) - np.mean(even))
+            weight += w
+    if weight == 0:
+        raise ValueError("no edge history is seen at both boundary classes")
+    shift = total / weight
+    return ui + shift, ui - shift, weight
+
+
+def even_odd(time, value, ui, level=0.0, history=2):
+    """even_odd_records of one waveform: (even_ui, odd_ui, weight)."""
+    return even_odd_records(*edge_records(time, value, ui, level, history), ui)
+
+
+def clock_halves(time, clock, clock_b, level, start=0.0):
+    """Mean time from a rising edge of clock to the next rising edge of clock_b, and from there to the
+    next rising edge of clock, over whole periods after start. These are the two UIs that a pair of
+    rebuilt clocks sets, clock's UI first."""
+    edges, sense = crossings(time, clock, level)
+    rise = edges[(sense > 0) & (edges > start)]
+    edges_b, sense_b = crossings(time, clock_b, level)
+    rise_b = edges_b[(sense_b > 0) & (edges_b > start)]
+    if rise.size < 2:
+        raise ValueError("clock has fewer than two rising edges after the start")
+    first, second = [], []
+    for this, following in zip(rise[:-1], rise[1:]):
+        between = rise_b[(rise_b > this) & (rise_b < following)]
+        if between.size != 1:
+            raise ValueError("the two clocks do not alternate")
+        first.append(between[0] - this)
+        second.append(following - between[0])
+    return float(np.mean(first)), float(np.mean(second))
 
 
 def sample(time, value, times):

@@ -279,7 +279,7 @@ def analyse(wave, words, vdd, overlap):
         figures[f"{net}_rise_max_ps"] = float(np.max(rises)) * 1e12
         figures[f"{net}_fall_max_ps"] = float(np.max(falls)) * 1e12
     window = (time > start) & (time < time[-1])
-    even_ui, odd_ui = measure.even_odd(time[window], diff[window], UI)
+    even_ui, odd_ui, _ = measure.even_odd(time[window], diff[window], UI)
     figures["even_odd_ps"] = abs(even_ui - odd_ui) * 1e12
 
     # DELAY FROM THE RISING CLOCK TO THE OUTPUT CROSSING

@@ -62,6 +62,8 @@ def run(deck, workdir, name="deck", timeout_s=None):
         proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=log_file,
                               stderr=subprocess.STDOUT, text=True, timeout=timeout_s)
     log = log_path.read_text(errors="replace")
+    if proc.returncode < 0:
+        raise SimulationError(f"ngspice killed by signal {-proc.returncode} on {path} (signal 9: out of memory?)")
     if proc.returncode != 0:
         raise SimulationError(f"ngspice exit {proc.returncode} on {path}; see {name}.log")
     for line in log.splitlines():

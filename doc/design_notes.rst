@@ -114,14 +114,30 @@ Lane deck
   activity it sends down the channel set the cost. Replacing the channel's 128 short T lines by lumped LC
   sections was 1.3 times faster, but its pulse response missed the channel check (1.4% peak error against a 1%
   limit, 9.5 ps of peak time against 5 ps), so the channel keeps its T lines.
-- A single run of 288 bits took well over an hour of CPU at tt. The lane bench now cuts the PRBS into three runs
-  of 96 bits, simulated in parallel from the same start state, and sums their bit compares. The eye height and
-  width it reports are the smallest of the three runs.
+- A single run of 288 bits took well over an hour of CPU at tt. The lane bench cut the PRBS into three runs
+  of 96 bits, simulated in parallel from the same start state, and summed their bit compares. The eye height and
+  width it reports are the smallest of the runs.
 - The 288-bit run at tt took 9314 CPU seconds of ngspice for three runs of 70 ns, about 22 CPU seconds per bit
-  simulated, in 55 minutes of wall time. CI runs it at three corners at once.
-- The even/odd figure from near-end crossings moves by about ±30 ps between runs of 96 bits, because the
-  crossings carry the pattern's reflections from the channel. The mean over 335 crossings was 2.3 ps at tt,
-  but a short run at ss read 86 ps. The measurement needs a longer run or a clock-side figure before the
-  even/odd row can be trusted.
+  simulated, in 55 minutes of wall time.
+- The first whole CI run failed after an hour, on a spec check that the end of its log does not name. Each
+  ngspice process of the lane deck holds about 2.8 GB: every kit MOS instance expands the 48 binned models of
+  its subcircuit, about 0.8 MB an instance (1000 kit inverters alone took 1.6 GB). Signoff runs the three
+  corners at once, so nine lane decks ran together and needed 25 GB of this machine's 23 GB. A rerun of the
+  lane bench here at ss, ff and tt side by side, nine decks again, had the kernel kill one ff deck for lack of
+  memory (its log in ``dmesg``), the likely cause. The bench now cuts the PRBS into two runs of 128 bits (256
+  in all, two PRBS7 periods), so six decks run at once, and a deck killed by a signal is reported as such.
+- The even/odd figure from near-end crossings moved by about ±30 ps between runs of 96 bits, and a short run
+  at ss read 86 ps. In the three 96-bit runs at ss the pad crossings sat 14 to 16 ps rms about their grid, and
+  the three runs gave -25, +12 and -1 ps. Comparing even and odd crossings only within groups of the same
+  direction and the same earlier bits did not bring the runs together, nor did a least-squares fit of each
+  crossing on its ten earlier bits (8 to 12 ps rms left): the pad crossings carry the channel's reflections
+  from further back. The clock was not the cause: ``ck1g`` held its period and high time within 0.5 ps in all
+  three runs, and the clock path alone at ss with the calibrated code (4/82) gave ``ck1g`` and ``ck1g_b``
+  halves of 499.6 and 500.4 ps. The even/odd figure is now taken at the final 2:1 output (``main_p`` less
+  ``main_n``), where the rebuilt clock sets each boundary; the predrivers and slices treat every bit alike
+  and add no even/odd term. The pad figure is printed beside it (``even_odd_pads_ps``), as are the halves of
+  ``ck1g`` and ``ck1g_b`` (``clock_even_odd_ps``). Crossings of all runs are put on one grid before the
+  classes are named; measured apart, a run whose boundaries sit at the grid's wrap point names the other
+  class even (a test in ``tests/test_lane.py`` holds this).
 - The energy window of a run could end a few femtoseconds past its last saved point, which stopped the bench.
   The window now ends one bit before the last point.

@@ -7,8 +7,9 @@ from bobsled.prbs import prbs7, post_stream, words
 UI = 500e-12
 
 
-def nrz(bits, amplitude=0.2, rise=60e-12, even_shift=0.0, odd_shift=0.0, rise_skew=0.0, delay=1e-9, dt=1e-12):
-    """Linear-edge NRZ wave; boundary k sits at delay + k*UI plus its class shift."""
+def nrz(bits, amplitude=0.2, rise=60e-12, even_shift=0.0, odd_shift=0.0, rise_skew=0.0, run_shift=0.0, delay=1e-9,
+        dt=1e-12):
+    """Linear-edge NRZ wave; boundary k sits at delay + k*UI plus its class shift, plus run_shift after a run."""
     time = np.arange(0, delay + (len(bits) + 2) * UI, dt)
     value = np.full(time.shape, -amplitude if bits[0] == 0 else amplitude)
     for k in range(1, len(bits)):
@@ -16,6 +17,7 @@ def nrz(bits, amplitude=0.2, rise=60e-12, even_shift=0.0, odd_shift=0.0, rise_sk
             continue
         centre = delay + k * UI + (even_shift if k % 2 == 0 else odd_shift)
         centre += rise_skew if bits[k] else 0.0
+        centre += run_shift if k >= 2 and bits[k - 2] == bits[k - 1] else 0.0
         level = amplitude if bits[k] else -amplitude
         ramp = np.clip((time - centre) / rise + 0.5, 0, 1)
         after = time >= centre - rise / 2
@@ -55,29 +57,66 @@ def test_crossings_direction_and_time():
 @pytest.mark.parametrize("even, odd", [(3e-12, 0.0), (0.0, 3e-12)])
 def test_even_odd_known_split(even, odd):
     time, value = nrz(prbs7(200), even_shift=even, odd_shift=odd)
-    even_ui, odd_ui = measure.even_odd(time, value, UI)
+    even_ui, odd_ui = measure.even_odd(time, value, UI)[:2]
     assert abs(even_ui - odd_ui) == pytest.approx(6e-12, abs=0.3e-12)
     assert even_ui + odd_ui == pytest.approx(2 * UI, abs=0.1e-12)
 
 
 def test_even_odd_sign_follows_shift():
     time, value = nrz(prbs7(200), even_shift=4e-12)
-    first = measure.even_odd(time, value, UI)
+    first = measure.even_odd(time, value, UI)[:2]
     time, value = nrz(prbs7(200), odd_shift=4e-12)
-    second = measure.even_odd(time, value, UI)
+    second = measure.even_odd(time, value, UI)[:2]
     assert (first[0] - first[1]) * (second[0] - second[1]) < 0
 
 
 def test_even_odd_ignores_rise_fall_skew():
     time, value = nrz(prbs7(200), rise_skew=8e-12)
-    even_ui, odd_ui = measure.even_odd(time, value, UI)
+    even_ui, odd_ui = measure.even_odd(time, value, UI)[:2]
     assert abs(even_ui - odd_ui) < 0.3e-12
+
+
+def test_even_odd_ignores_history_shift_that_classes_hold_unequally():
+    # 80 bits in which runs end at even boundaries 15 times and at odd ones 5 times
+    bits = prbs7(80)
+    runs = [k for k in range(2, 80) if bits[k] != bits[k - 1] and bits[k - 2] == bits[k - 1]]
+    assert sum(k % 2 == 0 for k in runs) != sum(k % 2 == 1 for k in runs)
+    time, value = nrz(bits, run_shift=20e-12)
+    even_ui, odd_ui = measure.even_odd(time, value, UI)[:2]
+    assert abs(even_ui - odd_ui) < 0.3e-12
+    time, value = nrz(bits, run_shift=20e-12, even_shift=5e-12)
+    even_ui, odd_ui = measure.even_odd(time, value, UI)[:2]
+    assert odd_ui - even_ui == pytest.approx(10e-12, abs=0.3e-12)
 
 
 def test_even_odd_rejects_flat_input():
     time = np.linspace(0, 1e-8, 1000)
     with pytest.raises(ValueError):
         measure.even_odd(time, np.zeros_like(time), UI)
+
+
+def clock_wave(period, high, delay, stop=20e-9, dt=1e-12, edge=20e-12):
+    """1.8 V clock: rises at delay + k*period and stays high for `high`, linear edges."""
+    time = np.arange(0, stop, dt)
+    phase = np.mod(time - delay, period)
+    value = np.clip(np.minimum(phase, high - phase) / edge + 0.5, 0, 1) * 1.8
+    return time, value
+
+
+@pytest.mark.parametrize("late", [520e-12, 480e-12])
+def test_clock_halves_known_split_in_both_orders(late):
+    time, clock = clock_wave(1e-9, 500e-12, 0.1e-9)
+    _, clock_b = clock_wave(1e-9, 500e-12, 0.1e-9 + late)
+    first, second = measure.clock_halves(time, clock, clock_b, 0.9, start=1e-9)
+    assert first == pytest.approx(late, abs=0.5e-12)
+    assert second == pytest.approx(1e-9 - late, abs=0.5e-12)
+
+
+def test_clock_halves_rejects_clocks_that_do_not_alternate():
+    time, clock = clock_wave(1e-9, 500e-12, 0.1e-9)
+    _, clock_b = clock_wave(0.5e-9, 250e-12, 0.2e-9)
+    with pytest.raises(ValueError):
+        measure.clock_halves(time, clock, clock_b, 0.9)
 
 
 def test_eye_known_height_width_and_latency():

@@ -20,30 +20,42 @@ later, so the duty error of the bench clock (45/55) never reaches the output UI.
 
 ## Results
 
-Every figure below is from schematic simulations (no layout is drawn yet), at the typical corner (tt,
-1.8 V, 27 C) unless the row says otherwise. The lane figures come from the `lane` bench flow
-(`bobsled/lane.py`) run on this machine on 2026-12-20: the delay-line code, the trim codes and the preset are
-computed from block measurements at that corner, then the whole transistor lane carries PRBS7 from the capture
-flops through the driver, pads and channel to the far-end pads. CI reruns the bench at tt, ss and ff and
-prints its own figures, which `signoff` judges.
+Every figure below is from schematic simulations (no layout is drawn yet). The lane figures come from the
+`lane` bench run by `signoff sim signoff/lane.toml lane --corner C` at each corner on this machine on
+2026-12-20, with the code of the commit that adds this table: the delay-line code, the trim codes and the preset
+are computed from block measurements at that corner, then the whole transistor lane carries PRBS7 from the
+capture flops through the driver, pads and channel to the far-end pads, in two runs of 128 bits from the same
+start state. CI reruns the same bench at every corner and prints its own figures, which `signoff` judges.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| PRBS7 bits compared at the far-end pads | 256 | 256 | 256 | 254 or more |
+| Bit errors among them | 0 | 0 | 0 | 0 |
+| Far-end eye height (smaller run) | 690 mVppd | 639 mVppd | 784 mVppd | 250 at ss |
+| Far-end eye width (smaller run) | 0.838 UI | 0.832 UI | 0.868 UI | 0.6 at ss |
+| Even/odd UI difference at the final 2:1 output | 3.6 ps | 3.0 ps | 2.7 ps | 10 ps |
+| Even/odd UI difference at the near-end pads | 3.4 ps | 4.4 ps | 0.1 ps | (for comparison) |
+| Halves of `ck1g` and `ck1g_b`, difference | 1.0 ps | 0.6 ps | 1.3 ps | |
+| Energy, calibration idle, all lane supply current | 15.5 pJ/bit | 14.5 pJ/bit | 16.8 pJ/bit | 35 at tt |
+| Least time from a 4:2 change to a `ck1g` edge | 162 ps | 61 ps | 229 ps | |
+| Delay-line code (coarse/fine), its half-period error | 6/66, 0.19 ps | 4/82, 0.92 ps | 8/74, 0.12 ps | |
+| Trim codes (pull-up/pull-down) | 7/7 | 11/13 | 3/2 | |
+| Post-cursor slices chosen | 1 | 1 | 1 | |
+| ngspice CPU per simulated bit | 16.3 s | 17.1 s | 16.5 s | |
+
+The even/odd row is taken at the final 2:1 output, where the rebuilt clock sets each boundary; the pad
+crossings carry about 15 ps rms of jitter from the channel's reflections, which leaves a few ps of pattern
+noise in 256 bits (see *Design notes*, lane deck). The delay-line figures of the `dline` bench, at the corner
+that each row of the specification names:
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| PRBS7 bit errors at the far-end pads, tt | 0 of 288 bits compared | 0 errors, 254 bits or more | lane flow, three runs of 96 bits |
-| Far-end eye height, tt | 717 mVppd | (250 at ss) | same run, smallest of the three |
-| Far-end eye width, tt | 0.856 UI | (0.6 at ss) | same run, smallest of the three |
-| Even/odd UI difference, tt | 2.3 ps | 10 ps | same run, near-end crossings (pattern spread ±30 ps between runs) |
-| Energy, tt, calibration idle | 15.5 pJ/bit | 35 pJ/bit | same run, all lane supply current |
-| Least 4:2 change to ck1g time | 162 ps | | same run |
-| Trained codes, tt | coarse 6, fine 66; trim 7 and 7; 1 post slice | | `dline` bench at tt, driver sweep, channel pulse response |
-| Short runs at ss and ff (24 bits each) | 0 errors; eye 787 and 916 mV | | lane flow with one run of 24 bits |
 | Delay-line span at ff | 1728 ps | 1200 ps or more | `dline` bench |
 | Largest fine step at ss | 1.31 ps | 4 ps | `dline` bench |
 | Fine range at ss | 1.58 coarse steps | 1 or more | `dline` bench |
 | Channel loss at 1 GHz | 7.00 dB | 7.0 dB | `bobsled/channel_spice.py --check` |
 
-The 288-bit run used the delay-line code 6/62 from an earlier calibration at tt, where the bench flow now
-computes 6/66, so its even/odd figure is indicative only. ![Far-end eye at tt](doc/plots/eye_tt.png)
+![Far-end eye at tt, first run of 128 bits](doc/plots/eye_tt.png)
 
 A few hundred bits prove no low error rate: the counts above are the bits simulated and compared, and ngspice's
 devices carry no noise in a transient. Rows of the specification that are not built or not met yet are listed,
@@ -84,6 +96,8 @@ make test
 ```
 
 It runs the unit tests (`pytest`), prints `signoff/pending`, and runs `signoff run signoff/lane.toml` whole.
+The whole of it takes about an hour, most of it the lane bench: two transistor decks of 88 ns at each of three
+corners, six at once, each holding about 2.8 GB.
 While designing, `signoff sim signoff/lane.toml lane --corner tt` runs one bench at one corner.
 `make tables` regenerates the device tables and `make plots` the plots in `doc/plots/`.
 
