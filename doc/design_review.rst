@@ -34,7 +34,8 @@ First review
      - Budget restated as UI difference. 7-bit fine bank with a step of at most 1.5 ps at ss, midpoint
        searches, both PD positions averaged, rebuilt clock carried on the rising edges of Q and QB.
      - ``dline`` bench (``fine_step_ps``, ``fine_cover``), ``tests/test_calib.py`` (averaging cancels a
-       PD offset), ``lane`` bench ``even_odd_ps`` (met at tt only so far, the other corners pending).
+       PD offset), ``lane`` bench ``even_odd_ps`` at the final 2:1 output (3.6, 3.0 and 2.7 ps at tt, ss
+       and ff with identical coarse cells; cell mismatch is the second review's case 3, still open).
    * - 3
      - The pull-down replica on the ``zq`` node can never reach VDD/3, and a one-sided search stacks the
        pull-up's error onto the pull-down (55.05 ohm at ff).
