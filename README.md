@@ -25,7 +25,9 @@ Every figure below is from schematic simulations (no layout is drawn yet). The l
 2026-12-20, with the code of the commit that adds this table: the delay-line code, the trim codes and the preset
 are computed from block measurements at that corner, then the whole transistor lane carries PRBS7 from the
 capture flops through the driver, pads and channel to the far-end pads, in two runs of 128 bits from the same
-start state. CI reruns the same bench at every corner and prints its own figures, which `signoff` judges.
+start state. CI reruns the same bench at every corner and prints its own figures, which `signoff` judges; the
+whole `.ci/run` of that commit, on a clean clone with an empty HOME, printed the same figures and ended
+`SIGNOFF OPEN` (every failing row on the pending list) in 50 minutes.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -96,7 +98,7 @@ make test
 ```
 
 It runs the unit tests (`pytest`), prints `signoff/pending`, and runs `signoff run signoff/lane.toml` whole.
-The whole of it takes about an hour, most of it the lane bench: two transistor decks of 88 ns at each of three
+The whole of it took 50 minutes here, most of it the lane bench: two transistor decks of 88 ns at each of three
 corners, six at once, each holding about 2.8 GB.
 While designing, `signoff sim signoff/lane.toml lane --corner tt` runs one bench at one corner.
 `make tables` regenerates the device tables and `make plots` the plots in `doc/plots/`.
