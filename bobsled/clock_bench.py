@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from bobsled import measure, spice
+from bobsled.measure import edge_delays, edges
 
 PERIOD = 1e-9
 EDGE = 30e-12
@@ -46,32 +47,6 @@ def pulse(low, high, first_rise, high_time):
 
 
 # MEASUREMENTS
-def edges(time, value, level, sense):
-    """Crossing times of level in one direction (+1 rising, -1 falling)."""
-    if sense not in (1, -1):
-        raise ValueError("sense must be +1 or -1")
-    times, direction = measure.crossings(time, value, level)
-    return times[direction == sense]
-
-
-def edge_delays(trigger, target):
-    """Delay from each trigger edge to the one target edge that follows it before the next trigger.
-
-    Targets before the first trigger are start-up and are ignored. An interval between triggers with no
-    target or with more than one is an error, so a dead or glitching output cannot pass.
-    """
-    trigger = np.sort(np.asarray(trigger, dtype=float))
-    target = np.sort(np.asarray(target, dtype=float))
-    if trigger.size < 2:
-        raise ValueError("need two or more trigger edges")
-    target = target[target >= trigger[0]]
-    slot = np.searchsorted(trigger, target, side="right") - 1
-    counts = np.bincount(slot, minlength=trigger.size)
-    if np.any(counts[:-1] != 1) or counts[-1] > 1:
-        raise ValueError("a trigger interval holds no target edge or more than one")
-    return target - trigger[slot]
-
-
 def high_low(time, value, level):
     """Mean high time and mean low time, over whole pulses only."""
     rising = edges(time, value, level, 1)

@@ -93,24 +93,48 @@ def even_odd(time, value, ui, level=0.0, history=2):
     return even_odd_records(*edge_records(time, value, ui, level, history), ui)
 
 
+def edges(time, value, level, sense):
+    """Crossing times of level in one direction (+1 rising, -1 falling)."""
+    if sense not in (1, -1):
+        raise ValueError("sense must be +1 or -1")
+    times, direction = crossings(time, value, level)
+    return times[direction == sense]
+
+
+def edge_delays(trigger, target):
+    """Delay from each trigger edge to the one target edge that follows it before the next trigger.
+
+    Targets before the first trigger are start-up and are ignored. An interval between triggers with no
+    target or with more than one is an error, so a dead or glitching output cannot pass.
+    """
+    trigger = np.sort(np.asarray(trigger, dtype=float))
+    target = np.sort(np.asarray(target, dtype=float))
+    if trigger.size < 2:
+        raise ValueError("need two or more trigger edges")
+    target = target[target >= trigger[0]]
+    slot = np.searchsorted(trigger, target, side="right") - 1
+    counts = np.bincount(slot, minlength=trigger.size)
+    if np.any(counts[:-1] != 1) or counts[-1] > 1:
+        raise ValueError("a trigger interval holds no target edge or more than one")
+    return target - trigger[slot]
+
+
 def clock_halves(time, clock, clock_b, level, start=0.0):
     """Mean time from a rising edge of clock to the next rising edge of clock_b, and from there to the
     next rising edge of clock, over whole periods after start. These are the two UIs that a pair of
     rebuilt clocks sets, clock's UI first."""
-    edges, sense = crossings(time, clock, level)
-    rise = edges[(sense > 0) & (edges > start)]
-    edges_b, sense_b = crossings(time, clock_b, level)
-    rise_b = edges_b[(sense_b > 0) & (edges_b > start)]
+    rise = edges(time, clock, level, 1)
+    rise = rise[rise > start]
     if rise.size < 2:
         raise ValueError("clock has fewer than two rising edges after the start")
-    first, second = [], []
-    for this, following in zip(rise[:-1], rise[1:]):
-        between = rise_b[(rise_b > this) & (rise_b < following)]
-        if between.size != 1:
-            raise ValueError("the two clocks do not alternate")
-        first.append(between[0] - this)
-        second.append(following - between[0])
-    return float(np.mean(first)), float(np.mean(second))
+    rise_b = edges(time, clock_b, level, 1)
+    rise_b = rise_b[(rise_b > start) & (rise_b < rise[-1])]
+    try:
+        # rise_b ends before the last rising edge, so there is one delay per whole period
+        first = edge_delays(rise, rise_b)
+    except ValueError:
+        raise ValueError("the two clocks do not alternate") from None
+    return float(np.mean(first)), float(np.mean(np.diff(rise) - first))
 
 
 def sample(time, value, times):
