@@ -16,10 +16,10 @@ pending:
 	@cat signoff/pending
 
 tables:
-	$(PYTHON) -m bobsled.tables --out tables
+	$(PYTHON) -m benches.tables --out tables
 
 plots:
-	$(PYTHON) -m bobsled.plots $(if $(EYE),--eye $(EYE))
+	$(PYTHON) -m benches.plots $(if $(EYE),--eye $(EYE))
 
 clean:
 	rm -rf build

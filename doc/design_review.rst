@@ -73,7 +73,7 @@ First review
      - low
      - Each switch carries at most 15% of its leg, one step is at most 5% of the slice, range at least
        1.7:1.
-     - Driver sweep in ``bobsled/driver.py`` (``tests/test_driver.py``); the ``lane`` bench prints the
+     - Driver sweep in ``benches/driver.py`` (``tests/test_driver.py``); the ``lane`` bench prints the
        chosen codes. The codes over mismatch come with the ``zcal`` bench.
    * - 9
      - On repeated bits the post slices oppose the main slices, so the driver draws 23.4 mW at the

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bobsled import clock_bench
+from benches import clock_bench
 
 VDD = 1.8
 DT = 0.5e-12

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bobsled import dline
+from benches import dline
 
 
 def test_coarse_levels_are_a_thermometer():

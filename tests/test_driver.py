@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bobsled import driver, spice
+from benches import driver, spice
 
 
 def falling(first, step=0.1):

@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from bobsled import lane
 from bobsled.prbs import prbs7, words
+from benches import lane
 
 UI = lane.UI
 VDD = 1.8

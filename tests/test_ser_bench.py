@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bobsled import ser_bench, spice
+from benches import ser_bench, spice
 
 VDD = 1.8
 

@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bobsled import tables
-from bobsled.spice import SimulationError
+from benches import tables
+from benches.spice import SimulationError
 
 CASES = Path(__file__).parent / "cases" / "tables"
 

@@ -8,8 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from bobsled import measure, spice
+from bobsled import measure
 from bobsled.prbs import post_stream, prbs7, words
+from benches import spice
 
 UI = 500e-12
 PERIOD = 2 * UI
@@ -186,7 +187,8 @@ def rising_edges(time, value, vdd):
 # TRAINED CODES
 def delay_codes(header, netlist, run_dir, vdd):
     """Delay-line code from the plan's calibration arithmetic over this corner's block measurements."""
-    from bobsled import calib, dline
+    from bobsled import calib
+    from benches import dline
 
     found = dline.measure_line(header, netlist, Path(run_dir) / "dline", vdd)
     result = calib.calibrate(found.delays())
@@ -206,7 +208,7 @@ def delay_codes(header, netlist, run_dir, vdd):
 
 
 def trim_codes(header, netlist, run_dir, vdd):
-    from bobsled import driver
+    from benches import driver
 
     sweep = driver.impedance_sweep(header, netlist, Path(run_dir) / "trim", vdd)
     pull_up, pull_down = driver.choose_codes(sweep["pull_up"], sweep["pull_down"])

@@ -6,7 +6,8 @@ from pathlib import Path
 import matplotlib
 import numpy as np
 
-from bobsled import channel, channel_spice
+from bobsled import channel
+from benches import channel_spice
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
@@ -55,7 +56,8 @@ def plot_channel_loss(path, workdir=None):
 
 def plot_eye(wave_path, path, ui=500e-12, title="far-end eye, tt, schematic"):
     """Far-end differential eye folded over two UI, from the lane bench's saved waveforms."""
-    from bobsled import lane, measure
+    from bobsled import measure
+    from benches import lane
 
     waves = lane.read_waves(wave_path, [name for name, _ in lane.PROBES])
     time = waves["time"]

@@ -7,8 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from bobsled import measure, spice
+from bobsled import measure
 from bobsled.prbs import WORD_BITS, prbs7
+from benches import spice
 
 UI = 500e-12
 PERIOD = 2 * UI

@@ -9,8 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from bobsled import calib, measure, spice
-from bobsled.spice import ROOT, SimulationError
+from bobsled import calib, measure
+from benches import spice
+from benches.spice import ROOT, SimulationError
 
 # LINE CODES
 COARSE_LINES = 31
@@ -539,7 +540,7 @@ def main(argv=None):
             workdir = Path(os.environ["SIGNOFF_DIR"])
             vdd = float(os.environ["SIGNOFF_VDD"])
         else:
-            raise MeasurementError("usage: python3 -m bobsled.dline [--corner tt|ss|ff]")
+            raise MeasurementError("usage: python3 -m benches.dline [--corner tt|ss|ff]")
         found = figures(measure_line(header, netlist, workdir, vdd))
     except (SimulationError, MeasurementError, calib.CalibrationError, KeyError, OSError, ValueError) as error:
         print(f"dline bench failed: {error}", file=sys.stderr)

@@ -7,8 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from bobsled import measure, spice
+from bobsled import measure
 from bobsled.prbs import post_stream, prbs7
+from benches import spice
 
 CELLS = ("predrv", "drv_ctrl", "drv_slice", "pad_esd")
 ASSEMBLIES = ("drv_side", "driver")

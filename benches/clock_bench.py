@@ -6,8 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from bobsled import measure, spice
+from bobsled import measure
 from bobsled.measure import edge_delays, edges
+from benches import spice
 
 PERIOD = 1e-9
 EDGE = 30e-12

@@ -1,0 +1,1 @@
+"""ngspice benches of bobsled-lane: decks, block measurements and the whole transistor lane."""
