@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bobsled import channel
+from bobsled import channel, measure
 from benches.spice import ROOT, SimulationError, run
 
 DECK = ROOT / "benches" / "channel.sp"
@@ -17,7 +17,7 @@ FIT_LOW = 10e6  # Hz
 FIT_HIGH = 10e9  # Hz
 POLES_PER_DECADE = 2
 POLE_MARGIN = 3
-SEGMENTS = {"package": 12, "board": 20}
+SEGMENTS = {"package": 8, "board": 32}
 
 PULSE_WIDTH = 500e-12
 PULSE_EDGE = 30e-12
@@ -184,31 +184,30 @@ def _value(number):
     return f"{number:.6g}"
 
 
-def _cell_subckt(fit):
-    name = f"channel_{fit.section.name}_cell"
+def _lump_subckt(fit):
+    """Series skin branches and shunt dielectric branches of one segment, with no line."""
+    name = f"channel_{fit.section.name}_loss"
     piece = fit.section.length / fit.segments
-    half_delay = fit.delay / fit.segments / 2
     lines = [f".subckt {name} a b vss"]
-    lines.append(f"tin a vss s0 vss z0={_value(fit.z0)} td={_value(half_delay)} rel=10")
-
-    lines.append(f"rdc s0 s1 {_value(fit.section.r_dc * piece)}")
+    count = len(fit.series_r)
+    nodes = ["a"] + [f"s{index + 1}" for index in range(count)] + ["b"]
+    lines.append(f"rdc {nodes[0]} {nodes[1]} {_value(fit.section.r_dc * piece)}")
     for index, (pole, resistance) in enumerate(zip(fit.series_poles, fit.series_r)):
         r = resistance * piece
-        lines.append(f"rs{index} s{index + 1} s{index + 2} {_value(r)}")
-        lines.append(f"ls{index} s{index + 1} s{index + 2} {_value(r / (2 * np.pi * pole))}")
-    inner = f"s{len(fit.series_r) + 1}"
+        lines.append(f"rs{index} {nodes[index + 1]} {nodes[index + 2]} {_value(r)}")
+        lines.append(f"ls{index} {nodes[index + 1]} {nodes[index + 2]} {_value(r / (2 * np.pi * pole))}")
 
     for index, (pole, capacitance) in enumerate(zip(fit.shunt_poles, fit.shunt_c)):
         c = capacitance * piece
-        lines.append(f"rg{index} {inner} g{index} {_value(1 / (2 * np.pi * pole * c))}")
+        lines.append(f"rg{index} b g{index} {_value(1 / (2 * np.pi * pole * c))}")
         lines.append(f"cg{index} g{index} vss {_value(c)}")
-
-    lines.append(f"tout {inner} vss b vss z0={_value(fit.z0)} td={_value(half_delay)} rel=10")
     lines.append(f".ends {name}")
     return "\n".join(lines)
 
 
 def netlist(fits):
+    """Each segment is half a line, a loss lump and half a line. Back-to-back halves of one section are
+    drawn as one line, because a line shorter than the lane's time step holds the step down."""
     sections = ", ".join(
         f"{fit.section.name} {fit.section.z0:g} ohm {fit.section.length * 1e3:g} mm" for fit in fits
     )
@@ -218,17 +217,24 @@ def netlist(fits):
         "",
     ]
     for fit in fits:
-        lines += [_cell_subckt(fit), ""]
+        lines += [_lump_subckt(fit), ""]
     lines.append(".subckt channel in out vss")
     node = "in"
-    count = sum(fit.segments for fit in fits)
-    index = 0
-    for fit in fits:
-        for _ in range(fit.segments):
-            index += 1
-            following = "out" if index == count else f"n{index}"
-            lines.append(f"x{fit.section.name}{index} {node} {following} vss channel_{fit.section.name}_cell")
+    count = 0
+    for number, fit in enumerate(fits):
+        segment = fit.delay / fit.segments
+        for index in range(fit.segments):
+            count += 1
+            delay = segment / 2 if index == 0 else segment
+            lines.append(f"t{fit.section.name}{index} {node} vss l{count} vss z0={_value(fit.z0)} "
+                         f"td={_value(delay)} rel=10")
+            following = f"n{count}"
+            lines.append(f"x{fit.section.name}{index} l{count} {following} vss channel_{fit.section.name}_loss")
             node = following
+        last = "out" if number == len(fits) - 1 else f"j{number}"
+        lines.append(f"t{fit.section.name}_end {node} vss {last} vss z0={_value(fit.z0)} "
+                     f"td={_value(segment / 2)} rel=10")
+        node = last
     lines += [".ends channel", ""]
     return "\n".join(lines)
 
@@ -290,6 +296,118 @@ wrdata tran.txt v(pb)
 .endc
 .end
 """
+
+
+NEAR_WIDTH = 2e-9
+NEAR_START = 1e-9
+NEAR_STOP = 6e-9
+LANE_STEP = 10e-12  # the lane deck's .tran step, which is also its largest time step
+
+
+def _near_deck(channel_path):
+    """The lane's differential pads behind an ideal 50 ohm source, at the lane deck's solver settings."""
+    z = channel.REFERENCE_IMPEDANCE
+    pad = channel.PAD_CAPACITANCE
+    flat = NEAR_WIDTH - PULSE_EDGE
+    source = f"pulse(0 {{level}} {NEAR_START:g} {PULSE_EDGE:g} {PULSE_EDGE:g} {flat:g} 1)"
+    return f"""* Channel near end between the lane's pads, lane solver settings
+.include {channel_path}
+.options klu bypass=1
+
+vnp sp 0 {source.format(level=0.5)}
+vnn sn 0 {source.format(level=-0.5)}
+rnp sp nearp {z:g}
+rnn sn nearn {z:g}
+cnp nearp 0 {pad:g}
+cnn nearn 0 {pad:g}
+xnp nearp farp 0 channel
+xnn nearn farn 0 channel
+cfp farp 0 {pad:g}
+cfn farn 0 {pad:g}
+rfp farp tap {z:g}
+rfn farn tap {z:g}
+ctap tap 0 100p
+
+.control
+tran {LANE_STEP:g} {NEAR_STOP:g}
+wrdata near.txt v(nearp,nearn) v(farp,farn)
+.endc
+.end
+"""
+
+
+def near_end_model(time, sections=channel.SECTIONS, pad_capacitance=channel.PAD_CAPACITANCE):
+    """Differential near-end and far-end voltages for the near deck's source, from the equations.
+
+    V_near/V_s = Z_in/(Z_s + Z_in), Z_in = (A Z_l + B)/(C Z_l + D), with the pads in the ABCD; the far
+    end is channel.transfer. The 1 V differential source is taken per side as 0.5 V into the
+    single-ended half circuit and doubled.
+    """
+    step = 1e-12
+    count = 65536
+    f = np.fft.rfftfreq(count, step)
+    z = channel.REFERENCE_IMPEDANCE
+    m = channel.channel_abcd(f, sections, pad_capacitance)
+    a, b, c, d = m[:, 0, 0], m[:, 0, 1], m[:, 1, 0], m[:, 1, 1]
+    z_in = (a * z + b) / (c * z + d)
+    source = channel.pulse_spectrum(f, NEAR_WIDTH, PULSE_EDGE, 1.0, NEAR_START)
+    near = np.fft.irfft(source * z_in / (z + z_in) / step, count)
+    far = np.fft.irfft(source * channel.transfer(f, sections, pad_capacitance) / step, count)
+    grid = step * np.arange(count)
+    return np.interp(time, grid, near), np.interp(time, grid, far)
+
+
+EDGE_GUARD = 150e-12  # around each source edge, where the time step rather than the line sets the error
+
+
+def compare_near(time, near, far, sections=channel.SECTIONS):
+    """The ngspice near and far ends against the equations.
+
+    Away from the source's two edges the near end's departure from the model is ripple (mVpp). At the
+    edges it is read as time: each edge's crossing of half its step, less the model's (ps). The far end
+    is held as its largest departure (mV).
+    """
+    time = np.asarray(time, dtype=float)
+    near = np.asarray(near, dtype=float)
+    far = np.asarray(far, dtype=float)
+    if time.ndim != 1 or time.size < 100 or near.shape != time.shape or far.shape != time.shape:
+        raise SimulationError("the near-end transient holds too few points or unequal columns")
+    if not (np.all(np.isfinite(near)) and np.all(np.isfinite(far))) or np.any(np.diff(time) <= 0):
+        raise SimulationError("the near-end transient is garbled")
+    model_near, model_far = near_end_model(time, sections)
+    edges = np.array([NEAR_START, NEAR_START + NEAR_WIDTH]) + PULSE_EDGE / 2
+    quiet = (time >= NEAR_START) & np.all(np.abs(time[:, None] - edges[None, :]) > EDGE_GUARD, axis=1)
+    if quiet.sum() < 50:
+        raise SimulationError("the near-end transient does not cover the pulse")
+    ripple = near[quiet] - model_near[quiet]
+
+    shifts = []
+    for edge in edges:
+        window = np.abs(time - edge) <= EDGE_GUARD
+        level = 0.5 * (model_near[window].max() + model_near[window].min())
+        spice_times, _ = measure.crossings(time[window], near[window], level)
+        model_times, _ = measure.crossings(time[window], model_near[window], level)
+        if spice_times.size != 1 or model_times.size != 1:
+            raise SimulationError("a near-end edge does not cross its mid level exactly once")
+        shifts.append(spice_times[0] - model_times[0])
+    return {
+        "near_ripple_mvpp": float(1e3 * (ripple.max() - ripple.min())),
+        "near_edge_error_ps": float(1e12 * max(shifts, key=abs)),
+        "far_max_error_mv": float(1e3 * np.abs(far[time >= NEAR_START] - model_far[time >= NEAR_START]).max()),
+    }
+
+
+def simulate_near(workdir=RUN_DIR / "near", deck=DECK):
+    """Run the near-end deck; return time, differential near end and far end."""
+    deck = Path(deck).resolve()
+    if not deck.exists():
+        raise SimulationError(f"{deck} is missing")
+    workdir = Path(workdir)
+    (workdir / "near.txt").unlink(missing_ok=True)
+    run(_near_deck(deck), workdir, "channel_near")
+    data = _read_columns(workdir / "near.txt", 4)
+    keep = np.concatenate([[True], np.diff(data[:, 0]) > 0])
+    return data[keep, 0], data[keep, 1], data[keep, 3]
 
 
 def _read_columns(path, count):
@@ -401,6 +519,9 @@ LIMITS = {
     "pulse_max_error": (0, 0.01),
     "ac_cpu_s": (0, 30),
     "tran_cpu_s": (0, 30),
+    "near_ripple_mvpp": (0, 5),
+    "near_edge_error_ps": (-2, 2),
+    "far_max_error_mv": (0, 5),
 }
 
 
@@ -421,6 +542,7 @@ def check(workdir=RUN_DIR / "check"):
     if not DECK.exists() or DECK.read_text() != netlist(fit_channel()):
         raise SimulationError(f"{DECK} is missing or stale: run python3 -m benches.channel_spice --write")
     figures = compare(simulate(workdir))
+    figures.update(compare_near(*simulate_near(Path(workdir) / "near")))
     missed = failures(figures)
     if missed:
         raise SimulationError("channel check failed: " + "; ".join(missed))

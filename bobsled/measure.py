@@ -250,3 +250,49 @@ def retime_margin(time, data_nets, clock, vdd, start):
         before = rising[np.searchsorted(rising, changes) - 1]
         margin = min(margin, np.min(after - changes), np.min(changes - before))
     return float(margin)
+
+
+def pair_skew(time, true, complement, ui, start=0.0):
+    """Intra-pair skew of a single-ended pair, in seconds: each side's crossings of its own mid-swing level.
+
+    Each crossing of the true side is paired with the complement's crossing of the opposite direction
+    nearest to it, within half a UI. A differential reflection moves both crossings of a pair the same
+    way, so it drops out, while a side that moves late does not. Returns (worst, rising, falling): the
+    mean of t_true - t_complement over the true side's rising crossings and over its falling ones, and
+    the larger of the two in magnitude. A crossing with no partner is an error.
+    """
+    time, true = _check_waveform(time, true)
+    _, complement = _check_waveform(time, complement)
+    window = time >= start
+    if np.count_nonzero(window) < 3:
+        raise ValueError("the start time leaves no waveform")
+    time, true, complement = time[window], true[window], complement[window]
+    # mid-swing from each side's settled levels, so a duty change of one side does not move the other's level
+    true_times, true_sense = crossings(time, true, float(np.mean(np.percentile(true, [10, 90]))))
+    other_times, other_sense = crossings(time, complement, float(np.mean(np.percentile(complement, [10, 90]))))
+    if true_times.size < 2 or other_times.size < 2:
+        raise ValueError("the pair does not switch after the start time")
+
+    means = {}
+    for sense in (1, -1):
+        own = true_times[true_sense == sense]
+        partners = other_times[other_sense == -sense]
+        if own.size == 0 or partners.size == 0:
+            raise ValueError("the pair has no crossing of one direction")
+        nearest = partners[np.argmin(np.abs(own[:, None] - partners[None, :]), axis=1)]
+        if np.any(np.abs(own - nearest) > ui / 2):
+            raise ValueError("a crossing of one side has no partner on the other within half a UI")
+        means[sense] = float(np.mean(own - nearest))
+    worst = max(means.values(), key=abs)
+    return worst, means[1], means[-1]
+
+
+def common_mode_swing(time, true, complement, start=0.0):
+    """Peak-to-peak of (true + complement)/2 after start, in volts."""
+    time, true = _check_waveform(time, true)
+    _, complement = _check_waveform(time, complement)
+    window = time >= start
+    if np.count_nonzero(window) < 3:
+        raise ValueError("the start time leaves no waveform")
+    common = (true[window] + complement[window]) / 2
+    return float(common.max() - common.min())

@@ -163,14 +163,19 @@ def test_committed_deck_is_current():
 
 def test_deck_totals():
     text = channel_spice.DECK.read_text()
+    body = text.split(".subckt channel in out vss")[1].split(".ends channel")[0]
     for fit in channel_spice.fit_channel():
-        cell = text.split(f".subckt channel_{fit.section.name}_cell")[1].split(".ends")[0]
-        delays = [float(x) for x in re.findall(r"\btd=(\S+)", cell)]
-        resistance = float(re.search(r"^rdc \S+ \S+ (\S+)", cell, re.MULTILINE).group(1))
-        count = len(re.findall(rf"^x.* channel_{fit.section.name}_cell$", text, re.MULTILINE))
+        name = fit.section.name
+        lump = text.split(f".subckt channel_{name}_loss")[1].split(".ends")[0]
+        lines = re.findall(rf"^t{name}\S* .*$", body, re.MULTILINE)
+        delays = [float(re.search(r"\btd=(\S+)", line).group(1)) for line in lines]
+        resistance = float(re.search(r"^rdc \S+ \S+ (\S+)", lump, re.MULTILINE).group(1))
+        count = len(re.findall(rf"^x.* channel_{name}_loss$", body, re.MULTILINE))
         assert count == fit.segments
-        assert all("rel=10" in line for line in cell.splitlines() if line.startswith("t"))
-        assert sum(delays) * count == pytest.approx(fit.delay, rel=1e-5)
+        assert len(lines) == fit.segments + 1
+        assert all("rel=10" in line for line in lines)
+        assert sum(delays) == pytest.approx(fit.delay, rel=1e-5)
+        assert min(delays) == pytest.approx(fit.delay / fit.segments / 2, rel=1e-5)
         assert resistance * count == pytest.approx(fit.section.r_dc * fit.section.length, rel=1e-5)
 
 
@@ -256,3 +261,56 @@ def test_loss_plot_is_small(tmp_path):
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     width, height = int.from_bytes(path.read_bytes()[16:20], "big"), int.from_bytes(path.read_bytes()[20:24], "big")
     assert (width, height) == (600, 400)
+
+
+# NEAR END
+
+@pytest.fixture(scope="module")
+def near_model():
+    time = np.arange(0.5e-9, channel_spice.NEAR_STOP, 2e-12)
+    return (time, *channel_spice.near_end_model(time))
+
+
+def test_near_model_of_a_matched_lossless_line():
+    # matched source, line and load, no pads: half the source at the near end, the far end one delay later
+    time = np.arange(0.5e-9, channel_spice.NEAR_STOP, 1e-12)
+    near, far = channel_spice.near_end_model(time, (LOSSLESS,), pad_capacitance=0.0)
+    middle = channel_spice.NEAR_START + channel_spice.NEAR_WIDTH / 2
+    assert np.interp(middle, time, near) == pytest.approx(0.5, abs=1e-3)
+    assert np.interp(middle + LOSSLESS.delay, time, far) == pytest.approx(0.5, abs=1e-3)
+    assert np.interp(channel_spice.NEAR_START + LOSSLESS.delay - 50e-12, time, far) == pytest.approx(0, abs=2e-3)
+
+
+def test_near_compare_is_zero_on_the_model(near_model):
+    figures = channel_spice.compare_near(*near_model)
+    assert figures["near_ripple_mvpp"] < 0.01
+    assert abs(figures["near_edge_error_ps"]) < 0.05
+    assert figures["far_max_error_mv"] < 0.01
+
+
+def test_near_compare_reads_ripple(near_model):
+    time, near, far = near_model
+    ripple = 0.004 * np.sin(2 * np.pi * time / 30e-12)
+    figures = channel_spice.compare_near(time, near + ripple, far)
+    assert figures["near_ripple_mvpp"] == pytest.approx(8.0, rel=0.05)
+    assert channel_spice.failures(figures | {"near_ripple_mvpp": figures["near_ripple_mvpp"]})
+
+
+@pytest.mark.parametrize("shift", [3e-12, -3e-12])
+def test_near_compare_reads_a_late_or_early_edge(near_model, shift):
+    time, _, far = near_model
+    late, _ = channel_spice.near_end_model(time - shift)
+    figures = channel_spice.compare_near(time, late, far)
+    assert figures["near_edge_error_ps"] == pytest.approx(shift * 1e12, abs=0.2)
+
+
+def test_near_compare_fails_on_garbled_input(near_model):
+    time, near, far = near_model
+    with pytest.raises(channel_spice.SimulationError):
+        channel_spice.compare_near(time[:50], near[:50], far[:50])
+    broken = near.copy()
+    broken[100] = np.nan
+    with pytest.raises(channel_spice.SimulationError):
+        channel_spice.compare_near(time, broken, far)
+    with pytest.raises(channel_spice.SimulationError):
+        channel_spice.compare_near(time, near[:-1], far)

@@ -8,7 +8,7 @@ UI = 500e-12
 
 
 def nrz(bits, amplitude=0.2, rise=60e-12, even_shift=0.0, odd_shift=0.0, rise_skew=0.0, run_shift=0.0, delay=1e-9,
-        dt=1e-12):
+        dt=1e-12, fall_skew=0.0):
     """Linear-edge NRZ wave; boundary k sits at delay + k*UI plus its class shift, plus run_shift after a run."""
     time = np.arange(0, delay + (len(bits) + 2) * UI, dt)
     value = np.full(time.shape, -amplitude if bits[0] == 0 else amplitude)
@@ -16,7 +16,7 @@ def nrz(bits, amplitude=0.2, rise=60e-12, even_shift=0.0, odd_shift=0.0, rise_sk
         if bits[k] == bits[k - 1]:
             continue
         centre = delay + k * UI + (even_shift if k % 2 == 0 else odd_shift)
-        centre += rise_skew if bits[k] else 0.0
+        centre += rise_skew if bits[k] else fall_skew
         centre += run_shift if k >= 2 and bits[k - 2] == bits[k - 1] else 0.0
         level = amplitude if bits[k] else -amplitude
         ramp = np.clip((time - centre) / rise + 0.5, 0, 1)
@@ -175,3 +175,49 @@ def test_retime_margin_rejects_still_data():
     clock = square(time, 1e-9, 0.3e-9)
     with pytest.raises(ValueError):
         measure.retime_margin(time, [np.zeros_like(time)], clock, 1.8, 1e-9)
+
+
+def pair(bits, skew_rise=0.0, skew_fall=0.0, reflection=0.0, amplitude=0.3, mid=0.9):
+    """Single-ended pair: the true side's rising and falling edges move by their skews, a differential term added."""
+    time, base = nrz(bits, amplitude=1.0)
+    _, late = nrz(bits, amplitude=1.0, rise_skew=skew_rise, fall_skew=skew_fall)
+    ripple = reflection * np.sin(2 * np.pi * time / 730e-12)
+    true = mid + amplitude * late / 2 + ripple
+    complement = mid - amplitude * base / 2 - ripple
+    return time, true, complement
+
+
+@pytest.mark.parametrize("rise, fall", [(12e-12, 0.0), (0.0, -12e-12), (5e-12, -20e-12), (-20e-12, 5e-12)])
+def test_pair_skew_known_shifts(rise, fall):
+    time, true, complement = pair(prbs7(60), skew_rise=rise, skew_fall=fall)
+    worst, rising, falling = measure.pair_skew(time, true, complement, UI)
+    assert rising == pytest.approx(rise, abs=0.5e-12)
+    assert falling == pytest.approx(fall, abs=0.5e-12)
+    assert worst == pytest.approx(rise if abs(rise) > abs(fall) else fall, abs=0.5e-12)
+
+
+def test_pair_skew_ignores_a_differential_reflection():
+    time, true, complement = pair(prbs7(60), skew_rise=8e-12, reflection=0.03)
+    worst = measure.pair_skew(time, true, complement, UI)[0]
+    assert worst == pytest.approx(8e-12, abs=1e-12)
+
+
+def test_pair_skew_swapped_sides_change_sign():
+    time, true, complement = pair(prbs7(60), skew_rise=10e-12, skew_fall=10e-12)
+    assert measure.pair_skew(time, true, complement, UI)[0] == pytest.approx(10e-12, abs=0.5e-12)
+    assert measure.pair_skew(time, complement, true, UI)[0] == pytest.approx(-10e-12, abs=0.5e-12)
+
+
+def test_pair_skew_fails_without_a_partner():
+    time, true, complement = pair(prbs7(60))
+    with pytest.raises(ValueError):
+        measure.pair_skew(time, true, np.full(time.shape, 0.9 - 0.15), UI)
+    with pytest.raises(ValueError):
+        measure.pair_skew(time, true, complement[:-1], UI)
+
+
+def test_common_mode_swing():
+    time, true, complement = pair(prbs7(60))
+    assert measure.common_mode_swing(time, true, complement) == pytest.approx(0.0, abs=1e-9)
+    bump = 0.2 * np.exp(-(((time - 5e-9) / 50e-12) ** 2))
+    assert measure.common_mode_swing(time, true + 2 * bump, complement) == pytest.approx(0.2, rel=1e-3)
