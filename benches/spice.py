@@ -83,3 +83,134 @@ def load_wrdata(path, columns):
     for index, column in enumerate(columns):
         out[column] = data[:, 2 * index + 1]
     return out
+
+
+# MODEL BINS
+# Every kit MOS instance carries all the binned .model cards of its device subcircuit, about 0.8 MB an
+# instance. A per-run copy of the FET models keeps only the bins that the run's sizes select.
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*$", re.IGNORECASE)
+SIZE_SCALE = 1e-6  # instance sizes are in microns
+BIN_MARGIN = 1e-3  # a size on a bin edge keeps both neighbours, so ngspice's own choice is always there
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix, or None for an expression or garbage."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        return None
+    value = float(match.group(1))
+    suffix = (match.group(2) or "").lower()
+    return value * SUFFIX[suffix] if suffix else value
+
+
+def joined_lines(text):
+    """Lines with their '+' continuations joined, comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip() if not raw.lstrip().startswith("*") else ""
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        elif line.strip():
+            lines.append(line.strip())
+    return lines
+
+
+def device_sizes(texts, devices):
+    """{device: set of (l, w) in metres, or None where a size is not a plain number} over instances."""
+    sizes = {}
+    for text in texts:
+        for line in joined_lines(text):
+            if not line[0] in "xX":
+                continue
+            tokens = line.split()
+            device = next((token for token in tokens[1:] if token in devices), None)
+            if device is None:
+                continue
+            params = dict(re.findall(r"(\w+)\s*=\s*(\S+)", line[line.index(device) + len(device):]))
+            params = {key.lower(): value for key, value in params.items()}
+            length, width = (spice_number(params.get(key, "")) for key in ("l", "w"))
+            fingers = spice_number(params.get("nf", "1"))
+            if length is None or width is None or fingers is None or fingers < 1:
+                sizes[device] = None
+            elif sizes.setdefault(device, set()) is not None:
+                scaled = (length * SIZE_SCALE, width * SIZE_SCALE)
+                sizes[device].update({scaled, (scaled[0], scaled[1] / fingers)})
+    return sizes
+
+
+def _bin_keeps(card, sizes):
+    limits = {}
+    for key in ("lmin", "lmax", "wmin", "wmax"):
+        match = re.search(rf"\b{key}\s*=\s*(\S+)", card, re.IGNORECASE)
+        limits[key] = spice_number(match.group(1)) if match else None
+    if sizes is None or None in limits.values():
+        return True
+
+    def inside(value, low, high):
+        return low * (1 - BIN_MARGIN) <= value <= high * (1 + BIN_MARGIN)
+
+    return any(inside(length, limits["lmin"], limits["lmax"]) and inside(width, limits["wmin"], limits["wmax"])
+               for length, width in sizes)
+
+
+def prune_models(text, sizes):
+    """The FET model file with every .model card of a used device dropped unless one of its sizes falls in
+    that card's bin. Devices not used keep their text, since nothing expands them."""
+    out = []
+    device = None
+    card = None
+    for raw in text.splitlines(keepends=True):
+        stripped = raw.strip().lower()
+        if card is not None:
+            if stripped.startswith("+") or not stripped or stripped.startswith("*"):
+                card.append(raw)
+                continue
+            if _bin_keeps("".join(card), sizes[device]):
+                out += card
+            card = None
+        if stripped.startswith(".subckt"):
+            device = raw.split()[1]
+        elif stripped.startswith(".ends"):
+            device = None
+        elif stripped.startswith(".model") and device in sizes:
+            card = [raw]
+            continue
+        out.append(raw)
+    if card is not None and _bin_keeps("".join(card), sizes[device]):
+        out += card
+    return "".join(out)
+
+
+def subckt_names(text):
+    return {line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt")}
+
+
+def pruned_header(header, texts, workdir):
+    """A copy of a header whose FET model include keeps only the bins that texts' instances select."""
+    header_text = Path(header).read_text()
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    lines = []
+    pruned = 0
+    for line in header_text.splitlines():
+        match = re.match(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", line, re.IGNORECASE)
+        if match and Path(match.group(1)).name == "models_fet.spice":
+            source = Path(match.group(1))
+            if not source.exists():
+                raise SimulationError(f"{source} named by {header} is missing")
+            models = source.read_text()
+            sizes = device_sizes(texts, subckt_names(models))
+            if not sizes:
+                raise SimulationError("no kit MOS instance found to keep model bins for")
+            target = workdir / "models_fet.pruned.spice"
+            target.write_text(prune_models(models, sizes))
+            line = f".include {target.resolve()}"
+            pruned += 1
+        lines.append(line)
+    if pruned != 1:
+        raise SimulationError(f"{header} includes models_fet.spice {pruned} times, not once")
+    path = workdir / "header.pruned.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path

@@ -168,8 +168,10 @@ def eye(time, value, ui, start, sent, max_latency=64, step=1e-12):
     """Far-end eye and bit compare of an NRZ waveform against the sent bits.
 
     Bits are sampled from `start` onwards at every phase of one UI. The latency is found at the phase of
-    the largest opening. Returns a dict with eye height (V), eye width (UI), the best phase, the latency,
-    bit errors and bits checked at that phase.
+    the largest opening. The height is the opening (lowest 1 less highest 0) at its best phase; the width
+    is taken at the 0 V threshold that decides the bits, so an eye whose opening sits off 0 V is narrower
+    than its opening. Returns a dict with eye height (V), eye width (UI), the best phase, the latency, bit
+    errors and bits checked at that phase.
     """
     time, value = _check_waveform(time, value)
     sent = np.asarray(sent, dtype=np.int8)
@@ -203,10 +205,12 @@ def eye(time, value, ui, start, sent, max_latency=64, step=1e-12):
     opening = ones - zeros
     best = int(np.argmax(opening))
 
-    # width: open phases on both sides of the best one
+    # width at the 0 V threshold of the bit compare: the run of phases around the best one where every 1
+    # stays above 0 V and every 0 below it
     width = 0
-    if opening[best] > 0:
-        closed = np.nonzero(opening <= 0)[0]
+    open_at_zero = (ones > 0) & (zeros < 0)
+    if open_at_zero[best]:
+        closed = np.nonzero(~open_at_zero)[0]
         right = closed[closed > best]
         left = closed[closed < best]
         width = (right[0] if right.size else phases.size) - (left[-1] + 1 if left.size else 0)
@@ -296,3 +300,40 @@ def common_mode_swing(time, true, complement, start=0.0):
         raise ValueError("the start time leaves no waveform")
     common = (true[window] + complement[window]) / 2
     return float(common.max() - common.min())
+
+
+def periodic_phase(time, value, period, start, stop, level=0.0):
+    """Mean crossing phase of a periodic pattern, modulo period, over [start, stop].
+
+    Rising and falling crossings are averaged apart (circular means) and then together, so a rise/fall
+    skew moves the result by half its value whatever the pattern. A crossing more than period/8 from its
+    direction's mean means the window does not hold one steady pattern, which is an error.
+    """
+    time, value = _check_waveform(time, value)
+    times, direction = crossings(time, value, level)
+    pick = (times >= start) & (times <= stop)
+    times, direction = times[pick], direction[pick]
+    means = []
+    for sense in (1, -1):
+        own = times[direction == sense]
+        if own.size < 2:
+            raise ValueError("the periodic window holds fewer than two crossings of one direction")
+        mean = boundary_phase(own, period)
+        spread = np.abs(np.mod(own - mean + period / 2, period) - period / 2)
+        if spread.max() > period / 8:
+            raise ValueError("the crossings of the periodic window do not repeat with the period")
+        means.append(mean)
+    return boundary_phase(np.array(means), period)
+
+
+def segment_ui_difference(phase_a, phase_b, ui):
+    """Even/odd UI difference from the 1100 segment's crossing phase (a) and the 0110 segment's (b).
+
+    Both segments put all their crossings on one boundary parity, and b is a delayed by one UI, so
+    their phases differ by one UI less the edge error e of b's boundaries against a's. One UI is then
+    ui - e and the next ui + e, so the difference is 2*(phase difference - ui), signed.
+    """
+    shift = np.mod(phase_b - phase_a, 2 * ui)
+    if abs(shift - ui) > ui / 4:
+        raise ValueError("the two segments are not one UI apart")
+    return float(2 * (shift - ui))

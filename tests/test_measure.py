@@ -129,6 +129,25 @@ def test_eye_known_height_width_and_latency():
     assert result["bits"] > 250
 
 
+@pytest.mark.parametrize("offset", [0.1, -0.1])
+def test_eye_width_is_taken_at_0_v(offset):
+    # edges from -0.1 to 0.3 V over 100 ps cross 0 V a quarter of the edge early (rising) or late (falling),
+    # so the eye is open at 0 V for UI - 50 ps while its opening spans nearly the whole UI
+    sent = prbs7(300)
+    time, value = nrz(sent, amplitude=0.2, rise=100e-12)
+    result = measure.eye(time, value + offset, UI, start=1e-9 + 0.1 * UI, sent=sent)
+    assert result["height"] == pytest.approx(0.4, abs=2e-3)
+    assert result["width_ui"] == pytest.approx((UI - 50e-12) / UI, abs=0.005)
+    assert result["errors"] == 0
+
+
+def test_eye_off_0_v_fails():
+    sent = prbs7(300)
+    time, value = nrz(sent, amplitude=0.2, rise=100e-12)
+    with pytest.raises(ValueError):
+        measure.eye(time, value + 0.25, UI, start=1e-9 + 0.1 * UI, sent=sent)
+
+
 def test_eye_counts_errors_of_a_flipped_bit():
     sent = prbs7(300)
     wrong = sent.copy()
@@ -137,6 +156,7 @@ def test_eye_counts_errors_of_a_flipped_bit():
     result = measure.eye(time, value, UI, start=1e-9 + 0.1 * UI, sent=sent)
     assert result["errors"] == 1
     assert result["height"] < 1e-6
+    assert result["width_ui"] == 0
 
 
 def test_eye_rejects_garbled_waveform():
@@ -221,3 +241,43 @@ def test_common_mode_swing():
     assert measure.common_mode_swing(time, true, complement) == pytest.approx(0.0, abs=1e-9)
     bump = 0.2 * np.exp(-(((time - 5e-9) / 50e-12) ** 2))
     assert measure.common_mode_swing(time, true + 2 * bump, complement) == pytest.approx(0.2, rel=1e-3)
+
+
+def segment(pattern, repeats, late_odd=0.0, rise_skew=0.0):
+    """A periodic segment: boundaries at odd k move by late_odd, rising ones by rise_skew as well."""
+    bits = np.tile(pattern, repeats)
+    return nrz(bits, amplitude=0.3, rise=50e-12, odd_shift=late_odd, rise_skew=rise_skew, delay=0.0)
+
+
+@pytest.mark.parametrize("late", [6e-12, -6e-12])
+def test_segments_read_the_whole_ui_difference(late):
+    # 1100 crosses only on even boundaries and 0110 only on odd ones; odd boundaries 6 ps late make the
+    # UI before them 506 ps and the one after 494 ps, 12 ps apart, not the 6 ps of the phase shift alone
+    period = 2 * UI
+    time_a, a = segment([1, 1, 0, 0], 8)
+    time_b, b = segment([0, 1, 1, 0], 8, late_odd=late)
+    phase_a = measure.periodic_phase(time_a, a, period, 2e-9, 14e-9)
+    phase_b = measure.periodic_phase(time_b, b, period, 2e-9, 14e-9)
+    assert measure.segment_ui_difference(phase_a, phase_b, UI) == pytest.approx(2 * late, abs=0.2e-12)
+    assert measure.segment_ui_difference(phase_b, phase_a, UI) == pytest.approx(-2 * late, abs=0.2e-12)
+
+
+def test_segments_drop_a_rise_fall_skew():
+    period = 2 * UI
+    time_a, a = segment([1, 1, 0, 0], 8, rise_skew=15e-12)
+    time_b, b = segment([0, 1, 1, 0], 8, rise_skew=15e-12)
+    phase_a = measure.periodic_phase(time_a, a, period, 2e-9, 14e-9)
+    phase_b = measure.periodic_phase(time_b, b, period, 2e-9, 14e-9)
+    assert measure.segment_ui_difference(phase_a, phase_b, UI) == pytest.approx(0.0, abs=0.2e-12)
+
+
+def test_segments_fail_on_a_wrong_pattern_or_window():
+    period = 2 * UI
+    time, value = nrz(prbs7(60), amplitude=0.3, delay=0.0)
+    with pytest.raises(ValueError):
+        measure.periodic_phase(time, value, period, 2e-9, 25e-9)
+    time_a, a = segment([1, 1, 0, 0], 8)
+    with pytest.raises(ValueError):
+        measure.periodic_phase(time_a, a, period, 2e-9, 2.8e-9)
+    with pytest.raises(ValueError):
+        measure.segment_ui_difference(0.0, 0.0, UI)
