@@ -1,25 +1,40 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+VENV ?= build/venv
+CORNER ?= tt
 
-.PHONY: test unit signoff pending tables plots clean
+# The virtual environment keeps pip away from an externally managed system Python, and puts the project's
+# Python first on PATH for the commands that signoff runs.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: test lane unit signoff pending tables plots clean
 
 test: unit pending signoff
 
-unit:
-	$(PYTHON) -m pytest -q tests
+lane: $(VENV)/ready
+	$(SIGNOFF) sim signoff/lane.toml lane --corner $(CORNER)
 
-signoff:
+$(VENV)/ready: requirements.txt pyproject.toml
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check --no-deps -e .
+	touch $@
+
+unit: $(VENV)/ready
+	python3 -m pytest -q tests
+
+signoff: $(VENV)/ready
 	$(SIGNOFF) run signoff/lane.toml
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-tables:
-	$(PYTHON) -m benches.tables --out tables
+tables: $(VENV)/ready
+	python3 -m benches.tables --out tables
 
-plots:
-	$(PYTHON) -m benches.plots $(if $(EYE),--eye $(EYE))
+plots: $(VENV)/ready
+	python3 -m benches.plots $(if $(EYE),--eye $(EYE))
 
 clean:
 	rm -rf build

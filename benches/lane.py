@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bobsled import measure
+from bobsled import channel, measure
 from bobsled.prbs import post_stream, prbs7, words
 from benches import spice
 
@@ -19,7 +19,13 @@ WORD_PERIOD = 8 * UI
 # models of its subcircuit (about 0.8 MB an instance). Signoff runs the three corners at once, so the
 # bench keeps to two runs a corner: six at a time fit in the 23 GB of this machine, and nine did not.
 CHUNKS = 2  # parallel runs of the lane, each from the same start state
-CHUNK_WORDS = 16  # 128 bits a run, 256 in all
+CHUNK_WORDS = 16  # 128 PRBS7 bits a run, 256 in all
+# After its PRBS each run carries a periodic segment, 1100 in the first run and 0110 in the second, for
+# the even/odd figure at the pads. Its first bits wait out the reflections of the PRBS before them.
+SEGMENTS = ((1, 1, 0, 0), (0, 1, 1, 0))
+SEGMENT_WORDS = 4
+SEGMENT_SETTLE_BITS = 8
+LAUNCH_OHM = 200  # source resistance of the word sources, about a small kit flop's output
 SETTLE = 8e-9  # clock receiver and dividers before the first word
 TAIL_WORDS = 4  # pipeline and channel after the last word
 EDGE = 30e-12
@@ -39,37 +45,40 @@ def clock_sources(duty=0.55):
     )
 
 
-def pwl(name, node, levels, changes, vdd):
-    """Piecewise-linear logic source: level[i] holds from changes[i] on, with 30 ps edges."""
-    points = [f"0 {levels[0] * vdd}"]
-    for level, previous, at in zip(levels[1:], levels[:-1], changes[1:]):
-        if level != previous:
-            points.append(f"{at:.4e} {previous * vdd}")
-            points.append(f"{at + EDGE:.4e} {level * vdd}")
-    return f"{name} {node} 0 pwl({' '.join(points)})\n"
-
-
 def kit_flop(run_dir):
-    """Copy the kit's dfxtp_1 subcircuit beside the deck (run-time copy, never committed)."""
+    """Copy the kit's dfxtp_1 and inv_1 subcircuits beside the deck (run-time copy, never committed)."""
     text = spice.KIT_CELLS.read_text()
-    start = text.index(".subckt sky130_fd_sc_hd__dfxtp_1 ")
-    end = text.index(".ends", start) + len(".ends")
+    cells = []
+    for name in ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__inv_1"):
+        start = text.index(f".subckt {name} ")
+        cells.append(text[start : text.index(".ends", start) + len(".ends")])
     Path(run_dir).mkdir(parents=True, exist_ok=True)
-    path = Path(run_dir) / "kit_dfxtp_1.sp"
-    path.write_text(text[start:end] + "\n")
+    path = Path(run_dir) / "kit_flop.sp"
+    path.write_text("\n".join(cells) + "\n")
     return path.resolve()
 
 
-def data_sources(word_edges, vdd, main, post):
-    """Main and post words as PWL sources, each word held around one rising edge of ck250."""
-    # word n sits at the flip-flop inputs from half a cycle before edge n to half a cycle after
-    changes = [0.0] + [edge - WORD_PERIOD / 2 for edge in word_edges[1 : len(main)]]
+def data_sources(word_edges, vdd, main, post, launch):
+    """Main and post words at the capture flops' inputs, as the logic's flops launch them.
+
+    Word n leaves on the rising edge n of ck250, after the kit flop's clock-to-output time of its
+    direction and with its edge, both taken from the kit flop in the clock run.
+    """
     lines = []
     for bit in range(8):
-        lines.append(pwl(f"vmain{bit}", f"dmain{bit}", main[:, bit], changes, vdd))
-        lines.append(pwl(f"vpost{bit}", f"dpost{bit}", post[:, bit], changes, vdd))
-        lines.append(f"xfmain{bit} ck250 dmain{bit} 0 0 vdd_bench vdd_bench md{bit} sky130_fd_sc_hd__dfxtp_1\n")
-        lines.append(f"xfpost{bit} ck250 dpost{bit} 0 0 vdd_bench vdd_bench pd{bit} sky130_fd_sc_hd__dfxtp_1\n")
+        for name, stream in (("main", main[:, bit]), ("post", post[:, bit])):
+            node = f"{name[0]}d{bit}"
+            points = [f"0 {stream[0] * vdd}"]
+            for word in range(1, len(stream)):
+                if stream[word] == stream[word - 1]:
+                    continue
+                rising = bool(stream[word])
+                start = word_edges[word] + launch["rise_delay" if rising else "fall_delay"]
+                edge = launch["rise_edge" if rising else "fall_edge"]
+                points.append(f"{start - edge / 2:.5e} {stream[word - 1] * vdd}")
+                points.append(f"{start + edge / 2:.5e} {stream[word] * vdd}")
+            lines.append(f"v{name}{bit} {node}_src 0 pwl({' '.join(points)})\n")
+            lines.append(f"r{name}{bit} {node}_src {node} {LAUNCH_OHM}\n")
     return "".join(lines)
 
 
@@ -78,9 +87,17 @@ def code_sources(codes, vdd):
 
 
 # DECKS
+def assembly_path(name):
+    return spice.ROOT / "circuits" / "assembly" / f"{name}.sp"
+
+
+def assembly_text(name):
+    return assembly_path(name).read_text()
+
+
 def includes(header, netlist, assemblies):
     lines = [f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
-    lines += [f".include {spice.ROOT / 'circuits' / 'assembly' / name}.sp" for name in assemblies]
+    lines += [f".include {assembly_path(name)}" for name in assemblies]
     return "\n".join(lines) + "\n"
 
 
@@ -93,24 +110,71 @@ def divider_start(vdd):
     )
 
 
-def word_clock_deck(header, netlist, vdd, stop):
-    """Clock receiver and dividers alone, to find the rising edges of ck250 for the data sources."""
+def word_clock_deck(header, netlist, vdd, stop, flop, codes):
+    """The clock path as the lane holds it, to find the rising edges of ck250 for the data sources, with one
+    kit flop on ck250 into a capture flop, whose launch timing the data sources copy.
+
+    ck250 follows ck's falling edge through two dividers, so ck, ck500 and ck250 carry the lane's own
+    loads here: the set path and the live line at the lane's codes, and both serializer trees with their
+    data and rebuilt clocks held low.
+    """
+    line_pins = " ".join([f"c{i}" for i in range(31)] + [f"f{i}" for i in range(7)])
+    held = " ".join(["0"] * 8)
     return (
-        "* ck250 edges for the lane's data sources\n"
-        + includes(header, netlist, ["clk_div"])
+        "* ck250 edges and the launch timing of a kit flop for the lane's data sources\n"
+        + includes(header, netlist, ["clk_div", "dl_setpath", "dl_line", "ser_tree"])
+        + f".include {flop}\n"
         + f"vsup vdd_lane 0 {vdd}\n"
         + clock_sources()
         + "iref vdd_lane iref 100u\n"
-        + ".subckt lane_clocks ckp ckn iref ck250 vdd vss\n"
+        + code_sources({net: level for net, level in codes.items() if net[0] in "cf" or net == "dl_sw"}, vdd)
+        + f".subckt lane_clocks ckp ckn iref ck250 q {line_pins} dl_sw vdd vss\n"
         + "xrx ckp ckn iref ck vdd vss clk_rx\n"
         + "xdiv ck ck500 ck250 word_clk vdd vss clk_div\n"
+        + "cword word_clk vss 20f\n"
+        + "xset ck set_out dl_sw vdd vss dl_setpath\n"
+        + f"xline ck line_out {line_pins} vdd vss dl_line\n"
+        + f"xser_main q {' '.join(['vss'] * 7)} ck250 ck500 vss vss main_p main_n vdd vss ser_tree\n"
+        + f"xser_post {' '.join(['vss'] * 8)} ck250 ck500 vss vss post_p post_n vdd vss ser_tree\n"
         + ".ends\n"
-        + "xlane ckp ckn iref ck250 vdd_lane 0 lane_clocks\n"
-        + "cload250 ck250 0 80f\n"
+        + f"xlane ckp ckn iref ck250 q {line_pins} dl_sw vdd_lane 0 lane_clocks\n"
+        + "clogic ck250 0 30f\n"
+        + "xlaunch ck250 dflop 0 0 vdd_lane vdd_lane q sky130_fd_sc_hd__dfxtp_1\n"
+        + "xtoggle q 0 0 vdd_lane vdd_lane dflop sky130_fd_sc_hd__inv_1\n"
         + divider_start(vdd)
         + f".tran 10p {stop}\n"
-        + ".control\nrun\nwrdata ck250.txt v(ck250)\n.endc\n.end\n"
+        + ".control\nrun\nwrdata ck250.txt v(ck250) v(q)\n.endc\n.end\n"
     )
+
+
+def launch_timing(time, ck250, q, vdd, after):
+    """Kit flop launch: delay from ck250's rising edge to q's mid level, and q's edge as a 0-100% ramp taken
+    from its 20-80% time, per direction, over edges after `after`. A q edge missing after a clock edge, or
+    a spread of over 2 ps between edges, is an error."""
+    clock = measure.edges(time, ck250, vdd / 2, 1)
+    clock = clock[clock > after]
+    toggles, _ = measure.crossings(time, q, vdd / 2)
+    try:
+        measure.edge_delays(clock[:-1], toggles[toggles < clock[-1] - WORD_PERIOD])
+    except ValueError:
+        raise spice.SimulationError("the launch flop does not toggle once on every edge of ck250") from None
+    figures = {}
+    for sense, name in ((1, "rise"), (-1, "fall")):
+        mids = measure.edges(time, q, vdd / 2, sense)
+        mids = mids[mids > clock[0]]
+        if mids.size < 2:
+            raise spice.SimulationError(f"the launch flop's q has fewer than two {name} edges")
+        before = clock[np.searchsorted(clock, mids) - 1]
+        delays = mids - before
+        if delays.max() - delays.min() > 2e-12 or delays.max() > WORD_PERIOD / 2:
+            raise spice.SimulationError(f"the launch flop's {name} delays spread or run late: {delays}")
+        low = measure.edges(time, q, 0.2 * vdd, sense)
+        high = measure.edges(time, q, 0.8 * vdd, sense)
+        first, second = (low, high) if sense > 0 else (high, low)
+        spans = [second[second > m - 100e-12][0] - first[first > m - 300e-12][0] for m in mids]
+        figures[f"{name}_delay"] = float(np.mean(delays))
+        figures[f"{name}_edge"] = float(np.mean(spans)) / 0.6
+    return figures
 
 
 LANE_PINS = (
@@ -136,28 +200,27 @@ PROBES = [
 ]
 
 
-def lane_deck(header, netlist, vdd, codes, word_edges, stop, run_dir, main, post):
-    data = data_sources(word_edges, vdd, main, post)
+def lane_deck(header, netlist, vdd, codes, word_edges, stop, main, post, launch):
+    data = data_sources(word_edges, vdd, main, post, launch)
     vectors = " ".join(expression for _, expression in PROBES)
     deck = (
         "* bobsled-lane, whole transistor lane with PRBS7 through pads and channel\n"
         + includes(header, netlist, ASSEMBLY)
         + f".include {spice.ROOT / 'benches' / 'channel.sp'}\n"
         + f".include {spice.ROOT / 'benches' / 'far_end.sp'}\n"
-        + f".include {kit_flop(run_dir)}\n"
         + ".options klu bypass=1\n"
         + "\n* SUPPLIES\n"
         + f"vsup vdd_lane 0 {vdd}\n"
-        + f"vbench vdd_bench 0 {vdd}\n"
         + "\n* CLOCK, REFERENCE AND CODES\n"
         + clock_sources()
         + "iref vdd_lane iref 100u\n"
         + code_sources(codes, vdd)
-        + "\n* WORDS, LAUNCHED BY KIT FLIP-FLOPS ON CK250\n"
+        + "\n* WORDS, LAUNCHED AS THE KIT FLOP LAUNCHES THEM ON CK250\n"
         + data
         + "\n* LANE, CHANNEL AND FAR END\n"
         + f"xlane {LANE_PINS} vdd_lane 0 lane\n"
         + "cword word_clk 0 20f\n"
+        + "clogic ck250 0 30f    $ the logic's clock input, which the word sources stand for\n"
         + "xchp txp rxp 0 channel\n"
         + "xchn txn rxn 0 channel\n"
         + "xfar rxp rxn 0 far_end\n"
@@ -235,6 +298,19 @@ def preset_codes():
 
 
 # BENCH
+def chunk_streams():
+    """Main and post words of each run: its share of the PRBS, then its periodic segment. The post stream
+    is the logic's, one bit late and inverted across the whole sequence that each run stands for."""
+    stream = prbs7(CHUNKS * CHUNK_WORDS * 8)
+    runs = []
+    for index, pattern in enumerate(SEGMENTS):
+        first, last = index * CHUNK_WORDS * 8, (index + 1) * CHUNK_WORDS * 8
+        segment = np.tile(np.array(pattern, dtype=np.int8), SEGMENT_WORDS * 8 // len(pattern))
+        sequence = np.concatenate([stream[:last], segment])
+        runs.append((words(sequence[first:]), words(post_stream(sequence)[first:])))
+    return runs
+
+
 def run(header, netlist, run_dir, vdd):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -248,47 +324,53 @@ def run(header, netlist, run_dir, vdd):
         codes.update(levels)
         figures.update(report)
 
-    # words are placed from the edges of ck250, found in a short run of the clock path
+    # words are placed from the edges of ck250, found in a short run of the clock path with one kit flop
     clocks_dir = run_dir / "clocks"
-    spice.run(word_clock_deck(header, netlist, vdd, SETTLE + 3 * WORD_PERIOD), clocks_dir, "clocks")
-    waves = read_waves(clocks_dir / "ck250.txt", ["ck250"])
+    flop = kit_flop(clocks_dir)
+    small_header = spice.pruned_header(header, [Path(netlist).read_text(), flop.read_text()]
+                                       + [assembly_text(name) for name in ASSEMBLY], run_dir / "models")
+    spice.run(word_clock_deck(small_header, netlist, vdd, SETTLE + 4 * WORD_PERIOD, flop, codes), clocks_dir,
+              "clocks")
+    waves = read_waves(clocks_dir / "ck250.txt", ["ck250", "q"])
     edges = rising_edges(waves["time"], waves["ck250"], vdd)
     edges = edges[edges > SETTLE]
     if edges.size < 2 or abs(edges[1] - edges[0] - WORD_PERIOD) > 10e-12:
         raise spice.SimulationError("ck250 is not a steady 250 MHz clock after settling")
-    word_edges = edges[0] + WORD_PERIOD * np.arange(CHUNK_WORDS)
+    launch = launch_timing(waves["time"], waves["ck250"], waves["q"], vdd, SETTLE - WORD_PERIOD)
+    figures.update({f"launch_{name}_ps": 1e12 * value for name, value in launch.items()})
+    word_edges = edges[0] + WORD_PERIOD * np.arange(CHUNK_WORDS + SEGMENT_WORDS)
     stop = word_edges[-1] + TAIL_WORDS * WORD_PERIOD
 
-    # the PRBS is cut into chunks, each simulated from the same start state
-    stream = prbs7(CHUNKS * CHUNK_WORDS * 8)
-    main_words, post_words = words(stream), words(post_stream(stream))
+    # the PRBS is cut into runs, each simulated from the same start state
     sim_start = children_cpu()
     with ThreadPoolExecutor(max_workers=CHUNKS) as pool:
         jobs = [
-            pool.submit(lane_chunk, header, netlist, vdd, codes, word_edges, stop, run_dir / f"lane{index}",
-                        main_words[index * CHUNK_WORDS : (index + 1) * CHUNK_WORDS],
-                        post_words[index * CHUNK_WORDS : (index + 1) * CHUNK_WORDS])
-            for index in range(CHUNKS)
+            pool.submit(lane_chunk, small_header, netlist, vdd, codes, word_edges, stop, run_dir / f"lane{index}",
+                        main, post, launch)
+            for index, (main, post) in enumerate(chunk_streams())
         ]
         chunks = [job.result() for job in jobs]
     sim_cpu = children_cpu() - sim_start
 
-    bits = sum(chunk["bits"] for chunk in chunks)
     even_ui, odd_ui, _ = joined_even_odd([chunk["mux_edges"] for chunk in chunks])
-    pads_even_ui, pads_odd_ui, _ = joined_even_odd([chunk["pad_edges"] for chunk in chunks])
+    skews = [chunk["skew"] for chunk in chunks]
     figures.update(
         bit_errors=sum(chunk["errors"] for chunk in chunks),
-        bits_checked=bits,
+        bits_checked=sum(chunk["bits"] for chunk in chunks),
         eye_height_mv=1e3 * min(chunk["height"] for chunk in chunks),
         eye_width_ui=min(chunk["width_ui"] for chunk in chunks),
-        even_odd_ps=1e12 * abs(even_ui - odd_ui),
-        even_odd_pads_ps=1e12 * abs(pads_even_ui - pads_odd_ui),
+        even_odd_ps=1e12 * abs(measure.segment_ui_difference(chunks[0]["segment_phase"],
+                                                             chunks[1]["segment_phase"], UI)),
+        even_odd_mux_ps=1e12 * abs(even_ui - odd_ui),
         clock_even_odd_ps=1e12 * abs(chunks[0]["clock_halves"][0] - chunks[0]["clock_halves"][1]),
+        pair_skew_ps=1e12 * max(skews, key=abs),
+        common_mode_mvpp=1e3 * max(chunk["common_mode"] for chunk in chunks),
         energy_pj_per_bit=1e12 * sum(chunk["energy"] for chunk in chunks) / sum(c["energy_bits"] for c in chunks),
         retime_margin_ps=1e12 * min(chunk["margin"] for chunk in chunks),
         latency_bits=chunks[0]["latency"],
         lane_sim_cpu_s=sim_cpu,
         lane_cpu_s_per_bit=sim_cpu / (CHUNKS * stop / UI),
+        lane_peak_rss_mb=peak_child_rss_mb(),
         bench_cpu_s=clock.process_time() + children_cpu() - cpu_start,
     )
     return figures
@@ -300,34 +382,48 @@ def joined_even_odd(records):
     return measure.even_odd_records(times, direction, bits, UI)
 
 
-def lane_chunk(header, netlist, vdd, codes, word_edges, stop, chunk_dir, main, post):
+def lane_chunk(header, netlist, vdd, codes, word_edges, stop, chunk_dir, main, post, launch):
     """One run of the whole lane deck, measured on its own."""
-    deck = lane_deck(header, netlist, vdd, codes, word_edges, stop, chunk_dir, main, post)
+    deck = lane_deck(header, netlist, vdd, codes, word_edges, stop, main, post, launch)
     spice.run(deck, chunk_dir, "lane")
     return measure_chunk(chunk_dir, vdd, word_edges, main)
 
 
 def measure_chunk(chunk_dir, vdd, word_edges, main):
+    """Figures of one run. `main` holds CHUNK_WORDS words of PRBS, then the periodic segment."""
     waves = read_waves(chunk_dir / "lane.txt", [name for name, _ in PROBES])
     time = waves["time"]
 
-    # each word must sit still around the edge of the lane's own ck250 that launches it
+    # the lane's own ck250 must launch the words where the clock run put them
     lane_edges = rising_edges(time, waves["ck250"], vdd)
-    nearest = np.min(np.abs(lane_edges[:, None] - (word_edges[1:] - WORD_PERIOD / 2)[None, :]))
-    if nearest < WORD_PERIOD / 4:
-        raise spice.SimulationError(f"a word changes {nearest * 1e12:.0f} ps from an edge of ck250")
+    offsets = np.min(np.abs(lane_edges[:, None] - word_edges[None, :]), axis=0)
+    if offsets.max() > 5e-12:
+        raise spice.SimulationError(f"the lane's ck250 is {offsets.max() * 1e12:.0f} ps off the clock run")
 
     start = word_edges[0] + 2e-9
     window = time >= start
     far = waves["rxp"] - waves["rxn"]
     near = waves["txp"] - waves["txn"]
-    eye = measure.eye(time[window], far[window], UI, start, main.reshape(-1), max_latency=60)
-    # Even/odd UI at the final 2:1 output, where the rebuilt clock sets each boundary. The predrivers and
-    # slices treat every bit alike and add no even/odd term, while the pad crossings carry about 15 ps rms
-    # of pattern jitter from the channel; the pad figure is printed beside it for comparison.
-    # Runs share one time base and one clock, so their edges are joined before the classes are named.
+    prbs = main[:CHUNK_WORDS].reshape(-1)
+    eye = measure.eye(time[window], far[window], UI, start, prbs, max_latency=60)
+
+    # Far-end bit j sits at far_bit(j); the pads carry it a channel delay earlier and the final mux a little
+    # earlier still, so the PRBS windows close a nanosecond ahead of the segment there.
+    def far_bit(j):
+        return eye["start"] + (j + eye["latency"]) * UI
+
+    channel_delay = channel.total_delay()
+    prbs_end = far_bit(prbs.size) - channel_delay - 1e-9
+    prbs_window = window & (time <= prbs_end)
+    segment_start = far_bit(prbs.size + SEGMENT_SETTLE_BITS) - channel_delay
+    segment_stop = far_bit(main.size) - channel_delay - UI
+    if segment_stop > time[-1] or segment_stop - segment_start < 8 * UI:
+        raise spice.SimulationError("the run ends before its periodic segment has reached the pads")
+
+    # Even/odd at the final 2:1 output over the PRBS, where the rebuilt clock sets each boundary; the row's
+    # figure comes from the segments at the pads, joined across runs by the caller.
     mux = waves["main_p"] - waves["main_n"]
-    energy_bits = int((time[-1] - start) / UI) - 1
+    energy_bits = int((prbs_end - start) / UI)
     energy = energy_bits * measure.energy_per_bit(time, -waves["supply"], vdd, start, start + energy_bits * UI,
                                                   energy_bits)
     return {
@@ -336,13 +432,24 @@ def measure_chunk(chunk_dir, vdd, word_edges, main):
         "height": eye["height"],
         "width_ui": eye["width_ui"],
         "latency": eye["latency"],
-        "mux_edges": measure.edge_records(time[window], mux[window], UI),
-        "pad_edges": measure.edge_records(time[window], near[window], UI),
+        "mux_edges": measure.edge_records(time[prbs_window], mux[prbs_window], UI),
+        "segment_phase": measure.periodic_phase(time, near, 2 * UI, segment_start, segment_stop),
+        "skew": measure.pair_skew(time[prbs_window], waves["txp"][prbs_window], waves["txn"][prbs_window],
+                                  UI)[0],
+        "common_mode": measure.common_mode_swing(time[prbs_window], waves["txp"][prbs_window],
+                                                 waves["txn"][prbs_window]),
         "clock_halves": measure.clock_halves(time, waves["ck1g"], waves["ck1g_b"], vdd / 2, start),
         "energy": energy,
         "energy_bits": energy_bits,
         "margin": measure.retime_margin(time, [waves["even"], waves["odd"]], waves["ck1g"], vdd, start),
     }
+
+
+def peak_child_rss_mb():
+    """Largest resident set of any simulation this process has waited for, in MB."""
+    import resource
+
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
 
 
 def children_cpu():

@@ -170,8 +170,9 @@ def eye(time, value, ui, start, sent, max_latency=64, step=1e-12):
     Bits are sampled from `start` onwards at every phase of one UI. The latency is found at the phase of
     the largest opening. The height is the opening (lowest 1 less highest 0) at its best phase; the width
     is taken at the 0 V threshold that decides the bits, so an eye whose opening sits off 0 V is narrower
-    than its opening. Returns a dict with eye height (V), eye width (UI), the best phase, the latency, bit
-    errors and bits checked at that phase.
+    than its opening. Returns a dict with eye height (V), eye width (UI), the best phase, the bit boundary
+    that starts the sampling grid, the latency, bit errors and bits checked at that phase. Sent bit j
+    occupies [start + (j + latency)*ui, start + (j + latency + 1)*ui].
     """
     time, value = _check_waveform(time, value)
     sent = np.asarray(sent, dtype=np.int8)
@@ -220,6 +221,7 @@ def eye(time, value, ui, start, sent, max_latency=64, step=1e-12):
         "height": float(opening[best]),
         "width_ui": float(width * step / ui),
         "phase": float(phases[best]),
+        "start": float(start),
         "latency": int(latency),
         "errors": errors,
         "bits": int(np.count_nonzero(valid)),

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from bobsled.prbs import prbs7, words
+from bobsled import channel
 from benches import lane
 
 UI = lane.UI
@@ -33,20 +34,23 @@ def nrz(time, bits, first, low, high, even_shift=0.0, rise=40e-12):
 
 
 def write_run(folder, even_shift=3e-12, pads_shift=-5e-12, ck_b_late=2e-12, flip=None, supply_ma=10.0,
-              out_shift=0.0):
-    main = words(prbs7(lane.CHUNK_WORDS * 8))
-    word_edges = FIRST_EDGE + lane.WORD_PERIOD * np.arange(lane.CHUNK_WORDS)
+              out_shift=0.0, run_index=0, skew=0.0):
+    main = lane.chunk_streams()[run_index][0]
+    word_edges = FIRST_EDGE + lane.WORD_PERIOD * np.arange(lane.CHUNK_WORDS + lane.SEGMENT_WORDS)
     stop = word_edges[-1] + lane.TAIL_WORDS * lane.WORD_PERIOD
     time = np.arange(0, stop, DT)
     sent = main.reshape(-1).copy()
     received = sent.copy()
     if flip is not None:
         received[flip] ^= 1
-    # the stream leaves the mux 12 bits after the first word's edge and reaches the far end 1.5 ns later
+    # the stream leaves the mux 12 bits after the first word's edge and reaches the far end a channel later
     out_first = FIRST_EDGE + 12 * UI
+    far_first = out_first + channel.total_delay() + 60e-12
+    pads = nrz(time, sent, out_first, -0.2, 0.2, pads_shift)
     waves = {
-        "txp": 0.9 + nrz(time, sent, out_first, -0.2, 0.2, pads_shift) / 2,
-        "rxp": 0.9 + nrz(time, received, out_first + 1.5e-9, -0.15, 0.15) / 2,
+        "txp": 0.9 + pads / 2,
+        "txn": 0.9 - nrz(time, sent, out_first + skew, -0.2, 0.2, pads_shift) / 2,
+        "rxp": 0.9 + nrz(time, received, far_first, -0.15, 0.15) / 2,
         "supply": np.full(time.shape, -supply_ma * 1e-3),
         "ck1g": clock(time, 2 * UI, 0.1e-9, 0.6e-9),
         "ck1g_b": clock(time, 2 * UI, 0.1e-9 + UI + ck_b_late, 0.6e-9),
@@ -56,7 +60,6 @@ def write_run(folder, even_shift=3e-12, pads_shift=-5e-12, ck_b_late=2e-12, flip
         "odd": clock(time, 4 * UI, 0.35e-9, 2 * UI),
         "main_p": nrz(time, sent, out_first + out_shift - even_shift / 2, 0.0, VDD, even_shift),
     }
-    waves["txn"] = 1.8 - waves["txp"]
     waves["rxn"] = 1.8 - waves["rxp"]
     waves["main_n"] = VDD - waves["main_p"]
     columns = []
@@ -76,7 +79,7 @@ def clean(tmp_path_factory):
 
 def test_chunk_counts_every_bit_without_error(clean):
     assert clean["errors"] == 0
-    assert clean["bits"] == lane.CHUNK_WORDS * 8
+    assert clean["bits"] == lane.CHUNK_WORDS * 8  # the PRBS alone, not the segment after it
     assert clean["height"] == pytest.approx(0.3, abs=5e-3)
 
 
@@ -84,9 +87,23 @@ def test_chunk_even_odd_from_the_mux_output(clean):
     # boundaries at even k are 3 ps late: the UI before them is 3 ps longer, the one after 3 ps shorter
     even_ui, odd_ui, _ = lane.joined_even_odd([clean["mux_edges"]])
     assert abs(even_ui - odd_ui) == pytest.approx(6e-12, abs=0.3e-12)
-    # the pads carry their own shift, and are kept apart
-    even_ui, odd_ui, _ = lane.joined_even_odd([clean["pad_edges"]])
-    assert abs(even_ui - odd_ui) == pytest.approx(10e-12, abs=0.3e-12)
+
+
+def test_segments_at_the_pads_give_the_row(tmp_path):
+    # even boundaries 5 ps early at the pads: UIs of 495 and 505 ps, 10 ps apart, whatever the mux says
+    phases = []
+    for index in range(lane.CHUNKS):
+        folder = tmp_path / f"run{index}"
+        word_edges, main = write_run(folder, run_index=index)
+        phases.append(lane.measure_chunk(folder, VDD, word_edges, main)["segment_phase"])
+    assert abs(lane.measure.segment_ui_difference(*phases, UI)) == pytest.approx(10e-12, abs=0.3e-12)
+
+
+def test_chunk_pair_skew(tmp_path):
+    word_edges, main = write_run(tmp_path, skew=15e-12)
+    chunk = lane.measure_chunk(tmp_path, VDD, word_edges, main)
+    assert chunk["skew"] == pytest.approx(-15e-12, abs=0.5e-12)
+    assert chunk["common_mode"] > 0.05
 
 
 def test_joined_runs_share_one_grid(tmp_path):
@@ -123,3 +140,70 @@ def test_chunk_rejects_a_missing_column(tmp_path):
     np.savetxt(tmp_path / "lane.txt", data[:, :-2], fmt="%.9e")
     with pytest.raises(Exception):
         lane.measure_chunk(tmp_path, VDD, word_edges, main)
+
+
+def test_chunk_streams_hold_the_prbs_then_the_segments():
+    runs = lane.chunk_streams()
+    stream = prbs7(lane.CHUNKS * lane.CHUNK_WORDS * 8)
+    whole = []
+    for index, (main, post) in enumerate(runs):
+        bits = main.reshape(-1)
+        prbs_bits = lane.CHUNK_WORDS * 8
+        assert np.array_equal(bits[:prbs_bits], stream[index * prbs_bits : (index + 1) * prbs_bits])
+        assert np.array_equal(bits[prbs_bits : prbs_bits + 4], lane.SEGMENTS[index])
+        assert main.shape == (lane.CHUNK_WORDS + lane.SEGMENT_WORDS, 8)
+        # post is the main stream one bit late and inverted, across the cut between runs too
+        previous = stream[index * prbs_bits - 1] if index else 1 - post.reshape(-1)[0]
+        assert np.array_equal(post.reshape(-1), 1 - np.concatenate([[previous], bits[:-1]]))
+        whole.append(bits[:prbs_bits])
+    assert np.array_equal(np.concatenate(whole), stream)
+
+
+def flop_waves(rise_delay=310e-12, fall_delay=280e-12, rise_edge=80e-12, fall_edge=60e-12, missing=False):
+    time = np.arange(0, 40e-9, 1e-12)
+    corners = []
+    for k in range(10):
+        rise = 2e-9 + k * lane.WORD_PERIOD
+        corners += [(rise - 10e-12, 0), (rise + 10e-12, VDD), (rise + 1.99e-9, VDD), (rise + 2.01e-9, 0)]
+    ck250 = np.interp(time, *zip(*corners))
+    q = np.zeros(time.shape)
+    level = 0
+    for k in range(9):
+        edge = 2e-9 + k * lane.WORD_PERIOD
+        if missing and k == 5:
+            continue
+        level = 1 - level
+        centre = edge + (rise_delay if level else fall_delay)
+        span = rise_edge if level else fall_edge
+        ramp = np.clip((time - centre) / span + 0.5, 0, 1)
+        q = np.where(time >= centre - span / 2, (ramp if level else 1 - ramp) * VDD, q)
+    return time, ck250, q
+
+
+def test_launch_timing_known_answer():
+    figures = lane.launch_timing(*flop_waves(), VDD, 1e-9)
+    assert figures["rise_delay"] == pytest.approx(310e-12, abs=0.5e-12)
+    assert figures["fall_delay"] == pytest.approx(280e-12, abs=0.5e-12)
+    assert figures["rise_edge"] == pytest.approx(80e-12, abs=1e-12)
+    assert figures["fall_edge"] == pytest.approx(60e-12, abs=1e-12)
+    swapped = lane.launch_timing(*flop_waves(280e-12, 310e-12, 60e-12, 80e-12), VDD, 1e-9)
+    assert swapped["rise_delay"] < swapped["fall_delay"] and swapped["rise_edge"] < swapped["fall_edge"]
+
+
+def test_launch_timing_fails_on_a_missing_edge():
+    with pytest.raises(lane.spice.SimulationError):
+        lane.launch_timing(*flop_waves(missing=True), VDD, 1e-9)
+
+
+def test_data_sources_follow_the_launch():
+    main = np.zeros((3, 8), dtype=np.int8)
+    main[1, 0] = 1
+    post = 1 - main
+    launch = {"rise_delay": 300e-12, "fall_delay": 250e-12, "rise_edge": 60e-12, "fall_edge": 40e-12}
+    text = lane.data_sources(np.array([10e-9, 14e-9, 18e-9]), VDD, main, post, launch)
+    line = next(row for row in text.splitlines() if row.startswith("vmain0 "))
+    points = [float(x) for x in line.split("pwl(")[1].rstrip(")").split()]
+    times, levels = points[0::2], points[1::2]
+    assert times[1:] == pytest.approx([14.27e-9, 14.33e-9, 18.23e-9, 18.27e-9])
+    assert levels == pytest.approx([0, 0, VDD, VDD, 0])
+    assert "rmain0 md0_src md0 200" in text and "vpost7 pd7_src" in text
