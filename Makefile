@@ -7,7 +7,7 @@ CORNER ?= tt
 # Python first on PATH for the commands that signoff runs.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: test lane unit signoff pending tables plots clean
+.PHONY: test lane logic unit signoff pending tables plots clean
 
 test: unit pending signoff
 
@@ -19,6 +19,9 @@ $(VENV)/ready: requirements.txt pyproject.toml
 	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
 	$(VENV)/bin/python -m pip install -q --disable-pip-version-check --no-deps -e .
 	touch $@
+
+logic: $(VENV)/ready
+	python3 -m benches.logic
 
 unit: $(VENV)/ready
 	python3 -m pytest -q tests

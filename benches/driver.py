@@ -178,9 +178,30 @@ def split_supply_assemblies():
     return text
 
 
+def _mos(name, drain, gate, source, device, width):
+    area, perimeter = f"{0.29 * width:.2f}", f"{2 * width + 0.58:.2f}"
+    return (f"{name} {drain} {gate} {source} {source} sky130_fd_pr__{device}_01v8 w={width:g} l=0.15"
+            f" ad={area} as={area} pd={perimeter} ps={perimeter}")
+
+
+def buffered_inputs(bits, vdd, start, width_n=2, width_p=4):
+    """Main and post pairs of a stream, each from a kit inverter on vddb through a 0 V current probe vi<node>."""
+    bits = np.asarray(bits)
+    post = post_stream(bits)
+    streams = {"main_p": bits, "main_n": 1 - bits, "post_p": post, "post_n": 1 - post}
+
+    # Each input is driven by a kit inverter from a 30 ps PWL edge.
+    lines = []
+    for node, stream in streams.items():
+        lines.append(_pwl(f"v{node}", f"{node}_src", 1 - np.asarray(stream), vdd, start).rstrip())
+        lines.append(_mos(f"xb{node}n", f"{node}_buf", f"{node}_src", "0", "nfet", width_n))
+        lines.append(_mos(f"xb{node}p", f"{node}_buf", f"{node}_src", "vddb", "pfet", width_p))
+        lines.append(f"vi{node} {node}_buf {node} 0")
+    return lines
+
+
 def transient_deck(header, netlist, vdd, bits, post_slices, code, source_dir):
     """PRBS through bench buffers into the driver, pads into 50 ohm to a decoupled tap and 200 fF."""
-    post = post_stream(bits)
     Path(source_dir).mkdir(parents=True, exist_ok=True)
     (Path(source_dir) / "driver_split.sp").write_text(split_supply_assemblies())
 
@@ -201,14 +222,8 @@ def transient_deck(header, netlist, vdd, bits, post_slices, code, source_dir):
         for bit, level in enumerate(code_bits(code)):
             lines.append(_dc(f"v{bank}{bit}", f"{bank}{bit}", level * vdd))
 
-    # Each input is driven by a kit inverter from a 30 ps PWL edge, like the serializer's output stage.
     start = LEAD_BITS * UI
-    streams = {"main_p": bits, "main_n": 1 - bits, "post_p": post, "post_n": 1 - post}
-    for node, stream in streams.items():
-        lines.append(_pwl(f"v{node}", f"{node}_src", 1 - np.asarray(stream), vdd, start).rstrip())
-        lines.append(f"xb{node}n {node}_buf {node}_src 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58")
-        lines.append(f"xb{node}p {node}_buf {node}_src vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58")
-        lines.append(f"vi{node} {node}_buf {node} 0")
+    lines += buffered_inputs(bits, vdd, start)
     lines += [
         "xdut main_p main_n post_p post_n ps8 ps9 ps10 ps11 idle tpu0 tpu1 tpu2 tpu3 tpd0 tpd1 tpd2 tpd3",
         "+ txp txn vdd 0 vddp driver_split",

@@ -33,3 +33,16 @@ def words(bits):
     if bits.size % WORD_BITS:
         raise ValueError("stream length must be a whole number of words")
     return bits.reshape(-1, WORD_BITS)
+
+
+def prbs15(count, seed=0x7FFF):
+    """PRBS15 (x^15 + x^14 + 1), first bit first."""
+    if not 0 < seed < 1 << 15:
+        raise ValueError("PRBS15 seed must be a nonzero 15-bit value")
+    state = seed
+    bits = np.empty(count, dtype=np.int8)
+    for index in range(count):
+        new = ((state >> 14) ^ (state >> 13)) & 1
+        bits[index] = new
+        state = ((state << 1) | new) & 0x7FFF
+    return bits

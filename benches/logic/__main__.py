@@ -1,0 +1,5 @@
+import sys
+
+from benches.logic.run import main
+
+sys.exit(main())

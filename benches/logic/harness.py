@@ -1,0 +1,212 @@
+"""Coroutines that connect the models to the logic in Icarus, and the register bus."""
+
+import re
+
+import cocotb
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
+
+from benches.logic import model
+from benches.logic.params import ROOT
+
+# REGISTER MAP
+CTRL, STATUS, TPU, TPD, COARSE, FINE, PRESET, NC, NR2, NF2, HALF, INTERVAL, TIMEOUT = range(13)
+TRAIN, IDLE, RECAL = 1, 2, 4
+SOURCE_WORD, SOURCE_PRBS7, SOURCE_PRBS15 = 0, 8, 16
+OVERRIDE = 0x8000
+TIMEOUT_RESET = 0x2754
+
+# SEQUENCER STATES
+S_RESET, S_IMPEDANCE, S_DELAY_LINE, S_TAPS, S_READY, S_SETTLE, S_STOPPED = range(7)
+
+# SEARCH STATE OF bobsled_dl_cal WHILE IT TAKES PD SAMPLES
+DL_SAMPLE = 2
+
+# RESET VALUES AND TIMING OF THE RTL
+TRIM_RESET = 8
+COARSE_RESET, FINE_RESET = 6, 64
+LOAD_CYCLES = 32
+CYCLE_PS = 4000
+
+
+def output_ports():
+    """Output names of bobsled_logic, read from its source so that no new output is missed."""
+    text = (ROOT / "rtl" / "bobsled_logic.sv").read_text()
+    names = re.findall(r"^\s*output\s+logic\s*(?:\[[^\]]*\])?\s*(\w+)", text, re.MULTILINE)
+    if not names:
+        raise model.ModelError("no outputs found in rtl/bobsled_logic.sv")
+    return names
+
+
+def value(handle):
+    text = str(handle.value).lower()
+    if any(ch not in "01" for ch in text):
+        raise model.ModelError(f"{handle._name} is unknown: {text}")
+    return int(text, 2)
+
+
+def now_ps():
+    return get_sim_time("ps")
+
+
+class Bench:
+    """One test's connection to the DUT: models, monitors and the register bus."""
+
+    def __init__(self, dut, parameters):
+        self.tb = dut
+        self.dut = dut.u_dut
+        self.parameters = parameters
+        self.pd = model.PhaseDetector(parameters)
+        self.comparator = model.ReplicaComparator(parameters.replicas)
+        self.history = model.LineHistory()
+        self.data_while_not_ready = 0
+        self.stale_samples = 0
+        self.model_errors = []
+        self.tasks = []
+        self.released_ps = 0
+        self.driven = []  # (time, line state the PD answered for)
+
+    def use(self, parameters):
+        """Swap the analog models in the middle of a test (drift, a fault appearing)."""
+        self.parameters = parameters
+        self.pd = model.PhaseDetector(parameters)
+        self.comparator = model.ReplicaComparator(parameters.replicas)
+
+    async def start(self, release=True):
+        tb = self.tb
+        tb.word_clk_run.value = 0 if self.parameters.word_clk_stopped else 1
+        tb.word.value = 0
+        tb.reg_addr.value = 0
+        tb.reg_wdata.value = 0
+        tb.reg_we.value = 0
+        tb.zq_cmp.value = 0
+        tb.pd_q.value = 0
+        tb.rst_n.value = 0
+        loops = (self._pd_loop, self._comparator_loop, self._guard_loop, self._stale_loop)
+        self.tasks = [cocotb.start_soon(loop()) for loop in loops]
+        if not release:
+            return
+        await Timer(10, "ns")
+        await FallingEdge(tb.ck250)
+        tb.rst_n.value = 1
+        self.released_ps = now_ps()
+        # The bus takes writes from the third word_clk edge, once its reset synchroniser releases.
+        await self.cycles(6)
+
+    def stop(self):
+        for task in self.tasks:
+            task.cancel()
+        self.tasks = []
+
+    # MODELS
+    def line_state(self):
+        d = self.dut
+        return (model.coarse_code(value(d.dl_coarse_o)), value(d.dl_fine_o), value(d.dl_sw_o),
+                value(d.pd_swap_o), value(d.pd_en_o))
+
+    async def _pd_loop(self):
+        while True:
+            await FallingEdge(self.tb.ck250)
+            if value(self.tb.rst_n) == 0:
+                self.tb.pd_q.value = 0
+                continue
+            try:
+                # Outputs move on the rising edge, half a cycle before this point.
+                self.history.record(now_ps() - CYCLE_PS // 2, self.line_state())
+                seen = self.history.seen(now_ps())
+                self.tb.pd_q.value = self.pd.sample(seen)
+                self.driven = self.driven[-8:] + [(now_ps(), seen)]
+            except (model.ModelError, ValueError) as error:
+                self.model_errors.append(str(error))
+
+    async def _comparator_loop(self):
+        d = self.dut
+        while True:
+            await RisingEdge(d.zq_clk_o)
+            try:
+                if not value(d.zq_en_o):
+                    continue
+                decision = self.comparator.decide(value(d.zq_sel_o), value(d.zq_pu_o), value(d.zq_pd_o))
+            except (model.ModelError, ValueError, IndexError) as error:
+                self.model_errors.append(str(error))
+                continue
+            await Timer(model.COMPARATOR_DELAY_PS, "ps")
+            self.tb.zq_cmp.value = decision
+
+    async def _guard_loop(self):
+        d = self.dut
+        while True:
+            await FallingEdge(self.tb.ck250)
+            if value(self.tb.rst_n) and not value(d.ready_o) and (value(d.main_o) or value(d.post_o)):
+                self.data_while_not_ready += 1
+
+    async def _stale_loop(self):
+        # A sample used at a rising edge left pd_q two edges earlier, through the synchroniser.
+        search = self.dut.u_dl_cal
+        while True:
+            await RisingEdge(self.tb.ck250)
+            if not value(self.tb.rst_n) or value(search.state) != DL_SAMPLE:
+                continue
+            captured = now_ps() - 2 * CYCLE_PS
+            answered = [state for time, state in self.driven if time <= captured]
+            if not answered or answered[-1] != self.line_state():
+                self.stale_samples += 1
+
+    def check_clean(self):
+        assert not self.model_errors, f"model errors: {self.model_errors[:3]}"
+        assert self.stale_samples == 0, f"{self.stale_samples} PD samples taken before the line settled"
+        assert self.data_while_not_ready == 0, f"data sent while ready was low in {self.data_while_not_ready} cycles"
+
+    # REGISTER BUS
+    async def write(self, address, data):
+        tb = self.tb
+        await FallingEdge(tb.word_clk)
+        tb.reg_addr.value = address
+        tb.reg_wdata.value = data
+        tb.reg_we.value = 1
+        await FallingEdge(tb.word_clk)
+        tb.reg_we.value = 0
+
+    async def read(self, address):
+        tb = self.tb
+        await FallingEdge(tb.word_clk)
+        tb.reg_addr.value = address
+        await FallingEdge(tb.word_clk)
+        return value(self.dut.reg_rdata_o)
+
+    async def status(self):
+        word = await self.read(STATUS)
+        return dict(err=word & 0xF, ready=(word >> 4) & 1, idle=(word >> 5) & 1, busy=(word >> 6) & 1,
+                    refused=(word >> 7) & 1, state=(word >> 8) & 0xF)
+
+    # WAITING
+    async def cycles(self, count):
+        for _ in range(count):
+            await RisingEdge(self.tb.ck250)
+
+    async def wait_for(self, condition, limit_us, what):
+        """Wait on ck250 until condition() holds; fail after limit_us."""
+        end = now_ps() + limit_us * 1e6
+        while not condition():
+            if now_ps() > end:
+                raise AssertionError(f"{what} not reached within {limit_us} us")
+            await RisingEdge(self.tb.ck250)
+        return now_ps()
+
+    async def wait_ready(self, limit_us=20):
+        return await self.wait_for(lambda: value(self.dut.ready_o) == 1, limit_us, "ready")
+
+    async def wait_level(self, handle, level, limit_us):
+        if value(handle) == level:
+            return now_ps()
+        edge = RisingEdge(handle) if level else FallingEdge(handle)
+        result = await First(edge, Timer(limit_us, "us"))
+        if result is not edge:
+            raise AssertionError(f"{handle._name} did not go to {level} within {limit_us} us")
+        return now_ps()
+
+    # CODES ON THE OUTPUTS
+    def codes(self):
+        d = self.dut
+        return dict(tpu=value(d.tpu_o), tpd=value(d.tpd_o), coarse=model.coarse_code(value(d.dl_coarse_o)),
+                    fine=value(d.dl_fine_o), err=value(d.err_o), ready=value(d.ready_o))

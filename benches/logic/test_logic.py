@@ -1,0 +1,568 @@
+"""Self-checking cases of the logic against the calibration models (cocotb, Icarus)."""
+
+import dataclasses
+import json
+import os
+import random
+
+import cocotb
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+from benches.logic import harness as h
+from benches.logic import params
+from bobsled import calib, prbs, zq
+
+
+def expected(parameters):
+    return calib.calibrate(parameters.delays), zq.search(parameters.replicas)
+
+
+async def launch(dut, name):
+    bench = h.Bench(dut, params.load(name))
+    await bench.start()
+    return bench
+
+
+def check_zq(bench, result, kept=(h.TRIM_RESET, h.TRIM_RESET), failed=False):
+    codes = bench.codes()
+    want = kept if result.error or failed else (result.pull_up, result.pull_down)
+    assert (codes["tpu"], codes["tpd"]) == want, f"trim codes {codes['tpu']}/{codes['tpd']}, model {want}"
+
+
+def check_line(bench, cal):
+    codes = bench.codes()
+    assert (codes["coarse"], codes["fine"]) == (cal.coarse, cal.fine), \
+        f"line code {codes['coarse']}/{codes['fine']}, calib.calibrate {cal.coarse}/{cal.fine}"
+
+
+async def check_results(bench, cal):
+    found = {name: await bench.read(address) for name, address in
+             (("nc", h.NC), ("nr2", h.NR2), ("nf2", h.NF2), ("half", h.HALF))}
+    want = dict(nc=cal.nc, nr2=int(2 * cal.nr), nf2=int(2 * cal.nf), half=cal.half)
+    assert found == want, f"search results {found}, calib.calibrate {want}"
+
+
+async def trained(bench, err=0, zq_failed=False):
+    """Codes, search results and flags after a bring-up that ends in ready."""
+    cal, result = expected(bench.parameters)
+    assert not cal.span_error, "this case expects a line that calibrates"
+    check_zq(bench, result, failed=zq_failed)
+    check_line(bench, cal)
+    await check_results(bench, cal)
+    status = await bench.status()
+    assert status["err"] == err, f"err {status['err']:04b}, expected {err:04b}"
+    assert status["state"] == h.S_READY and status["ready"] == 1
+    assert h.value(bench.dut.idle_o) == 0, "idle must drop once ready with no idle request"
+    bench.check_clean()
+
+
+# RESET TEST
+
+@cocotb.test()
+async def reset_unknown_outputs(dut):
+    # Reset is held from time 0, so every flop starts unknown; this case must run first.
+    bench = h.Bench(dut, params.load("tt"))
+    await bench.start(release=False)
+    await bench.cycles(3)
+    names = h.output_ports()
+    unknown = set()
+
+    def scan(moment):
+        for name in names:
+            text = str(getattr(bench.dut, name).value).lower()
+            for index, level in enumerate(text):
+                if level not in "01":
+                    unknown.add((name, index))
+                    dut._log.info(f"{name}[{len(text) - 1 - index}] is {level} {moment}")
+
+    scan("in reset")
+    await FallingEdge(dut.ck250)
+    dut.rst_n.value = 1
+    await bench.cycles(8)
+    scan("after reset")
+    bits = sum(len(str(getattr(bench.dut, name).value)) for name in names)
+    path = os.environ.get("LOGIC_RESULTS")
+    if path:
+        with open(path, "w") as handle:
+            json.dump({"reset_unknown_outputs": len(unknown), "output_bits": bits}, handle)
+    assert bits > 100, f"only {bits} output bits found"
+    assert not unknown, f"{len(unknown)} output bits unknown"
+
+
+# BRING-UP
+
+async def bringup_case(dut, name):
+    bench = await launch(dut, name)
+    await bench.wait_ready(20)
+    dut._log.info(f"{name}: ready {(h.now_ps() - bench.released_ps) / 1e6:.2f} us after reset")
+    await trained(bench)
+
+
+@cocotb.test()
+async def bringup_tt(dut):
+    await bringup_case(dut, "tt")
+
+
+@cocotb.test()
+async def bringup_ss(dut):
+    await bringup_case(dut, "ss")
+
+
+@cocotb.test()
+async def bringup_ff(dut):
+    await bringup_case(dut, "ff")
+
+
+@cocotb.test()
+async def pd_offset_plus(dut):
+    await bringup_case(dut, "pd_offset_plus")
+
+
+@cocotb.test()
+async def pd_offset_minus(dut):
+    await bringup_case(dut, "pd_offset_minus")
+
+
+@cocotb.test()
+async def pd_offset_walk(dut):
+    assert calib.read(params.load("pd_offset_walk").delays, 1, 0) == 1, "code 1 must read 1 in this set"
+    await bringup_case(dut, "pd_offset_walk")
+
+
+@cocotb.test()
+async def setpath_late(dut):
+    await bringup_case(dut, "setpath_late")
+
+
+@cocotb.test()
+async def setpath_early(dut):
+    await bringup_case(dut, "setpath_early")
+
+
+@cocotb.test()
+async def pd_noisy(dut):
+    await bringup_case(dut, "pd_noisy")
+
+
+@cocotb.test()
+async def line_sweep(dut):
+    # The tt line scaled in time from 0.70 to 1.45 (coarse steps of 51 to 106 ps), with PD offsets
+    # of -6 to +6 ps, so the load arithmetic meets many Nc, Nr and H.
+    tt = params.load("tt")
+    misses = []
+    for index in range(16):
+        scale = 0.70 + 0.05 * index
+        offset = (-6.0, -3.0, 0.0, 3.0, 6.0)[index % 5]
+        line = tt.delays
+        delays = dataclasses.replace(
+            line, coarse_ps=tuple(x * scale for x in line.coarse_ps), fine_ps=tuple(x * scale for x in line.fine_ps),
+            set_ps=line.set_ps * scale, set_switched_ps=line.set_switched_ps * scale,
+            offset_normal_ps=offset, offset_swapped_ps=-offset)
+        dut.rst_n.value = 0
+        await Timer(20, "ns")
+        bench = h.Bench(dut, dataclasses.replace(tt, name=f"tt x {scale:.2f}", delays=delays))
+        await bench.start()
+        await bench.wait_ready(20)
+        cal = calib.calibrate(delays)
+        codes = bench.codes()
+        if (codes["coarse"], codes["fine"], codes["err"]) != (cal.coarse, cal.fine, 0):
+            misses.append(f"x{scale:.2f}: {codes['coarse']}/{codes['fine']} against {cal.coarse}/{cal.fine}")
+        await check_results(bench, cal)
+        bench.check_clean()
+        bench.stop()
+    assert not misses, "; ".join(misses)
+
+
+# LINE THAT CANNOT SPAN
+
+async def span_error_case(dut, name):
+    bench = await launch(dut, name)
+    cal, result = expected(bench.parameters)
+    assert cal.span_error, "this set must be a span error in the model"
+    await bench.wait_for(lambda: h.value(bench.dut.err_o) & 2, 20, "dl_span_err")
+    await bench.cycles(200)
+    codes = bench.codes()
+    assert codes["ready"] == 0 and h.value(bench.dut.idle_o) == 1
+    assert (codes["coarse"], codes["fine"]) == (h.COARSE_RESET, h.FINE_RESET), "the line must keep its codes"
+    check_zq(bench, result)
+    status = await bench.status()
+    assert status["err"] == 0b0010 and status["state"] == h.S_STOPPED, f"status {status}"
+    assert await bench.read(h.NC) == cal.nc
+    if cal.half:
+        assert await bench.read(h.HALF) == cal.half
+    bench.check_clean()
+
+
+@cocotb.test()
+async def line_short(dut):
+    await span_error_case(dut, "line_short")
+
+
+@cocotb.test()
+async def nc_below_4(dut):
+    await span_error_case(dut, "nc_below_4")
+
+
+@cocotb.test()
+async def setpath_far_late(dut):
+    await span_error_case(dut, "setpath_far_late")
+
+
+# IMPEDANCE FAILURES AND OFFSETS
+
+async def zq_case(dut, name, err):
+    bench = await launch(dut, name)
+    await bench.wait_ready(20)
+    result = expected(bench.parameters)[1]
+    assert result.error == bool(err), "model and case disagree on zq_err"
+    await trained(bench, err=err)
+
+
+@cocotb.test()
+async def zq_open(dut):
+    await zq_case(dut, "zq_open", 0b0001)
+
+
+@cocotb.test()
+async def zq_short(dut):
+    await zq_case(dut, "zq_short", 0b0001)
+
+
+@cocotb.test()
+async def comparator_stuck_high(dut):
+    await zq_case(dut, "comparator_stuck_high", 0b0001)
+
+
+@cocotb.test()
+async def comparator_stuck_low(dut):
+    await zq_case(dut, "comparator_stuck_low", 0b0001)
+
+
+@cocotb.test()
+async def comparator_offset_plus(dut):
+    nominal = zq.search(params.load("tt").replicas)
+    assert zq.search(params.load("comparator_offset_plus").replicas).pull_up > nominal.pull_up
+    await zq_case(dut, "comparator_offset_plus", 0)
+
+
+@cocotb.test()
+async def comparator_offset_minus(dut):
+    nominal = zq.search(params.load("tt").replicas)
+    assert zq.search(params.load("comparator_offset_minus").replicas).pull_up < nominal.pull_up
+    await zq_case(dut, "comparator_offset_minus", 0)
+
+
+# TIME-OUTS
+
+async def set_timeout_early(bench, setting):
+    await bench.write(h.TIMEOUT, setting)
+    status = await bench.status()
+    assert status["state"] == h.S_RESET, "the time-out setting must land before the impedance step"
+    assert await bench.read(h.TIMEOUT) == setting
+
+
+@cocotb.test()
+async def timeout_reset(dut):
+    bench = await launch(dut, "word_clk_stopped")
+    started = bench.released_ps
+    await bench.wait_for(lambda: h.value(bench.dut.err_o) & 4, 10, "time-out")
+    cycles = (h.now_ps() - started) / h.CYCLE_PS
+    assert 256 <= cycles <= 256 + 16, f"reset step timed out after {cycles:.0f} cycles, limit 256"
+    for _ in range(500):
+        await RisingEdge(dut.ck250)
+        assert h.value(bench.dut.zq_en_o) == 0 and h.value(bench.dut.ready_o) == 0
+    assert h.value(bench.dut.err_o) == 0b0100
+    bench.check_clean()
+
+
+@cocotb.test()
+async def timeout_impedance(dut):
+    bench = await launch(dut, "tt")
+    await set_timeout_early(bench, h.TIMEOUT_RESET & 0xFF0F)
+    await bench.wait_ready(20)
+    await trained(bench, err=0b0100, zq_failed=True)
+
+
+@cocotb.test()
+async def timeout_delay_line(dut):
+    bench = await launch(dut, "pd_toggle")
+    started = await bench.wait_level(bench.dut.pd_en_o, 1, 5)
+    await bench.wait_for(lambda: h.value(bench.dut.err_o) & 4, 20, "time-out")
+    cycles = (h.now_ps() - started) / h.CYCLE_PS
+    assert 2040 <= cycles <= 2056, f"delay-line step timed out after {cycles:.0f} cycles, limit 2048"
+    await bench.cycles(50)
+    codes = bench.codes()
+    assert codes["ready"] == 0 and h.value(bench.dut.pd_en_o) == 0
+    assert (codes["coarse"], codes["fine"]) == (h.COARSE_RESET, h.FINE_RESET)
+    check_zq(bench, expected(bench.parameters)[1])
+    status = await bench.status()
+    assert status["err"] == 0b0100 and status["state"] == h.S_STOPPED, f"status {status}"
+    bench.check_clean()
+
+
+@cocotb.test()
+async def timeout_taps(dut):
+    bench = await launch(dut, "tt")
+    await set_timeout_early(bench, h.TIMEOUT_RESET & 0x0FFF)
+    await bench.wait_for(lambda: h.value(bench.dut.err_o) & 4, 20, "time-out")
+    await bench.cycles(50)
+    cal, result = expected(bench.parameters)
+    check_zq(bench, result)
+    check_line(bench, cal)
+    status = await bench.status()
+    assert status["err"] == 0b0100 and status["state"] == h.S_STOPPED and status["ready"] == 0
+    bench.check_clean()
+
+
+# PERIODIC RECALIBRATION
+
+async def start_recal(bench):
+    await bench.write(h.INTERVAL, 1)
+    await bench.write(h.CTRL, h.IDLE | h.RECAL)
+    await bench.wait_level(bench.dut.ready_o, 0, 3)
+
+
+@cocotb.test()
+async def recal_success(dut):
+    bench = await launch(dut, "tt")
+    await bench.wait_ready(20)
+    await trained(bench)
+    drifted = params.load("ss")
+    bench.use(drifted)
+    await start_recal(bench)
+    await bench.wait_ready(20)
+    await bench.write(h.CTRL, h.IDLE)
+    cal, result = expected(drifted)
+    assert (result.pull_up, cal.coarse) != (7, 6), "the drifted set must move the codes"
+    check_zq(bench, result)
+    check_line(bench, cal)
+    await check_results(bench, cal)
+    status = await bench.status()
+    assert status["err"] == 0 and status["state"] == h.S_READY
+    bench.check_clean()
+
+
+@cocotb.test()
+async def recal_failure(dut):
+    bench = await launch(dut, "tt")
+    await bench.wait_ready(20)
+    before = bench.codes()
+
+    # line that cannot span, with replicas that would move the trim codes
+    bench.use(dataclasses.replace(params.load("line_short"), replicas=params.load("ss").replicas))
+    await start_recal(bench)
+    await bench.wait_ready(20)
+    await bench.write(h.CTRL, h.IDLE)
+    after = bench.codes()
+    assert after["err"] == 0b1010, f"err {after['err']:04b}, expected dl_span_err and recal failed"
+    assert {k: after[k] for k in ("tpu", "tpd", "coarse", "fine")} == \
+        {k: before[k] for k in ("tpu", "tpd", "coarse", "fine")}, "old codes must be kept"
+
+    # comparator stuck, with a drifted line that must not be taken either
+    bench.use(params.load("tt"))
+    await bench.write(h.CTRL, h.TRAIN)
+    await bench.wait_level(bench.dut.ready_o, 0, 1)
+    await bench.wait_ready(20)
+    assert bench.codes() == before
+    bench.use(dataclasses.replace(params.load("ss"), replicas=params.load("comparator_stuck_high").replicas))
+    await start_recal(bench)
+    await bench.wait_ready(20)
+    await bench.write(h.CTRL, h.IDLE)
+    after = bench.codes()
+    assert after["err"] == 0b1001, f"err {after['err']:04b}, expected zq_err and recal failed"
+    assert {k: after[k] for k in ("tpu", "tpd", "coarse", "fine")} == \
+        {k: before[k] for k in ("tpu", "tpd", "coarse", "fine")}, "old codes must be kept"
+    bench.check_clean()
+
+
+@cocotb.test()
+async def recal_idle_exit(dut):
+    bench = await launch(dut, "tt")
+    await bench.wait_ready(20)
+    before = bench.codes()
+    bench.use(params.load("ss"))
+    await start_recal(bench)
+    await bench.wait_level(bench.dut.pd_en_o, 1, 5)
+    await bench.cycles(100)
+    assert bench.codes()["coarse"] != before["coarse"] or bench.codes()["fine"] != before["fine"]
+
+    await bench.write(h.CTRL, h.RECAL)
+    exit_at = h.now_ps()
+    await bench.wait_level(bench.dut.pd_en_o, 0, 0.1)
+    last_change = h.now_ps()
+    state = bench.line_state()
+    while not h.value(bench.dut.ready_o):
+        await RisingEdge(dut.ck250)
+        if bench.line_state() != state:
+            state, last_change = bench.line_state(), h.now_ps()
+        assert h.now_ps() - exit_at < 2e6, "ready did not return within 2 us of the idle exit"
+    ready_at = h.now_ps()
+    settled = (ready_at - last_change) / h.CYCLE_PS
+    assert settled >= h.LOAD_CYCLES, f"ready came {settled:.0f} cycles after the last line change"
+    after = bench.codes()
+    assert {k: after[k] for k in ("tpu", "tpd", "coarse", "fine", "err")} == \
+        {k: before[k] for k in ("tpu", "tpd", "coarse", "fine", "err")}, "saved codes must be restored"
+    await bench.cycles(4)
+    assert h.value(bench.dut.idle_o) == 0
+    await bench.write(h.CTRL, 0)
+    bench.check_clean()
+
+
+# REGISTERS
+
+@cocotb.test()
+async def override_readback(dut):
+    bench = await launch(dut, "tt")
+    await bench.wait_ready(20)
+    trained_codes = bench.codes()
+    fields = ((h.TPU, "tpu", 15, 4), (h.TPD, "tpd", 2, 4), (h.COARSE, "coarse", 29, 5), (h.FINE, "fine", 3, 7))
+    for address, key, forced, bits in fields:
+        assert forced != trained_codes[key]
+        await bench.write(address, h.OVERRIDE | forced)
+        word = await bench.read(address)
+        assert word & ((1 << bits) - 1) == forced and word >> 15 == 1, f"{key} reads {word:#06x}"
+        assert bench.codes()[key] == forced, f"{key} output does not follow its override"
+        high = (word >> 8) & 0x7F if key == "fine" else (word >> 8) & ((1 << bits) - 1)
+        assert high == trained_codes[key], f"{key} trained field reads {high}"
+        await bench.write(address, 0)
+        word = await bench.read(address)
+        assert word & ((1 << bits) - 1) == trained_codes[key] and word >> 15 == 0
+        assert bench.codes()[key] == trained_codes[key]
+    for preset in (0, 4, 2, 3, 1):
+        await bench.write(h.PRESET, preset)
+        assert await bench.read(h.PRESET) == preset
+        await bench.cycles(2)
+        assert h.value(bench.dut.ps_o) == (1 << preset) - 1, f"preset {preset} gives ps {h.value(bench.dut.ps_o):04b}"
+    bench.check_clean()
+
+
+@cocotb.test()
+async def register_out_of_range(dut):
+    bench = await launch(dut, "tt")
+    await bench.wait_ready(20)
+    assert await bench.read(h.PRESET) == 1, "reset preset must be the model's choice"
+    refused = ((h.TPU, h.OVERRIDE | 16), (h.TPD, h.OVERRIDE | 0xFF), (h.COARSE, h.OVERRIDE | 32),
+               (h.FINE, h.OVERRIDE | 128), (h.PRESET, 5), (h.PRESET, 0x8001), (h.CTRL, 24), (h.INTERVAL, 0))
+    for address, data in refused:
+        before = await bench.read(address)
+        await bench.write(address, data)
+        assert (await bench.status())["refused"] == 1, f"write {data:#06x} to {address} was taken"
+        assert await bench.read(address) == before, f"register {address} changed on a refused write"
+    await bench.write(h.PRESET, 4)
+    assert (await bench.status())["refused"] == 0
+    assert await bench.read(h.PRESET) == 4
+    bench.check_clean()
+
+
+@cocotb.test()
+async def reset_mid_training(dut):
+    bench = await launch(dut, "tt")
+    await bench.wait_level(bench.dut.pd_en_o, 1, 5)
+    await bench.cycles(77)
+    dut.rst_n.value = 0
+    await Timer(1, "ns")
+    d = bench.dut
+    assert (h.value(d.ready_o), h.value(d.idle_o), h.value(d.err_o), h.value(d.pd_en_o), h.value(d.zq_en_o),
+            h.value(d.dl_sw_o), h.value(d.pd_swap_o)) == (0, 1, 0, 0, 0, 0, 0), "outputs not at reset"
+    await Timer(40, "ns")
+    await FallingEdge(dut.ck250)
+    dut.rst_n.value = 1
+    await bench.wait_ready(20)
+    await trained(bench)
+
+
+# DATA PATH
+
+async def collect(bench, count):
+    """main and post bits of `count` cycles, bit 0 first, from the first cycle that sends."""
+    await bench.wait_level(bench.dut.idle_o, 0, 1)
+    await Timer(1, "ns")
+    main, post = [], []
+    for _ in range(count):
+        assert h.value(bench.dut.ready_o) == 1
+        main += [(h.value(bench.dut.main_o) >> k) & 1 for k in range(8)]
+        post += [(h.value(bench.dut.post_o) >> k) & 1 for k in range(8)]
+        await RisingEdge(bench.tb.ck250)
+        await Timer(1, "ns")
+    return main, post
+
+
+def check_post(main, post):
+    model_post = list(prbs.post_stream(main))
+    assert post[1:] == model_post[1:], "post stream is not the main stream one bit late and inverted"
+    assert post[0] == 1, "the bit before the first sent is 0, so post starts at 1"
+
+
+async def prbs_case(dut, source, generator, count):
+    bench = await launch(dut, "tt")
+    await bench.wait_ready(20)
+    await bench.write(h.CTRL, h.IDLE | source)
+    await bench.cycles(4)
+    await bench.write(h.CTRL, source)
+    await FallingEdge(dut.ck250)
+    main, post = await collect(bench, count)
+    want = [int(x) for x in generator(len(main))]
+    first_bad = next((i for i, (a, b) in enumerate(zip(main, want)) if a != b), None)
+    assert first_bad is None, f"bit {first_bad} differs from the model's generator"
+    check_post(main, post)
+    bench.check_clean()
+
+
+@cocotb.test()
+async def prbs7(dut):
+    await prbs_case(dut, h.SOURCE_PRBS7, prbs.prbs7, 40)
+
+
+@cocotb.test()
+async def prbs15(dut):
+    await prbs_case(dut, h.SOURCE_PRBS15, prbs.prbs15, 80)
+
+
+@cocotb.test()
+async def post_stream(dut):
+    bench = await launch(dut, "tt")
+    words = []
+    generator = random.Random(5)
+
+    async def drive():
+        while True:
+            await FallingEdge(dut.word_clk)
+            word = generator.getrandbits(16)
+            dut.word.value = word
+            words.append(word)
+
+    cocotb.start_soon(drive())
+    await bench.write(h.CTRL, h.IDLE)
+    await bench.wait_ready(20)
+    await bench.write(h.CTRL, h.SOURCE_WORD)
+    main, post = await collect(bench, 64)
+    stream = []
+    for word in words:
+        stream += [(word >> k) & 1 for k in range(16)]
+    text, wanted = "".join(map(str, main)), "".join(map(str, stream))
+    offset = wanted.find(text)
+    assert offset >= 0, "main stream is not the words, low byte first and bit 0 first"
+    assert offset % 8 == 0
+    check_post(main, post)
+    bench.check_clean()
+
+
+@cocotb.test()
+async def electrical_idle(dut):
+    bench = await launch(dut, "tt")
+    await bench.wait_ready(20)
+    await bench.write(h.CTRL, h.SOURCE_PRBS7)
+    await bench.cycles(4)
+    assert h.value(bench.dut.main_o) or h.value(bench.dut.post_o)
+    trims = (h.value(bench.dut.tpu_o), h.value(bench.dut.tpd_o), h.value(bench.dut.ps_o))
+    await bench.write(h.CTRL, h.IDLE | h.SOURCE_PRBS7)
+    await bench.cycles(2)
+    for _ in range(40):
+        await FallingEdge(dut.ck250)
+        d = bench.dut
+        assert h.value(d.idle_o) == 1 and h.value(d.ready_o) == 1
+        assert h.value(d.main_o) == 0 and h.value(d.post_o) == 0, "data must stop in electrical idle"
+        assert (h.value(d.tpu_o), h.value(d.tpd_o), h.value(d.ps_o)) == trims
+    await bench.write(h.CTRL, h.SOURCE_PRBS7)
+    await bench.wait_level(bench.dut.idle_o, 0, 0.1)
+    bench.check_clean()

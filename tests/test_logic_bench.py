@@ -1,0 +1,145 @@
+import dataclasses
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from benches.logic import cases, model, params, run, sim
+from bobsled import calib
+
+CASES = Path(__file__).parent / "cases" / "logic"
+
+
+# PARAMETER SETS
+
+def test_every_set_loads_and_names_its_origin():
+    names = params.names()
+    assert {"tt", "ss", "ff", "line_short", "zq_open"} <= set(names)
+    for name in names:
+        found = params.load(name)
+        assert found.about, f"{name} says nothing of where it comes from"
+
+
+def test_corner_sets_span_the_block_figures():
+    steps = {name: params.load(name).delays.coarse_ps[5] - params.load(name).delays.coarse_ps[4]
+             for name in ("ff", "tt", "ss")}
+    assert steps["ff"] < steps["tt"] < steps["ss"]
+    assert 50 < steps["ff"] and steps["ss"] < 110
+    for name in ("ff", "tt", "ss"):
+        assert not calib.calibrate(params.load(name).delays).span_error
+
+
+def test_base_set_is_overridden_in_part():
+    tt, plus = params.load("tt"), params.load("pd_offset_plus")
+    assert (plus.delays.offset_normal_ps, plus.delays.offset_swapped_ps) == (12.0, -12.0)
+    assert plus.delays.coarse_ps == tt.delays.coarse_ps and plus.replicas == tt.replicas
+    assert params.load("pd_toggle").pd_mode == "toggle" and tt.pd_mode == "clean"
+
+
+def _write(folder, name, data):
+    (folder / f"{name}.json").write_text(json.dumps(data))
+
+
+@pytest.mark.parametrize("change", [
+    {"colour": "red"}, {"line": {"period_ps": -1.0}}, {"replicas": {"stuck": "maybe"}},
+    {"failures": {"pd_mode": "lazy"}}, {"failures": {"pd_flip_rate": 0.7}}, {"failures": {"speed": 1}},
+    {"line": {"coarse": 1}}, {"base": "absent"}])
+def test_bad_set_is_refused(tmp_path, change):
+    _write(tmp_path, "tt", json.loads((CASES / "tt.json").read_text()))
+    _write(tmp_path, "bad", {"about": "test", "base": "tt", **change})
+    with pytest.raises(params.ParameterError):
+        params.load("bad", tmp_path)
+
+
+def test_missing_and_garbled_sets_are_refused(tmp_path):
+    with pytest.raises(params.ParameterError):
+        params.load("nothing", tmp_path)
+    (tmp_path / "broken.json").write_text("{\"about\": ")
+    with pytest.raises(params.ParameterError):
+        params.load("broken", tmp_path)
+    _write(tmp_path, "bare", {"about": "no line"})
+    with pytest.raises(params.ParameterError):
+        params.load("bare", tmp_path)
+
+
+# MODELS
+
+def test_coarse_code_reads_a_thermometer():
+    assert model.coarse_code(0) == 0
+    assert model.coarse_code(0b111) == 3
+    assert model.coarse_code((1 << 31) - 1) == 31
+    for bad in (0b101, 0b110, 1 << 31 | 1, (1 << 32) - 1):
+        with pytest.raises(model.ModelError):
+            model.coarse_code(bad)
+
+
+def test_history_holds_each_state_for_the_latency():
+    history = model.LineHistory(latency_ps=5800)
+    assert history.seen(10000) is None
+    history.record(0, "a")
+    history.record(8000, "b")
+    history.record(9000, "b")
+    assert history.seen(5799) is None and history.seen(5800) == "a"
+    assert history.seen(13799) == "a" and history.seen(13800) == "b"
+    with pytest.raises(model.ModelError):
+        history.record(100, "c")
+
+
+def test_pd_model_reads_calib_and_applies_failures():
+    tt = params.load("tt")
+    pd = model.PhaseDetector(tt)
+    for coarse, fine, sw, swap in ((13, 0, 0, 0), (14, 0, 0, 0), (0, 70, 1, 0), (0, 90, 1, 1), (6, 3, 0, 1)):
+        want = calib.read(tt.delays, coarse, fine, swapped=bool(swap), switched=bool(sw))
+        assert pd.sample((coarse, fine, sw, swap, 1)) == want
+    assert pd.sample((13, 0, 0, 0, 0)) == 0 and pd.sample(None) == 0
+    toggle = model.PhaseDetector(params.load("pd_toggle"))
+    assert [toggle.sample((13, 0, 0, 0, 1)) for _ in range(4)] == [1, 0, 1, 0]
+    noisy = model.PhaseDetector(dataclasses.replace(params.load("pd_noisy"), pd_flip_rate=0.25))
+    flips = sum(noisy.sample((13, 0, 0, 0, 1)) != 1 for _ in range(4000))
+    assert 800 < flips < 1200
+
+
+def test_table_comparator():
+    comparator = model.TableComparator([0] * 7 + [1] * 9, [1] * 3 + [0] * 13)
+    assert comparator.decide(0, 6, 0) == 0 and comparator.decide(0, 7, 0) == 1
+    assert comparator.decide(1, 7, 2) == 1 and comparator.decide(1, 7, 3) == 0
+    with pytest.raises(model.ModelError):
+        model.TableComparator([0] * 15, [0] * 16)
+    with pytest.raises(model.ModelError):
+        model.TableComparator([0] * 15 + [2], [0] * 16)
+
+
+# RESULTS
+
+def test_results_of_every_case_are_read():
+    assert sim.read_results(CASES / "results_pass.xml", ["first", "second"]) == (["first", "second"], [])
+    assert sim.read_results(CASES / "results_fail.xml", ["first", "second"]) == (["second"], ["first"])
+    assert sim.read_results(CASES / "results_fail.xml", ["second", "first"]) == (["second"], ["first"])
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("results_missing.xml", ["first", "second"]), ("results_garbled.xml", ["first"]),
+    ("results_pass.xml", ["first"]), ("absent.xml", ["first"])])
+def test_unreadable_or_partial_results_fail(name, expected):
+    with pytest.raises(sim.BenchError):
+        sim.read_results(CASES / name, expected)
+
+
+def test_reset_figure(tmp_path):
+    path = tmp_path / "reset.json"
+    path.write_text(json.dumps({"reset_unknown_outputs": 3, "output_bits": 150}))
+    assert run.reset_figure(path) == 3
+    for bad in ("{}", "[]", "{\"reset_unknown_outputs\": -1}", "{\"reset_unknown_outputs\": 1.5}", "x"):
+        path.write_text(bad)
+        with pytest.raises(sim.BenchError):
+            run.reset_figure(path)
+    with pytest.raises(sim.BenchError):
+        run.reset_figure(tmp_path / "absent.json")
+
+
+def test_case_list_matches_the_cocotb_tests():
+    text = (Path(run.__file__).parent / "test_logic.py").read_text()
+    decorated = re.findall(r"@cocotb\.test\(\)\s*\nasync def (\w+)\(", text)
+    assert cases.CASES == decorated
+    assert len(decorated) >= 16
