@@ -10,6 +10,7 @@ import numpy as np
 
 from bobsled import channel, measure
 from bobsled.prbs import post_stream, prbs7, words
+from benches import model as model_bench
 from benches import spice
 
 UI = 500e-12
@@ -285,7 +286,7 @@ def trim_codes(header, netlist, run_dir, vdd):
         "trim_pull_up_ohm": sweep["pull_up"][pull_up],
         "trim_pull_down_ohm": sweep["pull_down"][pull_down],
     }
-    return levels, report
+    return levels, report, sweep
 
 
 def preset_codes():
@@ -311,16 +312,16 @@ def chunk_streams():
     return runs
 
 
-def run(header, netlist, run_dir, vdd):
+def run(header, netlist, run_dir, vdd, corner):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     cpu_start = clock.process_time() + children_cpu()
 
     figures = {}
     codes = {"idle": 0, "pd_swap": 0, "dl_sw": 0}
-    for part in (delay_codes(header, netlist, run_dir, vdd), trim_codes(header, netlist, run_dir, vdd),
-                 preset_codes()):
-        levels, report = part
+    trim_levels, trim_report, sweep = trim_codes(header, netlist, run_dir, vdd)
+    for levels, report in (delay_codes(header, netlist, run_dir, vdd), (trim_levels, trim_report),
+                           preset_codes()):
         codes.update(levels)
         figures.update(report)
 
@@ -353,12 +354,24 @@ def run(header, netlist, run_dir, vdd):
     sim_cpu = children_cpu() - sim_start
 
     even_ui, odd_ui, _ = joined_even_odd([chunk["mux_edges"] for chunk in chunks])
+    transistor_height = 1e3 * min(chunk["height"] for chunk in chunks)
+    transistor_width = min(chunk["width_ui"] for chunk in chunks)
+
+    # the model on the same bits and codes, with this corner's block figures and the line's loaded error
+    model_start = children_cpu()
+    prbs = np.concatenate([main[:CHUNK_WORDS].reshape(-1) for main, _ in chunk_streams()])
+    eye, _ = model_bench.model_eye(header, netlist, run_dir / "model", vdd, corner, prbs,
+                                   figures["trim_pull_up_code"], figures["trim_pull_down_code"],
+                                   figures["preset_post_slices"], sweep=sweep,
+                                   even_odd=1e-12 * figures["dl_half_error_ps"])
+    figures.update(model_bench.compare(eye, transistor_height, transistor_width))
+    figures["model_cpu_s"] = children_cpu() - model_start
     skews = [chunk["skew"] for chunk in chunks]
     figures.update(
         bit_errors=sum(chunk["errors"] for chunk in chunks),
         bits_checked=sum(chunk["bits"] for chunk in chunks),
-        eye_height_mv=1e3 * min(chunk["height"] for chunk in chunks),
-        eye_width_ui=min(chunk["width_ui"] for chunk in chunks),
+        eye_height_mv=transistor_height,
+        eye_width_ui=transistor_width,
         even_odd_ps=1e12 * abs(measure.segment_ui_difference(chunks[0]["segment_phase"],
                                                              chunks[1]["segment_phase"], UI)),
         even_odd_mux_ps=1e12 * abs(even_ui - odd_ui),
@@ -463,8 +476,9 @@ def main():
     header, netlist = spice.signoff_header()
     run_dir = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "lane"))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
     try:
-        figures = run(header, netlist, run_dir, vdd)
+        figures = run(header, netlist, run_dir, vdd, corner)
     except (spice.SimulationError, ValueError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1
