@@ -343,7 +343,6 @@ def run(header, netlist, run_dir, vdd, corner):
     stop = word_edges[-1] + TAIL_WORDS * WORD_PERIOD
 
     # the PRBS is cut into runs, each simulated from the same start state
-    sim_start = children_cpu()
     with ThreadPoolExecutor(max_workers=CHUNKS) as pool:
         jobs = [
             pool.submit(lane_chunk, small_header, netlist, vdd, codes, word_edges, stop, run_dir / f"lane{index}",
@@ -351,7 +350,7 @@ def run(header, netlist, run_dir, vdd, corner):
             for index, (main, post) in enumerate(chunk_streams())
         ]
         chunks = [job.result() for job in jobs]
-    sim_cpu = children_cpu() - sim_start
+    sim_cpu = sum(chunk["cpu_s"] for chunk in chunks)
 
     even_ui, odd_ui, _ = joined_even_odd([chunk["mux_edges"] for chunk in chunks])
     transistor_height = 1e3 * min(chunk["height"] for chunk in chunks)
@@ -383,7 +382,7 @@ def run(header, netlist, run_dir, vdd, corner):
         latency_bits=chunks[0]["latency"],
         lane_sim_cpu_s=sim_cpu,
         lane_cpu_s_per_bit=sim_cpu / (CHUNKS * stop / UI),
-        lane_peak_rss_mb=peak_child_rss_mb(),
+        lane_peak_rss_mb=max(chunk["peak_rss_mb"] for chunk in chunks),
         bench_cpu_s=clock.process_time() + children_cpu() - cpu_start,
     )
     return figures
@@ -398,8 +397,9 @@ def joined_even_odd(records):
 def lane_chunk(header, netlist, vdd, codes, word_edges, stop, chunk_dir, main, post, launch):
     """One run of the whole lane deck, measured on its own."""
     deck = lane_deck(header, netlist, vdd, codes, word_edges, stop, main, post, launch)
-    spice.run(deck, chunk_dir, "lane")
-    return measure_chunk(chunk_dir, vdd, word_edges, main)
+    usage = {}
+    spice.run(deck, chunk_dir, "lane", usage=usage)
+    return measure_chunk(chunk_dir, vdd, word_edges, main) | usage
 
 
 def measure_chunk(chunk_dir, vdd, word_edges, main):
@@ -456,13 +456,6 @@ def measure_chunk(chunk_dir, vdd, word_edges, main):
         "energy_bits": energy_bits,
         "margin": measure.retime_margin(time, [waves["even"], waves["odd"]], waves["ck1g"], vdd, start),
     }
-
-
-def peak_child_rss_mb():
-    """Largest resident set of any simulation this process has waited for, in MB."""
-    import resource
-
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
 
 
 def children_cpu():

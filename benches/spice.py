@@ -50,8 +50,9 @@ def parse_figures(text):
     return figures
 
 
-def run(deck, workdir, name="deck", timeout_s=None):
-    """Run one deck in batch mode, one thread, and return its printed figures."""
+def run(deck, workdir, name="deck", usage=None):
+    """Run one deck in batch mode, one thread, and return its printed figures. A dict given as `usage`
+    receives the run's CPU seconds and peak resident memory in MB."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / f"{name}.sp"
@@ -59,8 +60,14 @@ def run(deck, workdir, name="deck", timeout_s=None):
     (workdir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset skywaterpdk\n")
     log_path = workdir / f"{name}.log"
     with open(log_path, "w") as log_file:
-        proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=log_file,
-                              stderr=subprocess.STDOUT, text=True, timeout=timeout_s)
+        proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=workdir, stdout=log_file,
+                                stderr=subprocess.STDOUT)
+        # wait4 reaps the child with its own resource usage, which Popen.wait would discard
+        _, status, resources = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    if usage is not None:
+        usage["cpu_s"] = resources.ru_utime + resources.ru_stime
+        usage["peak_rss_mb"] = resources.ru_maxrss / 1024
     log = log_path.read_text(errors="replace")
     if proc.returncode < 0:
         raise SimulationError(f"ngspice killed by signal {-proc.returncode} on {path} (signal 9: out of memory?)")

@@ -141,3 +141,103 @@ Lane deck
   class even (a test in ``tests/test_lane.py`` holds this).
 - The energy window of a run could end a few femtoseconds past its last saved point, which stopped the bench.
   The window now ends one bit before the last point.
+
+Lane cost and measurements
+--------------------------
+
+- Every kit MOS instance carried all the binned models of its subcircuit, and the lane deck held 2.8 GB a
+  run. The bench now writes the corner's FET models for each run with only the bins that the netlist's sizes
+  select (``benches/spice.py``, ``pruned_header``). A size on a bin edge keeps both neighbours, so ngspice's
+  own choice is always there, and a size that is not a plain number keeps every bin of its device. A small
+  deck gives byte-identical waveforms with and without (``tests/test_spice_bins.py``). A lane run now holds
+  430 MB.
+- The channel's 6.6 ps T lines held the lane's time step near 4.5 ps and rang at the near end (234 mVpp of
+  departure from the equations behind an ideal 50 ohm source at the lane's 10 ps step). Back-to-back halves
+  of each segment are now one line, and the package has 8 segments and the board 32, so the shortest line is
+  9.9 ps. The near-end departure is 3.6 mVpp away from the edges and 0.5 ps at them, and the far end stays
+  within 2.4 mV (``python3 -m benches.channel_spice --check``). Package and board at 8 and 20 segments gave
+  0.124 dB of ladder error against the equations, over the 0.1 dB that the ladder's own test holds, so the
+  board has 32.
+- The 16 kit flip-flops that launched the words took about a fifth of the lane's CPU. The words now come from
+  sources through 200 ohm, timed from one kit flop on ``ck250`` in the short clock run: its clock-to-output
+  time and edge of each direction (207 and 182 ps, 63 and 34 ps of ramp at tt).
+- The first clock run loaded ``ck`` with the receiver and dividers alone, and the lane's ``ck250`` came 42 ps
+  later than the run that placed the words. ``ck250`` follows the falling edge of ``ck`` through two
+  dividers, so ``ck``, ``ck500`` and ``ck250`` carry their lane loads in the clock run (set path, live line at
+  the lane's codes, both serializer trees). The two now agree within 1 ps, and the lane checks it to 5 ps.
+- With a load capacitor on a ``word_clk`` net outside the clock subcircuit, the clock run's operating point
+  found a floating node, failed under KLU and, without KLU, started the ``ck250`` divider in the other
+  phase. The capacitor sits on the divider's own output now.
+- The eye width floated its threshold. It is now taken at the 0 V threshold that decides the bits; at tt the
+  lane's width read 0.774 UI where the floating threshold had read 0.838 UI on the first lane.
+- Even/odd at the pads is taken from two periodic segments that follow each run's PRBS, 1100 in the first
+  and 0110 in the second. Their mean crossing phases, rising and falling averaged, differ by one UI less the
+  edge error, and the figure is twice the departure from one UI. The first 8 bits of each segment are left
+  out while the PRBS's reflections die away.
+
+Logic
+-----
+
+- An impedance time-out aborted both searches in the cycle in which it started the delay-line search, and
+  an abort wins over a start, so the line never ran and timed out in turn (``timeout_impedance``). The
+  time-out now aborts only the impedance search when it moves on to the delay line.
+- The first reset test released reset before it looked at the outputs, so a planted output flop without
+  reset (``ps_o``) passed, because it had been clocked since. Reset is now held from time 0, and the test
+  counts unknown bits while in reset and eight cycles after release. The planted bug then gave 4 unknown
+  bits.
+- A PD settle of one cycle passed every case at first, because the majority of eight out-voted the two
+  stale samples. The bench now counts samples taken before the PD model answers for the current line code
+  (5.8 ns after a change, from the ``dline`` figures). Settles of 1 and 2 fail, 3 passes, and the logic
+  uses 4.
+- Register writes in the first cycles after reset were lost, because the ``word_clk`` reset synchroniser had
+  not released. The bus takes writes from the third ``word_clk`` edge, and the bench waits for it.
+- A set path 80 ps late (more than one coarse step at tt) makes the fine search saturate at ``Nf = 127.5``,
+  and ``H`` cannot be loaded. Model and RTL both give ``dl_span_err``. The set-path cases of each sign use
+  ±10 ps, and the 80 ps set stays as a span-error case.
+- ``weak`` is a SystemVerilog keyword, and Icarus warns on constant selects in ``always_comb``. The signal
+  was renamed, and the combinational logic uses continuous assignments and a function.
+- The first recalibration-failure case used replicas that found the same trim codes, so committing them by
+  mistake went unseen. It now uses the ss replicas with a line that cannot span.
+- ``signoff run --only faults`` on its own runs the clean configuration whole first, every lane deck at every
+  corner, before it plants a fault. A fault is checked on a copy of the tree with the bench it aims at, and
+  in the whole run, where the spec results are shared (the logic fault took 13 s there).
+
+Model
+-----
+
+- The driver's own PRBS transient cost 437 CPU s for 40 bits and 200 s for 17 bits at tt, the fewest its
+  power window accepts, because both sides run at a 5 ps step from a 4 ns lead. The model bench takes its
+  edges from one side with one post slice, a 12-bit pattern and a 0.5 ns lead. With no post slice its
+  20-80% times (31.7 and 45.6 ps) were within 1 ps of the whole driver's (31.6 and 44.7 ps).
+- The pad's 20-80% time includes the pad's own RC (about 25 ohm on 400 fF), so a ramp set equal to it would
+  count the RC twice. The ramp is fitted so that the model of the same bench, read by the same functions,
+  gives the transistor's figures (46.6 and 71.2 ps of ramp for 27.2 and 40.0 ps at the pad, tt).
+- The first model read 840 mVppd and 0.842 UI against 743 mVppd and 0.762 UI for the transistor driver into
+  the SPICE channel (60 PRBS7 bits, one post slice, tt). Near-end crossings agreed within 2 ps, a linear
+  50 ohm source through the SPICE channel agreed with the model within 1% on height and 2% on width, and up
+  to 400 fF of extra output capacitance moved the model's eye by under 1%. The post slices switched 106 ps
+  before the main slices. The model now carries this advance, measured in the edge run (91 ps at tt, 132 ps
+  at ss, 63 ps at ff), and reads 786 mVppd and 0.830 UI on the same bits.
+- The ss fit then failed, because no ramp gave the 49.1 ps pad fall. The model's edges sat on the bit
+  boundaries, so the level read 0.9 UI after a boundary fell inside the next ramp. The model's pad is now
+  read with the transistor's edge delay (415 ps at tt, 545 ps at ss), and the ramp search stops at 250 ps.
+- ``prbs.post_stream`` starts with the inverse of the first main bit, which puts a false post edge at the
+  wrap of a repeated pattern. The model uses its own periodic post stream.
+- A delay of a fraction of a time step rings up to 2.8 mV at the sampled corners of a linear ramp, so the
+  pure-delay test holds the crossings to 1 ps and the waveform to 5 mV.
+
+De-emphasis bench
+-----------------
+
+- The first deck ran the five presets in sequence with a 5 ps maximum step and took 924 CPU s at tt (990 s
+  with every model bin). The levels are read on flat plateaus, so the step is capped at 20 ps. No preset moved
+  by more than 0.01 dB, and the bench takes 260 to 380 CPU s a corner.
+- With the 2 and 4 um source inverters of the driver transient bench, the post edge reached the pads 135 to
+  141 ps ahead of the main edge at ss, because ``main_p`` carries twelve predrivers and ``post_p`` only four.
+  A level read at 0.7 UI then gave 8.45 dB in place of 9.51 dB at the strongest preset. The bench now drives
+  its inputs through inverters of the final mux's output size (6 and 12 um) and reads every level at mid-bit,
+  where the figure moves by less than 0.04 dB between 0.4 and 0.7 UI at ss.
+- The post edge still leads the main edge by 24 ps at ff, 37 ps at tt and 55 ps at ss, for the same load
+  difference. It is not fixed, and it is listed in ``signoff/pending``. The near-end figure does not see it,
+  but the boost of every transition bit ends that much early. The loads of ``main_p`` and ``post_p`` at the
+  final muxes must be matched.

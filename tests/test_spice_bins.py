@@ -120,3 +120,14 @@ def test_pruned_models_give_identical_waveforms(tmp_path):
     full = (tmp_path / "full" / "out.txt").read_bytes()
     assert full == (tmp_path / "small" / "out.txt").read_bytes()
     assert np.loadtxt(tmp_path / "full" / "out.txt").shape[0] > 100
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_run_reports_its_own_usage(tmp_path):
+    usage = {}
+    deck = "* usage\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    spice.run(deck, tmp_path, "usage", usage=usage)
+    assert 0 <= usage["cpu_s"] < 10
+    assert 1 < usage["peak_rss_mb"] < 2000
+    with pytest.raises(spice.SimulationError):
+        spice.run("* broken\nr1 a\n.end\n", tmp_path, "broken")
