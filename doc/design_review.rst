@@ -26,7 +26,8 @@ First review
      - The coarse walk starts at code 1, and ``Nc`` is the last code of the first run of 1s after a 0.
        Running out of codes, or ``Nc`` below 4, is a span error.
      - ``tests/test_calib.py`` (PD offset of either sign, a line too short, ``Nc`` below 4); the ``lane``
-       bench computes its codes with this walk. The logic bench cases come with the logic.
+       bench computes its codes with this walk. ``logic`` bench cases ``pd_offset_plus``,
+       ``pd_offset_minus``, ``setpath_late``, ``setpath_early``, ``line_short`` and ``nc_below_4`` on the RTL.
    * - 2
      - An edge error ``e`` moves the even UI by ``+e`` and the odd UI by ``-e``. With a 4 ps fine step and a
        4 ps PD offset at ss the mismatch from quantisation and offset alone is 11.6 ps.
@@ -42,7 +43,8 @@ First review
      - high
      - Replica B over six pull-down copies on an internal node at the VDD/3 tap, same comparator input,
        half-step leg during each search.
-     - Comes with the impedance calibration and the logic (``zcal`` bench). Pending.
+     - ``logic`` bench cases ``comparator_offset_plus`` and ``comparator_offset_minus`` (±12 mV) on the RTL
+       around ``bobsled/zq.py``. The ``zpu`` and ``zpd`` rows over mismatch come with the ``zcal`` bench.
    * - 4
      - The half period drifts about 1 ps/K after training, 2 ps of UI difference per kelvin, and a busy
        port never idles to recalibrate.
@@ -67,7 +69,8 @@ First review
        error.
      - medium
      - The neighbouring code must flip the comparator; a code at 0 or 15 without that flip sets ``zq_err``.
-     - Comes with the logic and the model. Pending.
+     - ``logic`` bench cases ``zq_open``, ``zq_short``, ``comparator_stuck_high`` and
+       ``comparator_stuck_low``: ``zq_err`` set and the previous codes kept.
    * - 8
      - The resistor spread (1.44:1 from ff to ss) and the switch spread use up a 1.60:1 trim range.
      - low
@@ -138,4 +141,104 @@ A second reading of the plan found five more cases. Each held for the plan as wr
      - medium
      - On an idle exit the search aborts, the saved codes are restored, the line settles, and only then is
        ``ready`` asserted. Data is sent only while ``ready`` is high. The case joins the logic bench.
-     - Not built yet (logic); listed as ``recal_idle_exit``.
+     - ``logic`` bench case ``recal_idle_exit`` (abort, saved codes restored, 32 cycles of settling, then
+       ``ready``).
+
+Review of the first lane
+------------------------
+
+The first lane (schematic, tt, ss and ff, 256 PRBS7 bits a corner) was read with its waveforms, and the plan
+revised after it was read once more. The numbers follow on from the plan's own list of findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - ``ck500`` comes from the falling edge of ``ck``, so each 4:2 change lands a fixed rebuild delay after
+       a ``ck1g`` edge, on the hold side, and 100 ps earlier at 45% duty. At ss and 45% it reaches the
+       closing edge of the retiming latch.
+     - high
+     - The serializer's timing moves so that each change sits near the middle of the ``ck1g`` period at
+       every corner and both duties, from a clock that never stops or glitches during calibration.
+     - Not built yet. ``lane`` prints ``retime_margin_ps`` at 55% duty; the 45% run and the row are listed
+       as ``retime_margin`` in ``signoff/pending``.
+   * - 11
+     - The pulse generators, latch halves, ``ck1g`` buffers and mux clock devices follow the loop open, about
+       11 ps of UI difference at 3 sigma, and identical cells never show it.
+     - high
+     - A ``clock`` bench over 10 fixed-seed mismatch samples at every corner, with the chain sized for it or
+       the loop closed around the rebuilt clocks.
+     - Not built yet; listed as ``clock_mismatch`` with ``coarse_mismatch``.
+   * - 12
+     - ``dline`` printed the PD truth-table errors but no row held them, and the lane's codes never read
+       the PD.
+     - medium
+     - ``pd_normal_errors`` and ``pd_swapped_errors`` are project rows (at most 0). The logic reads the PD
+       model ``calib.read``.
+     - Rows ``pd_normal_errors`` and ``pd_swapped_errors`` at every corner. The lane's codes from the logic
+       on the model at its corner come later (``lane_training`` in ``signoff/pending``).
+   * - 13
+     - Even/odd was taken at the final mux, and a 1010 pattern at the pads would mix in rise against fall.
+     - medium
+     - Two periodic segments at the pads, 1100 and 0110, after each run's PRBS.
+     - ``lane`` bench ``even_odd_ps`` from the segments, ``even_odd_mux_ps`` beside it;
+       ``tests/test_measure.py`` and ``tests/test_lane.py``.
+   * - 14
+     - The lane cost 16 CPU s per bit and 2.8 GB per run, 50 minutes of CI on 8 cores.
+     - high
+     - Per-run models with only the used bins, a channel of fewer and longer lines, words from sources timed
+       by one kit flop.
+     - ``tests/test_spice_bins.py`` (byte-identical waveforms); the ``lane`` bench prints
+       ``lane_cpu_s_per_bit`` and ``lane_peak_rss_mb`` (6.4 s and 430 MB at tt).
+   * - 15
+     - On a fresh clone ``make test`` stopped at a missing pytest.
+     - low
+     - ``make lane`` and ``make test`` build their own virtual environment first.
+     - The README's two commands, run on a fresh clone.
+   * - 16
+     - Each side of the final mux pulled up only when the other clock fell, so the pair switched 120 ps
+       apart with a 0.44 V common-mode bump.
+     - medium
+     - The true and complement sides switch together.
+     - Row ``pair_skew`` (±20 ps at the near-end pads) at every corner; ``common_mode_mvpp`` printed.
+   * - 17
+     - The near end rang at the channel's 6.6 ps lines under the lane's 10 ps step, 220 mVpp.
+     - medium
+     - The channel's lines are 9.9 ps and longer, and the channel check holds the near end behind an ideal
+       50 ohm source at the lane's solver settings.
+     - ``python3 -m benches.channel_spice --check`` (near-end ripple 3.6 mVpp, limit 5) and
+       ``tests/test_channel.py``.
+   * - 18
+     - The eye width floated its threshold.
+     - medium
+     - The width is taken at 0 V.
+     - ``tests/test_measure.py`` (an offset eye, width UI less half the edge).
+   * - 19
+     - A serializer clock from ``ck1g_b`` or the live set path stops or glitches during calibration.
+     - high
+     - One divider chain from a clock whose code never changes; ``sw`` written only while ``ck`` is low.
+     - Comes with finding 10 (``retime_margin``).
+   * - 20
+     - The pad figure as first written read half the UI difference.
+     - high
+     - Twice the departure of the phase difference from one UI.
+     - ``tests/test_measure.py`` (odd boundaries 6 ps late read 12 ps, either sign and order).
+   * - 21
+     - A comparator offset moves no row of the model, because replica B cancels it.
+     - medium
+     - The ``model`` bench prints the model's own figures at its corner, and the fault that must move a model
+       row is aimed at one of them.
+     - ``model`` bench prints ``model_zpu_ohm``, ``model_zpd_ohm`` and the eye; the rows and the fault are
+       listed as ``model_rows`` and ``fault_circuit_model``.
+   * - 22
+     - 5 CPU s per bit and 30 minutes of CI do not follow from the fixes alone.
+     - medium
+     - Each bench's CPU at one corner is measured before its rows land; the whole of CI stays under about
+       240 CPU minutes.
+     - The README's CPU table and the CI time.
