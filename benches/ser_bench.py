@@ -92,18 +92,22 @@ def kit_flop():
 
 
 def split_tree(text):
-    """ser_tree with the final stage on its own supply pin vdd_fin, for the power split."""
+    """ser_tree with its final stage on its own supply pin vdd_fin, for the power split."""
     lines = []
+    inside = False
     for line in text.splitlines():
         body = line.split("$")[0].split()
         if body[:2] == [".subckt", "ser_tree"]:
+            inside = True
             line = line.replace(".subckt ser_tree ", ".subckt ser_tree_split ").replace(" vdd vss", " vdd vdd_fin vss")
-        elif body and body[0].lower().startswith("x") and body[-1].startswith("fin_"):
+        elif body[:1] == [".ends"]:
+            inside = False
+        elif inside and body and body[0].lower().startswith("x") and body[-1] == "ser_final":
             line = re.sub(r" vdd vss ", " vdd_fin vss ", line)
         lines.append(line)
     out = "\n".join(lines) + "\n"
-    if ".subckt ser_tree_split " not in out or " vdd_fin vss fin_mux" not in out:
-        raise spice.SimulationError("ser_tree was not split: its subckt line or final-stage instances have changed")
+    if ".subckt ser_tree_split " not in out or " vdd_fin vss ser_final" not in out:
+        raise spice.SimulationError("ser_tree was not split: its subckt line or final-stage instance has changed")
     return out
 
 

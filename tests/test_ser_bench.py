@@ -122,11 +122,17 @@ def test_split_tree_moves_only_the_final_stage():
     text = (spice.ROOT / "circuits" / "assembly" / "ser_tree.sp").read_text()
     split = ser_bench.split_tree(text)
     assert ".subckt ser_tree_split " in split
+    inside = False
     for line in split.splitlines():
         words = line.split("$")[0].split()
-        if words and words[0].startswith("x"):
-            supply = "vdd_fin" if words[-1].startswith("fin_") else "vdd"
+        if words[:2] == [".subckt", "ser_tree_split"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif words and words[0].startswith("x"):
+            supply = "vdd_fin" if inside and words[-1] == "ser_final" else "vdd"
             assert words[-3:-1] == [supply, "vss"], line
+    assert sum(" vdd_fin vss " in line for line in split.splitlines()) == 1
 
 
 def test_split_tree_rejects_a_tree_without_final_stage():

@@ -37,8 +37,16 @@ xy42o m84b c500 c500b y42o vdd vss ser_latch
 xx42o m84d c500b c500 x42o vdd vss ser_latch
 xm42o x42o y42o c500 c500b m42_odd vdd vss ser_mux2
 
+* RETIMING AND FINAL 2:1
+xfinal m42_even m42_odd ck1g ck1g_b outp outn vdd vss ser_final
+
+.ends
+
+.subckt ser_final m42_even m42_odd ck1g ck1g_b outp outn vdd vss
+
 * RETIMING
-* The odd slave runs on ck1g_b, so it opens on the same edge that turns off the odd pull-downs of the final mux.
+* The odd slave runs on ck1g_b, so it holds its bit through the odd window of the final mux and opens only
+* after ck1g_b falls.
 xrete m42_even ck1g even even_b vdd vss fin_latch
 xretom m42_odd ck1g odd_m odd_mb vdd vss fin_latch
 xretos odd_m ck1g_b odd odd_b vdd vss fin_latch
