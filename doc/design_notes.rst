@@ -57,6 +57,20 @@ Serializer
 - ``pfet_01v8_lvt`` has no model at l = 0.15 um, so the final mux pull-ups use ``pfet_01v8``.
 - An output route capacitor repeated the route that each predriver input already carries (2 fF per slice).
   It was removed.
+- The final mux pulled each output up only when the other clock fell, one latch gate after its own clock
+  rose, so the rising output led by 68 ps at tt, the rising pad by 112 ps, with 0.48 V of common mode at the
+  pads. At ss and ff it also left a runt on an output. Each side is now two clocked inverters, even and odd,
+  that drive both ways during a window of 180 to 330 ps after the rising edge of their own clock. A weak
+  cross-coupled pair holds ``yt`` and ``yc`` between windows.
+- Five window inverters at l = 0.5 um took over 500 ps, so the window opened late. They are minimum length.
+- With 7/9 um output inverters the outputs fell 37 ps ahead at tt and the pads read 19, 70 and 9 ps of skew
+  at tt, ss and ff (``skew`` bench). The mux lead grows at ss, while the driver alone brings its pad up ahead
+  of its fall by 12, 33 and 53 ps at ss, tt and ff. The output inverters are 9/8 um, and the pads read 12, 29
+  and 31 ps, so ss and ff still miss the 20 ps row. The rest must come from the driver's own rise against
+  fall, and it is listed.
+- The new mux's output delay moves 7 to 10 ps with the bits before it (``ser_bench`` clock-to-output spread,
+  0.45 ps before), and the final stages take about 0.43 mW more a tree. It loads ``ck1g`` with 15 fF a tree
+  instead of 32 fF.
 
 Driver and predrivers
 ---------------------
