@@ -66,7 +66,8 @@ def plot_eye(wave_path, path, ui=500e-12, title="far-end eye, tt, schematic"):
     pick = time >= start
     edges, _ = measure.crossings(time[pick], far[pick])
     phase = measure.boundary_phase(edges, ui)
-    grid = np.arange(start, time[-1] - 2 * ui, 1e-12)
+    # the run's periodic segment and tail reach the far end in its last 20 ns, so the eye stops before them
+    grid = np.arange(start, time[-1] - lane.SEGMENT_WORDS * lane.WORD_PERIOD - 4e-9, 1e-12)
     level = np.interp(grid, time, far)
     folded = np.mod(grid - phase + ui / 2, 2 * ui)
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)

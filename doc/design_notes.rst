@@ -255,3 +255,32 @@ De-emphasis bench
   difference. It is not fixed, and it is listed in ``signoff/pending``. The near-end figure does not see it,
   but the boost of every transition bit ends that much early. The loads of ``main_p`` and ``post_p`` at the
   final muxes must be matched.
+
+Impedance calibration
+---------------------
+
+- An nfet_01v8 input pair at VDD/3 (16 um by 0.5 um) left the StrongARM unresolved 8 ns after the clock at
+  tt. The pair is now nfet_01v8_lvt, which resolves in about 1 ns.
+- A pfet input pair, 32 um by 1 um, pulled its drains 0.7 V below ground with its own channel charge and
+  kicked the inputs by 170 mV. It was dropped for the lvt pair, which has a quarter of the gate.
+- With a 10 kohm ladder and 0.8 pF on the tap, kickback gave 12 mV of systematic offset, because the tap
+  recovered more slowly than the 33 ohm replica node. The ladder is now three 1 kohm resistors with 3.2 pF,
+  switched by a pfet and an nfet sized so their drops cancel.
+- ngspice ignored an alter of ``zq`` by less than about 0.1 ohm, and each operating point of a bisection cost
+  seconds at ff. The offset is now read from a staircase source in series with ``zq``, 0.5 mV a clock
+  period, in one transient.
+- Bypass gave false operating points at ff (tap at 0.85 V), and without it the transients ran 10 to 60 times
+  slower at reltol 1e-4. Operating points run without bypass and each transient starts from one.
+- Cold operating points at ss and ff failed both gmin methods and fell back to ngspice's transient operating
+  point. The bench sets rshunt=1e12, and ff still needs stepping, so a sample costs 136 to 155 CPU s at ff
+  against about 45 s at tt and ss.
+- Operating points of two netlists differed by 0.7 uV at reltol 1e-4, so the fingerprint that proves a shared
+  sample across the bench's runs is taken at reltol 1e-6 and compared within 10 uV.
+- The search first ran in a Python stand-in. It now runs the logic's own search, the RTL in Icarus, over the
+  decision tables; the two agreed on every table that flips. The pull-up code is found with a pull-down table
+  that flips at code 8, because the logic keeps its old codes, 8 and 8, on any ``zq_err``.
+- A replica weight-8 leg drawn with the weight-4 resistor (``tests/faults/zcal_replica_weight.patch``, kept
+  as a listed miss) pinned the code at 15 at ss but left ``zpu`` at 45.4 ohm, inside the row, and tt's code 7
+  never uses that leg. The fault that is held is the base resistor drawn at 1.41 um
+  (``tests/faults/zcal_replica_base.patch``), which drives the pull-up code to 15 and ``zpu`` to 38.8 ohm at
+  tt.

@@ -1,0 +1,596 @@
+import argparse
+import os
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from benches import spice
+from benches.logic import zq_search
+
+ROOT = spice.ROOT
+LEAVES = ["zcal_pu_unit", "zcal_pd_unit", "zcal_half_pu", "zcal_half_pd", "zcal_leg_drv", "zcal_ladder",
+          "zcal_select", "zcal_comp", "pad_esd", "drv_ctrl", "predrv", "drv_slice"]
+ASSEMBLIES = ["zcal", "drv_side", "driver"]
+CORNERS = {"tt": (1.8, 27), "ss": (1.71, 105), "ff": (1.89, -40)}
+
+CODES = 16
+TRIM_BITS = 4
+TARGET_OHM = 50.0
+ZQ_OHM = 50.0
+PERIOD = 16e-9  # 62.5 MHz comparator clock
+CLOCK_EDGE = 100e-12
+SOURCE_OHMS = 50
+CODE_EDGE = 100e-12
+RISE_AT = PERIOD / 2  # clock rises half a period after each code change
+READ_AT = PERIOD + PERIOD / 4  # the logic reads the held decision in the next reset phase
+SETTLED_AT = RISE_AT - 1e-9  # replica node and tap, static before the clock edge
+STOP = READ_AT + 0.5e-9
+TABLE_STOP = (CODES - 1) * PERIOD + STOP
+RESOLVED = 0.2  # a read decision has one output above 0.8 VDD and the other below 0.2 VDD
+NODE_SHARE = 2 / 3  # of a source in series with zq that reaches the node, 100 ohm over 150
+STAIR_SPAN = 0.015  # node against tap, either side, in the offset staircase
+STAIR_STEP = 0.5e-3
+SAME_MISMATCH = 10e-6  # volts, fingerprint of two runs of one sample; mismatch moves these nodes by mV
+TAP_TOLERANCE = 0.02
+OUTPUT_LOAD = 2e-15  # logic input on q and q_b
+# Cold operating points of the replicas and driver at ff and ss failed plain Newton and both gmin
+# methods, and ngspice's transient fallback took minutes. The node shunts let them converge, but ff
+# still needs stepping and spends most of its CPU there.
+OPTIONS = "klu noinit reltol=1e-4 rshunt=1e12"
+# Bypass cuts the transient CPU tenfold, but it let cold operating points at ff settle on false
+# solutions, so every op runs without it and each transient starts from that op.
+EXACT = "option bypass=0"
+FAST = "option bypass=1"
+TRAN_STEP = 0.5e-9  # only the output step; the edges set the time step
+
+LOGIC_NETS = ["pu0", "pu1", "pu2", "pu3", "pd0", "pd1", "pd2", "pd3", "en_a", "en_b", "en_ref", "half_a",
+              "half_b", "sel_a", "sel_b"]
+DRIVER_NETS = ["main_p", "main_n", "post_p", "post_n", "ps8", "ps9", "ps10", "ps11", "idle"]
+FINGERPRINT = ["v(zq)", "v(xzcal.node_b)", "v(xzcal.tap)"]
+FINGERPRINT_CODE = 5
+
+
+class ZcalError(RuntimeError):
+    pass
+
+
+# CODES
+def code_bits(code):
+    """Trim bits of a code, LSB first."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
+        raise ZcalError(f"trim code must be an integer from 0 to {CODES - 1}, got {code!r}")
+    return tuple((int(code) >> bit) & 1 for bit in range(TRIM_BITS))
+
+
+def _table(table, name):
+    values = list(table)
+    if len(values) != CODES or any(isinstance(v, bool) or v not in (0, 1) for v in values):
+        raise ZcalError(f"{name} must hold {CODES} decisions of 0 or 1, got {table!r}")
+    return [int(v) for v in values]
+
+
+# TRAINING SEARCH
+PLACEHOLDER_PD = [1] * (CODES // 2) + [0] * (CODES // 2)  # a pull-down table that flips, so no zq_err
+
+
+def search_codes(pu_table, pd_table):
+    """The training logic's own impedance search, the RTL in Icarus, over the comparator's decisions.
+
+    A decision is 1 when the compared node is above the VDD/3 tap, with the half-step leg on. On zq_err
+    the logic keeps its previous codes, 8 and 8 after reset, and those are returned.
+    """
+    found = zq_search.run(_table(pu_table, "pu_table"), _table(pd_table, "pd_table"))
+    return found.pull_up, found.pull_down, int(found.zq_err)
+
+
+# DECISIONS
+def classify(q, q_b, vdd):
+    """1 or 0 from the latch outputs at one instant; anything between the rails is an error."""
+    if not (np.isfinite(q) and np.isfinite(q_b)) or not vdd > 0:
+        raise ZcalError("latch outputs must be finite numbers")
+    high, low = (1 - RESOLVED) * vdd, RESOLVED * vdd
+    if q >= high and q_b <= low:
+        return 1
+    if q <= low and q_b >= high:
+        return 0
+    raise ZcalError(f"comparator undecided when read: q = {q:.3f} V, q_b = {q_b:.3f} V")
+
+
+def read_decision(time, q, q_b, at, vdd):
+    time, q, q_b = (np.asarray(x, dtype=float) for x in (time, q, q_b))
+    if time.ndim != 1 or time.size < 2 or q.shape != time.shape or q_b.shape != time.shape:
+        raise ZcalError("decision waveform needs equal 1-D time, q and q_b arrays")
+    if not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):
+        raise ZcalError("decision waveform time must be finite and rising")
+    if not time[0] <= at <= time[-1]:
+        raise ZcalError(f"read instant {at:.3e} s lies outside the waveform")
+    return classify(float(np.interp(at, time, q)), float(np.interp(at, time, q_b)), vdd)
+
+
+def read_table(path, vdd):
+    """Decisions at codes 0 to 15 from one wrdata file of q and q_b, code k read at k periods after READ_AT."""
+    path = Path(path)
+    if not path.is_file():
+        raise ZcalError(f"{path} is missing")
+    try:
+        wave = spice.load_wrdata(path, ["q", "q_b"])
+    except (ValueError, spice.SimulationError) as error:
+        raise ZcalError(f"{path}: {error}") from None
+    keep = np.concatenate([[True], np.diff(wave["time"]) > 0])
+    time, q, q_b = wave["time"][keep], wave["q"][keep], wave["q_b"][keep]
+    return [read_decision(time, q, q_b, READ_AT + code * PERIOD, vdd) for code in range(CODES)]
+
+
+def read_staircase(path, vdd):
+    """(step, node minus tap in mV, q, q_b) of each period of the offset staircase."""
+    path = Path(path)
+    if not path.is_file():
+        raise ZcalError(f"{path} is missing")
+    try:
+        wave = spice.load_wrdata(path, ["q", "q_b", "inp", "inn"])
+    except (ValueError, spice.SimulationError) as error:
+        raise ZcalError(f"{path}: {error}") from None
+    keep = np.concatenate([[True], np.diff(wave["time"]) > 0])
+    time = wave["time"][keep]
+    steps = []
+    for index in range(len(stair_levels())):
+        settled = SETTLED_AT + index * PERIOD
+        read = READ_AT + index * PERIOD
+        if not (time[0] <= settled and read <= time[-1]):
+            raise ZcalError(f"{path} ends before step {index}")
+        dv = np.interp(settled, time, wave["inp"][keep]) - np.interp(settled, time, wave["inn"][keep])
+        steps.append((index, 1e3 * dv, float(np.interp(read, time, wave["q"][keep])),
+                      float(np.interp(read, time, wave["q_b"][keep]))))
+    return steps
+
+
+def parse_offset_steps(text):
+    """The 'offset_step n shift dv_mv q q_b' lines of the offset search, in order."""
+    steps = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "offset_step":
+            continue
+        if len(fields) != 6:
+            raise ZcalError(f"garbled offset step: {line.strip()}")
+        try:
+            index = int(float(fields[1]))
+            values = [float(field) for field in fields[2:]]
+        except ValueError:
+            raise ZcalError(f"garbled offset step: {line.strip()}") from None
+        if index != len(steps):
+            raise ZcalError(f"offset step {index} out of order")
+        steps.append(tuple(values))
+    return steps
+
+
+def comparator_offset(steps, vdd):
+    """Node minus tap, in mV, midway between the last 0 and the first 1 of the offset search."""
+    if len(steps) < 2:
+        raise ZcalError("offset search printed fewer than two steps")
+    decided = sorted((shift, dv, classify(q, q_b, vdd)) for shift, dv, q, q_b in steps)
+    lows = [item for item in decided if item[2] == 0]
+    highs = [item for item in decided if item[2] == 1]
+    if not lows or not highs:
+        raise ZcalError("comparator did not flip inside the offset search range")
+    below, above = lows[-1], highs[0]
+    if below[0] > above[0]:
+        raise ZcalError("comparator decisions are not monotonic in the node voltage")
+    return (below[1] + above[1]) / 2
+
+
+def same_mismatch(first, second):
+    """Fingerprints of two runs of one sample must agree; anything else is a different sample."""
+    if set(first) != set(second) or not first:
+        raise ZcalError("fingerprints name different nodes")
+    for name in first:
+        a, b = first[name], second[name]
+        if not (np.isfinite(a) and np.isfinite(b)) or abs(a - b) > SAME_MISMATCH:
+            raise ZcalError(f"runs of one sample differ at {name}: {a!r} against {b!r}")
+    return True
+
+
+# IMPEDANCE
+def pull_up_ohm(vdd, pad, current):
+    """Pull-up from the pad voltage and the current leaving the pad into the load."""
+    if not (current > 0 and pad < vdd):
+        raise ZcalError(f"not a pull-up: pad {pad:.4f} V, current {current:.4e} A")
+    return (vdd - pad) / current
+
+
+def pull_down_ohm(pad, current):
+    """Pull-down from the pad voltage and the current leaving the pad (negative while it sinks)."""
+    if not (current < 0 and pad > 0):
+        raise ZcalError(f"not a pull-down: pad {pad:.4f} V, current {current:.4e} A")
+    return pad / -current
+
+
+def worst(values, target=TARGET_OHM):
+    """The value farthest from the target."""
+    values = [float(v) for v in values]
+    if not values or not all(np.isfinite(values)):
+        raise ZcalError("no finite impedance to judge")
+    return max(values, key=lambda value: abs(value - target))
+
+
+# DECK
+def mismatch_header(corner, vdd, temp, seed):
+    """Mismatch header like signoff's, for design runs outside it."""
+    models = spice.PDK_ROOT / "sky130A" / "libs.tech" / "combined"
+    process = corner if corner in ("tt", "ss", "ff", "sf", "fs") else "tt"
+    rescap = {"ss": "high", "ff": "low"}.get(corner, "nom")
+    corner_file = {"high": "res_high__cap_high", "low": "res_low__cap_low", "nom": "res_typical__cap_typical"}[rescap]
+    lines = [f"* {corner} sample {seed}", ".param MC_MM_SWITCH=1", ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines += [f".include {models / 'continuous' / name}.spice" for name in (
+        f"parameters_fet_{process}", f"parameters_res_{rescap}", f"parameters_cap_{rescap}", "models_global",
+        "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")]
+    lines += [f".include {models / 'corners' / process}.spice",
+              f".include {models / 'corners' / process / 'specialized_cells.spice'}",
+              f".include {models / 'rescap' / corner_file}.spice",
+              f".include {models / 'rescap' / corner_file}__lin.spice",
+              f".option seed={seed}", f".temp {temp}", f".param vdd={vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+def code_sweep(bank, bit, vdd):
+    """PWL of one code bit stepping through codes 0 to 15, one code a clock period, from t = 0."""
+    points = [(0.0, 0)]
+    for code in range(1, CODES):
+        level = (code >> bit) & 1
+        if level != points[-1][1]:
+            start = code * PERIOD
+            points += [(start, points[-1][1]), (start + CODE_EDGE, level)]
+    text = " ".join(f"{time:.4e} {level * vdd:g}" for time, level in points)
+    return f"v{bank}{bit} {bank}{bit} 0 dc 0 pwl({text})"
+
+
+def stair_levels():
+    """Node-minus-tap targets of the offset staircase, centred on the tap whatever the code found."""
+    count = int(round(2 * STAIR_SPAN / STAIR_STEP)) + 1
+    return [-STAIR_SPAN + index * STAIR_STEP for index in range(count)]
+
+
+def stair_source(center_dv):
+    """vzq as a staircase that moves the node from 15 mV below the tap to 15 mV above, one step a period.
+
+    center_dv is the node minus the tap with vzq at 0, read in the pull-up sweep at the code found.
+    """
+    points = []
+    for index, target in enumerate(stair_levels()):
+        level = (target - center_dv) / NODE_SHARE
+        start = index * PERIOD
+        if index:
+            points.append(f"{start:.4e} {points[-1].split()[1]}")
+            start += CODE_EDGE
+        points.append(f"{start:.4e} {level:.6e}")
+    return f"vzq zq_return 0 dc 0 pwl({' '.join(points)})"
+
+
+def netlist_text(header, netlist, vdd, driver=False, sweep=None, center_dv=None):
+    """The netlist of every run of a sample. The driver, when wanted, comes last, so the replicas and the
+    comparator draw the same mismatch with or without it."""
+    includes = [Path(header).resolve(), Path(netlist).resolve()]
+    includes += [ROOT / "circuits" / "assembly" / f"{name}.sp" for name in ASSEMBLIES]
+    includes.append(ROOT / "benches" / "far_end.sp")
+    for path in includes:
+        if not path.is_file():
+            raise spice.SimulationError(f"{path} is missing")
+    width = PERIOD / 2 - CLOCK_EDGE
+    lines = ["* zcal, replica searches and the driver at the found codes"]
+    lines += [f".include {path}" for path in includes]
+    lines += [
+        f".options {OPTIONS}",
+        "",
+        "* SUPPLIES",
+        f"vsup vdd 0 {vdd}",
+        f"vbench vdd_bench 0 {vdd}",
+        "",
+        "* TRAINING LOGIC LEVELS",
+    ]
+    for net in LOGIC_NETS:
+        if sweep and net.startswith(sweep):
+            lines.append(code_sweep(sweep, int(net[-1]), vdd))
+        else:
+            lines.append(f"v{net} {net} 0 0")
+    lines += [
+        "",
+        "* COMPARATOR CLOCK, 50 OHM AND TWO KIT INVERTERS",
+        f"vclk clk_src 0 pulse(0 {vdd} {RISE_AT - CLOCK_EDGE / 2:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e}"
+        f" {width:.4e} {PERIOD:.4e})",
+        f"rclk clk_src clk_in {SOURCE_OHMS}",
+        "xck1p clk_b clk_in vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xck1n clk_b clk_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "xck2p clk clk_b vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xck2n clk clk_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "",
+        "* CALIBRATION, ZQ IS THE BENCH'S 50 OHM",
+        f"rzq zq zq_return {ZQ_OHM}",
+        "vzq zq_return 0 0" if center_dv is None else stair_source(center_dv),
+        "xzcal zq pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 en_a en_b en_ref half_a half_b sel_a sel_b clk q q_b vdd 0"
+        " zcal",
+        f"cq q 0 {OUTPUT_LOAD:.3e}",
+        f"cqb q_b 0 {OUTPUT_LOAD:.3e}",
+        "",
+    ]
+    if driver:
+        lines += ["* DRIVER ON THE SAME CODE BUSES, INTO THE FAR-END LOAD"]
+        lines += [f"v{net} {net} 0 0" for net in DRIVER_NETS]
+        lines += [
+            "xdrv main_p main_n post_p post_n ps8 ps9 ps10 ps11 idle pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 txp txn"
+            " vdd 0 driver",
+            "vsensep txp farp 0",
+            "vsensen txn farn 0",
+            "xfar farp farn 0 far_end",
+            "",
+        ]
+    return "\n".join(lines)
+
+
+def _set(net, level, vdd):
+    return f"alter v{net} dc={level * vdd}"
+
+
+def _codes(bank, code, vdd):
+    return [_set(f"{bank}{bit}", level, vdd) for bit, level in enumerate(code_bits(code))]
+
+
+def _fingerprint(vdd):
+    """One operating point that every run of a sample takes first, in the same state."""
+    lines = [_set(net, 1, vdd) for net in ("en_ref", "en_a", "en_b", "half_a", "half_b", "sel_a")]
+    lines += _codes("pu", FINGERPRINT_CODE, vdd) + _codes("pd", FINGERPRINT_CODE, vdd)
+    lines += [EXACT, "option reltol=1e-6", "op", "option reltol=1e-4"]
+    lines += [f"let fp_{index} = {probe}" for index, probe in enumerate(FINGERPRINT)]
+    lines += ["print " + " ".join(f"fp_{index}" for index in range(len(FINGERPRINT)))]
+    lines += [_set(net, 0, vdd) for net in ("en_a", "en_b", "half_a", "half_b", "sel_a")]
+    return lines
+
+
+def _sweep_run(bank, vdd):
+    return _codes(bank, 0, vdd) + [EXACT, "op", FAST, f"tran {TRAN_STEP:.1e} {TABLE_STOP:.4e}",
+                                   f"wrdata {bank}.txt v(q) v(q_b)"]
+
+
+def pull_up_control(vdd):
+    lines = _fingerprint(vdd)
+    lines += [_set(net, 1, vdd) for net in ("en_a", "half_a", "sel_a")]
+    lines += _sweep_run("pu", vdd)
+    for code in range(CODES):
+        at = SETTLED_AT + code * PERIOD
+        lines += [f"meas tran inp_{code} find v(xzcal.inp) at={at:.4e}",
+                  f"meas tran inn_{code} find v(xzcal.inn) at={at:.4e}",
+                  f"let dv_{code} = inp_{code} - inn_{code}", f"print dv_{code}"]
+    return lines
+
+
+def pull_down_control(vdd, pu_code):
+    lines = _fingerprint(vdd)
+
+    # replica B at the found pull-up code
+    lines += _codes("pu", pu_code, vdd)
+    lines += [_set(net, 1, vdd) for net in ("en_b", "half_b", "sel_b")]
+    lines += _sweep_run("pd", vdd)
+
+    # Offset, replica A at the found code with its half-step leg. A staircase in series with zq moves the
+    # node across the tap, one step a clock period, in place of stepping zq: ngspice ignores an alter of a
+    # resistor by less than about 0.1 ohm, and each cold op of a bisection took seconds at ff.
+    lines += [_set(net, 0, vdd) for net in ("en_b", "half_b", "sel_b")]
+    lines += [_set(net, 1, vdd) for net in ("en_a", "half_a", "sel_a")]
+    stop = (len(stair_levels()) - 1) * PERIOD + STOP
+    lines += [EXACT, "op", FAST, f"tran {TRAN_STEP:.1e} {stop:.4e}",
+              "wrdata offset.txt v(q) v(q_b) v(xzcal.inp) v(xzcal.inn)"]
+    lines += [_set(net, 0, vdd) for net in ("en_a", "half_a", "sel_a")]
+    return lines
+
+
+def driver_control(vdd, pu_code, pd_code):
+    lines = _fingerprint(vdd) + _codes("pu", pu_code, vdd) + _codes("pd", pd_code, vdd) + [EXACT]
+    for bit in (1, 0):
+        lines += [_set("main_p", bit, vdd), _set("main_n", 1 - bit, vdd), "op",
+                  f"let pad_p_{bit} = v(txp)", f"let pad_n_{bit} = v(txn)",
+                  f"let cur_p_{bit} = i(vsensep)", f"let cur_n_{bit} = i(vsensen)",
+                  f"print pad_p_{bit} pad_n_{bit} cur_p_{bit} cur_n_{bit}"]
+    return lines
+
+
+def deck(header, netlist, vdd, control, driver=False, sweep=None, center_dv=None):
+    return netlist_text(header, netlist, vdd, driver, sweep, center_dv) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
+
+
+def comparator_deck(header, netlist, vdd):
+    """The comparator alone between ideal inputs at VDD/3, its offset found by bisection."""
+    tap = vdd / 3
+    width = PERIOD / 2 - CLOCK_EDGE
+    lines = [
+        "* zcal comparator offset",
+        f".include {Path(header).resolve()}",
+        f".include {Path(netlist).resolve()}",
+        f".options {OPTIONS}",
+        f"vsup vdd 0 {vdd}",
+        f"vinn inn 0 {tap}",
+        f"vinp inp 0 {tap}",
+        f"vclk clk_src 0 pulse(0 {vdd} {RISE_AT - CLOCK_EDGE / 2:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e}"
+        f" {width:.4e} {PERIOD:.4e})",
+        f"rclk clk_src clk_in {SOURCE_OHMS}",
+        "xck1p clk_b clk_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xck1n clk_b clk_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "xck2p clk clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xck2n clk clk_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "xcomp clk inp inn q q_b vdd 0 zcal_comp",
+        f"cq q 0 {OUTPUT_LOAD:.3e}",
+        f"cqb q_b 0 {OUTPUT_LOAD:.3e}",
+        ".control",
+        "set low = -0.03",
+        "set high = 0.03",
+        "set trial = 0",
+        "repeat 14",
+        "let middle = ($low + $high) / 2",
+        'set try = "$&middle"',
+        f"alter vinp dc = {tap} + $try",
+        f"tran {TRAN_STEP:.1e} {STOP:.4e}",
+        f"meas tran qv find v(q) at={READ_AT:.4e}",
+        f"meas tran qbv find v(q_b) at={READ_AT:.4e}",
+        "let dv_mv = $try * 1000",
+        'echo "offset_step $trial $&dv_mv $&dv_mv $&qv $&qbv"',
+        f"if qv > {vdd / 2}",
+        'set high = "$try"',
+        "else",
+        'set low = "$try"',
+        "end",
+        "let next = $trial + 1",
+        'set trial = "$&next"',
+        "end",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# BENCH
+def _fingerprint_values(figures, vdd):
+    missing = [f"fp_{index}" for index in range(len(FINGERPRINT)) if f"fp_{index}" not in figures]
+    if missing:
+        raise spice.SimulationError(f"run printed no {', '.join(missing)}")
+    values = {probe: figures[f"fp_{index}"] for index, probe in enumerate(FINGERPRINT)}
+    check_tap(values["v(xzcal.tap)"], vdd)
+    return values
+
+
+def check_tap(tap, vdd):
+    """A tap away from VDD/3 means a false operating point or a broken ladder, never a result."""
+    if not abs(tap / (vdd / 3) - 1) < TAP_TOLERANCE:
+        raise ZcalError(f"ladder tap at {tap:.4f} V, not VDD/3 = {vdd / 3:.4f} V")
+
+
+def side_impedances(figures, vdd):
+    """Pull-up and pull-down of each side, from the driver's two operating points."""
+    def value(name):
+        if name not in figures:
+            raise spice.SimulationError(f"run printed no {name}")
+        return figures[name]
+
+    return {
+        "zpu_p_ohm": pull_up_ohm(vdd, value("pad_p_1"), value("cur_p_1")),
+        "zpd_p_ohm": pull_down_ohm(value("pad_p_0"), value("cur_p_0")),
+        "zpu_n_ohm": pull_up_ohm(vdd, value("pad_n_0"), value("cur_n_0")),
+        "zpd_n_ohm": pull_down_ohm(value("pad_n_1"), value("cur_n_1")),
+    }
+
+
+def _children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run(header, netlist, run_dir, vdd):
+    run_dir = Path(run_dir)
+    cpu_start = _children_cpu()
+
+    up_dir = run_dir / "pull_up"
+    up = spice.run(deck(header, netlist, vdd, pull_up_control(vdd), sweep="pu"), up_dir, "pull_up")
+    pu_table = read_table(up_dir / "pu.txt", vdd)
+
+    # The pull-up result does not depend on the pull-down table, so a placeholder finds the code at
+    # which replica B is then measured.
+    pu_code, _, _ = search_codes(pu_table, PLACEHOLDER_PD)
+
+    down_dir = run_dir / "pull_down"
+    center = up.get(f"dv_{pu_code}")
+    if center is None:
+        raise spice.SimulationError(f"pull-up sweep printed no dv_{pu_code}")
+    down = spice.run(deck(header, netlist, vdd, pull_down_control(vdd, pu_code), sweep="pd", center_dv=center),
+                     down_dir, "pull_down")
+    same_mismatch(_fingerprint_values(up, vdd), _fingerprint_values(down, vdd))
+    pd_table = read_table(down_dir / "pd.txt", vdd)
+    found_pu, pd_code, zq_err = search_codes(pu_table, pd_table)
+    if found_pu != pu_code:
+        raise ZcalError(f"search moved the pull-up code from {pu_code} to {found_pu}")
+
+    offset = comparator_offset(read_staircase(down_dir / "offset.txt", vdd), vdd)
+
+    side_dir = run_dir / "driver"
+    side = spice.run(deck(header, netlist, vdd, driver_control(vdd, pu_code, pd_code), driver=True), side_dir,
+                     "driver")
+    same_mismatch(_fingerprint_values(up, vdd), _fingerprint_values(side, vdd))
+    sides = side_impedances(side, vdd)
+    figures = {
+        "zpu_ohm": worst([sides["zpu_p_ohm"], sides["zpu_n_ohm"]]),
+        "zpd_ohm": worst([sides["zpd_p_ohm"], sides["zpd_n_ohm"]]),
+        "pu_code": pu_code,
+        "pd_code": pd_code,
+        "comparator_offset_mv": offset,
+        "zq_err": zq_err,
+    }
+    figures.update(sides)
+    figures["pu_table"] = int("".join(str(bit) for bit in reversed(pu_table)), 2)
+    figures["pd_table"] = int("".join(str(bit) for bit in reversed(pd_table)), 2)
+    figures["cpu_s"] = _children_cpu() - cpu_start
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="impedance calibration bench")
+    parser.add_argument("--corner", help="design run outside signoff: tt, ss or ff")
+    parser.add_argument("--seeds", default="1", help="design run: mismatch seeds, as 1,2,3 or 1-60")
+    parser.add_argument("--comparator", action="store_true", help="design run: the comparator's offset alone")
+    parser.add_argument("--out", default=str(ROOT / "build" / "zcal"))
+    args = parser.parse_args(argv)
+
+    if args.corner is None:
+        try:
+            header, netlist = spice.signoff_header()
+            run_dir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "zcal"))
+            vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+            figures = run(header, netlist, run_dir, vdd)
+        except (spice.SimulationError, ZcalError, ValueError, OSError) as error:
+            print(f"zcal bench failed: {error}", file=sys.stderr)
+            return 1
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return 0
+
+    vdd, temp = CORNERS[args.corner]
+    if "-" in args.seeds:
+        first, last = (int(end) for end in args.seeds.split("-"))
+        seeds = list(range(first, last + 1))
+    else:
+        seeds = [int(seed) for seed in args.seeds.split(",")]
+
+    def one(seed):
+        workdir = Path(args.out) / f"{'comparator_' if args.comparator else ''}{args.corner}_{seed}"
+        workdir.mkdir(parents=True, exist_ok=True)
+        header = workdir / "header.sp"
+        header.write_text(mismatch_header(args.corner, vdd, temp, seed))
+        netlist = workdir / "cells.sp"
+        if args.comparator:
+            netlist.write_text(spice.leaf_netlist(["zcal_comp"]))
+            spice.run(comparator_deck(header, netlist, vdd), workdir, "comparator")
+            steps = parse_offset_steps((workdir / "comparator.log").read_text())
+            return {"comparator_offset_mv": comparator_offset(steps, vdd)}
+        netlist.write_text(spice.leaf_netlist(LEAVES))
+        return run(header, netlist, workdir, vdd)
+
+    failed = 0
+    offsets = []
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for seed, job in zip(seeds, [pool.submit(one, seed) for seed in seeds]):
+            try:
+                figures = job.result()
+            except (spice.SimulationError, ZcalError) as error:
+                print(f"seed {seed}: failed: {error}")
+                failed += 1
+                continue
+            offsets.append(figures["comparator_offset_mv"])
+            print(f"seed {seed}: " + " ".join(f"{name} = {value:.4g}" for name, value in figures.items()))
+    if len(offsets) > 1:
+        print(f"offset mean = {np.mean(offsets):.3f} mV, sigma = {np.std(offsets, ddof=1):.3f} mV, "
+              f"samples = {len(offsets)}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
