@@ -292,8 +292,7 @@ def main(argv=None):
     except (SimulationError, driver.DriverError, KeyError, OSError, ValueError) as error:
         print(f"deemph bench failed: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(figures)
     return 0
 
 

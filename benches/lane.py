@@ -1,6 +1,5 @@
 """The lane bench: block measurements, trained codes, and the whole transistor lane carrying PRBS7."""
 
-import os
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -466,17 +465,13 @@ def children_cpu():
 
 
 def main():
-    header, netlist = spice.signoff_header()
-    run_dir = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "lane"))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
     try:
+        header, netlist, run_dir, vdd, corner = spice.bench_context("lane")
         figures = run(header, netlist, run_dir, vdd, corner)
     except (spice.SimulationError, ValueError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(figures)
     return 0
 
 

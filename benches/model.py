@@ -1,6 +1,5 @@
 """The model bench: the driver's block runs at the corner, the model's parameters from them, PRBS7 through the model."""
 
-import os
 import resource
 import sys
 import time as clock
@@ -281,17 +280,13 @@ def run(header, netlist, run_dir, vdd, corner):
 
 
 def main():
-    run_dir = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "model"))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
     try:
-        header, netlist = spice.signoff_header()
+        header, netlist, run_dir, vdd, corner = spice.bench_context("model")
         figures = run(header, netlist, run_dir, vdd, corner)
     except (spice.SimulationError, ValueError, RuntimeError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(figures)
     return 0
 
 

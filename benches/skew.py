@@ -1,5 +1,4 @@
 import argparse
-import os
 import resource
 import sys
 from pathlib import Path
@@ -229,15 +228,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="intra-pair skew bench, run by signoff at each corner")
     parser.parse_args(argv)
     try:
-        header, netlist = spice.signoff_header()
-        run_dir = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "skew" / "run"))
-        vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        header, netlist, run_dir, vdd, _ = spice.bench_context("skew")
         figures = run(header, netlist, run_dir, vdd)
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"skew bench failed: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(figures)
     return 0
 
 

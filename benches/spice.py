@@ -32,6 +32,19 @@ def signoff_header():
         raise SimulationError(f"{missing} is not set: run the bench through signoff") from None
 
 
+def bench_context(name):
+    """Header, cell netlist, run folder, supply and corner that signoff hands a command bench."""
+    header, netlist = signoff_header()
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / name))
+    return header, netlist, run_dir, float(os.environ.get("SIGNOFF_VDD", "1.8")), os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def print_figures(figures):
+    """A bench's figures as the 'name = number' lines that signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def leaf_netlist(cells):
     """Concatenated leaf subcircuits from circuits/, as signoff would hand them."""
     return "".join((ROOT / "circuits" / f"{cell}.sp").read_text() + "\n" for cell in cells)

@@ -39,7 +39,7 @@ OUTPUT_LOAD = 2e-15  # logic input on q and q_b
 # Cold operating points of the replicas and driver at ff and ss failed plain Newton and both gmin
 # methods, and ngspice's transient fallback took minutes. The node shunts let them converge, but ff
 # still needs stepping and spends most of its CPU there.
-OPTIONS = "klu noinit reltol=1e-4 rshunt=1e12"
+OPTIONS = "noinit reltol=1e-4 rshunt=1e12"
 # Bypass cuts the transient CPU tenfold, but it let cold operating points at ff settle on false
 # solutions, so every op runs without it and each transient starts from that op.
 EXACT = "option bypass=0"

@@ -276,6 +276,10 @@ Impedance calibration
   against about 45 s at tt and ss.
 - Operating points of two netlists differed by 0.7 uV at reltol 1e-4, so the fingerprint that proves a shared
   sample across the bench's runs is taken at reltol 1e-6 and compared within 10 uV.
+- In the first run of ten samples a corner, ff sample 10 hung in the pull-down run: under KLU its operating
+  point failed every gmin and source step and ngspice's transient fallback did not finish in 10 minutes.
+  Without KLU the same deck converged at once. The bench runs without KLU, which costs about 15% more CPU at
+  tt (53 against 46 s a sample).
 - The search first ran in a Python stand-in. It now runs the logic's own search, the RTL in Icarus, over the
   decision tables; the two agreed on every table that flips. The pull-up code is found with a pull-down table
   that flips at code 8, because the logic keeps its old codes, 8 and 8, on any ``zq_err``.
