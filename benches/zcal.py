@@ -510,7 +510,9 @@ def run(header, netlist, run_dir, vdd):
     if found_pu != pu_code:
         raise ZcalError(f"search moved the pull-up code from {pu_code} to {found_pu}")
 
-    offset = comparator_offset(read_staircase(down_dir / "offset.txt", vdd), vdd)
+    # With zq_err the logic keeps its old codes, where the replica does not balance, so the staircase around
+    # that code need not cross the tap and no offset is read.
+    offset = None if zq_err else comparator_offset(read_staircase(down_dir / "offset.txt", vdd), vdd)
 
     side_dir = run_dir / "driver"
     side = spice.run(deck(header, netlist, vdd, driver_control(vdd, pu_code, pd_code), driver=True), side_dir,
@@ -522,9 +524,10 @@ def run(header, netlist, run_dir, vdd):
         "zpd_ohm": worst([sides["zpd_p_ohm"], sides["zpd_n_ohm"]]),
         "pu_code": pu_code,
         "pd_code": pd_code,
-        "comparator_offset_mv": offset,
         "zq_err": zq_err,
     }
+    if offset is not None:
+        figures["comparator_offset_mv"] = offset
     figures.update(sides)
     figures["pu_table"] = int("".join(str(bit) for bit in reversed(pu_table)), 2)
     figures["pd_table"] = int("".join(str(bit) for bit in reversed(pd_table)), 2)
@@ -584,7 +587,8 @@ def main(argv=None):
                 print(f"seed {seed}: failed: {error}")
                 failed += 1
                 continue
-            offsets.append(figures["comparator_offset_mv"])
+            if "comparator_offset_mv" in figures:
+                offsets.append(figures["comparator_offset_mv"])
             print(f"seed {seed}: " + " ".join(f"{name} = {value:.4g}" for name, value in figures.items()))
     if len(offsets) > 1:
         print(f"offset mean = {np.mean(offsets):.3f} mV, sigma = {np.std(offsets, ddof=1):.3f} mV, "

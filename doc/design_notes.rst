@@ -280,6 +280,10 @@ Impedance calibration
   point failed every gmin and source step and ngspice's transient fallback did not finish in 10 minutes.
   Without KLU the same deck converged at once. The bench runs without KLU, which costs about 15% more CPU at
   tt (53 against 46 s a sample).
+- The first whole CI run did not catch the replica fault: with the fault in, the search ends in ``zq_err`` at
+  tt and ss, the logic keeps its codes of 8 and 8, and the offset staircase around code 8 never crossed the
+  tap, so 17 of 30 runs stopped with an error, which is no catch. The offset is now read only when the search
+  succeeds, and a run with ``zq_err`` prints its impedances at the codes that the logic keeps.
 - The search first ran in a Python stand-in. It now runs the logic's own search, the RTL in Icarus, over the
   decision tables; the two agreed on every table that flips. The pull-up code is found with a pull-down table
   that flips at code 8, because the logic keeps its old codes, 8 and 8, on any ``zq_err``.

@@ -195,7 +195,8 @@ revised after it was read once more. The numbers follow on from the plan's own l
      - Per-run models with only the used bins, a channel of fewer and longer lines, words from sources timed
        by one kit flop.
      - ``tests/test_spice_bins.py`` (byte-identical waveforms); the ``lane`` bench prints
-       ``lane_cpu_s_per_bit`` and ``lane_peak_rss_mb`` (6.4 s and 430 MB at tt).
+       ``lane_cpu_s_per_bit`` and ``lane_peak_rss_mb`` (6.2 to 6.7 s and 442 MB at tt, ss and ff, against a goal
+       of 5 s and 0.5 GB).
    * - 15
      - On a fresh clone ``make test`` stopped at a missing pytest.
      - low
@@ -206,7 +207,8 @@ revised after it was read once more. The numbers follow on from the plan's own l
        apart with a 0.44 V common-mode bump.
      - medium
      - The true and complement sides switch together.
-     - Row ``pair_skew`` (±20 ps at the near-end pads) at every corner; ``common_mode_mvpp`` printed.
+     - Row ``pair_skew`` (±20 ps at the near-end pads) at every corner, met at tt (-12 ps) and listed at ss
+       and ff (-27 and -30 ps, the driver's own rise against fall); ``common_mode_mvpp`` printed.
    * - 17
      - The near end rang at the channel's 6.6 ps lines under the lane's 10 ps step, 220 mVpp.
      - medium

@@ -84,9 +84,9 @@ The other benches, schematic, from the same commit:
 | Smallest step between presets, ss | 1.58 dB | 0.1 dB or more | `deemph` bench |
 | Logic bench cases, failures, unknown outputs after reset | 34, 0, 0 | 10 or more, 0, 0 | `logic` bench |
 | Bring-up time, RTL on the model, tt / ss / ff parameter sets | 3.03 / 2.87 / 3.25 µs | 10 µs (stretch) | `logic` bench |
-| Delay-line span at ff | DL_SPAN | 1200 ps or more | `dline` bench |
-| Largest fine step at ss | DL_STEP | 4 ps | `dline` bench |
-| Fine range at ss | DL_COVER | 1 or more | `dline` bench |
+| Delay-line span at ff | 1728 ps | 1200 ps or more | `dline` bench |
+| Largest fine step at ss | 1.31 ps | 4 ps | `dline` bench |
+| Fine range at ss | 1.58 coarse steps | 1 or more | `dline` bench |
 | Channel loss at 1 GHz | 7.00 dB | 7.0 dB | `python3 -m benches.channel_spice --check` |
 | Channel near end behind an ideal 50 Ω source at the lane's step | 3.6 mVpp, 0.5 ps | 5 mVpp, 2 ps | the same check |
 
