@@ -39,7 +39,7 @@ make test     # sets up build/venv, then the unit tests, the pending list and si
 
 Every figure below is from schematic simulations; no layout is drawn yet. The lane figures come from the
 `lane` bench, run by `signoff sim signoff/lane.toml lane --corner C` at each corner on this machine on
-2026-12-20 with commit 584eb29, whose circuits and benches are those of the commit that adds this table. At
+2026-12-20 with commit 584eb29; the whole CI run of commit 618173d printed the same lane figures. At
 each corner the bench measures the delay line and the driver, computes the delay-line code with the
 calibration arithmetic that the logic also runs and the trim codes from the driver's impedance sweep, and then
 the whole transistor lane carries PRBS7 from the capture flops through the driver, pads and channel to the
@@ -72,7 +72,8 @@ The intra-pair skew misses its project row at ss and ff and is on the pending li
 its pad up 12 to 53 ps ahead of its fall from ss to ff, and the final mux's own lead, which grows toward ss,
 can balance ss against ff but not remove both (see *Design notes*, serializer).
 
-The other benches, schematic, from the same commit:
+The other benches, schematic. The `zcal` ranges come from `signoff run` of its rows alone on this machine, and
+the CI run of commit 618173d printed the same worst samples (48.26 and 47.99 Ω); the rest are the CI run's.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -133,7 +134,10 @@ sign-off command `signoff`, which runs the benches of `signoff/lane.toml` at the
 `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`.
 
 The test command is `make test`. It runs the unit tests (`pytest`), prints `signoff/pending`, and runs
-`signoff run signoff/lane.toml` whole. CI_TIME_SENTENCE
+`signoff run signoff/lane.toml` whole. On this machine (8 cores) the whole `.ci/run` of commit 618173d, on a
+clean clone with an empty HOME, took 40 minutes (2368 s of `make test`): 485 unit tests passed, the spec rows
+took 28 minutes, most of it the lane decks (six at once, 442 MB each), and the two faults 10 minutes, most of
+it the impedance fault's rerun of 30 `zcal` samples. It printed the figures above and ended `SIGNOFF OPEN`.
 While designing, `signoff sim signoff/lane.toml BENCH --corner tt` runs one bench at one corner (`skew` is a
 bench that no row reads, so it runs only that way). `make tables` regenerates the device tables and
 `make plots` the plots in `doc/plots/`.
