@@ -8,6 +8,7 @@ import numpy as np
 from bobsled import measure
 from bobsled.prbs import post_stream, prbs7
 from benches import spice
+from benches.clock_bench import BENCH_DRIVER
 from benches.ser_bench import locate
 
 UI = 500e-12
@@ -39,13 +40,6 @@ PROBES = {
     "supply": "i(vsup)",
 }
 
-BENCH_DRIVER = """.subckt bench_drv in out vdd vss
-xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-.ends
-"""
 
 
 # STIMULUS

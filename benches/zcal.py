@@ -1,5 +1,4 @@
 import argparse
-import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -545,15 +544,12 @@ def main(argv=None):
 
     if args.corner is None:
         try:
-            header, netlist = spice.signoff_header()
-            run_dir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "zcal"))
-            vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+            header, netlist, run_dir, vdd, _ = spice.bench_context("zcal")
             figures = run(header, netlist, run_dir, vdd)
         except (spice.SimulationError, ZcalError, ValueError, OSError) as error:
             print(f"zcal bench failed: {error}", file=sys.stderr)
             return 1
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
+        spice.print_figures(figures)
         return 0
 
     vdd, temp = CORNERS[args.corner]
