@@ -342,11 +342,12 @@ def run(header, netlist, run_dir, vdd, corner):
     stop = word_edges[-1] + TAIL_WORDS * WORD_PERIOD
 
     # the PRBS is cut into runs, each simulated from the same start state
+    streams = chunk_streams()
     with ThreadPoolExecutor(max_workers=CHUNKS) as pool:
         jobs = [
             pool.submit(lane_chunk, small_header, netlist, vdd, codes, word_edges, stop, run_dir / f"lane{index}",
                         main, post, launch)
-            for index, (main, post) in enumerate(chunk_streams())
+            for index, (main, post) in enumerate(streams)
         ]
         chunks = [job.result() for job in jobs]
     sim_cpu = sum(chunk["cpu_s"] for chunk in chunks)
@@ -357,7 +358,7 @@ def run(header, netlist, run_dir, vdd, corner):
 
     # the model on the same bits and codes, with this corner's block figures and the line's loaded error
     model_start = children_cpu()
-    prbs = np.concatenate([main[:CHUNK_WORDS].reshape(-1) for main, _ in chunk_streams()])
+    prbs = np.concatenate([main[:CHUNK_WORDS].reshape(-1) for main, _ in streams])
     eye, _ = model_bench.model_eye(header, netlist, run_dir / "model", vdd, corner, prbs,
                                    figures["trim_pull_up_code"], figures["trim_pull_down_code"],
                                    figures["preset_post_slices"], sweep=sweep,
