@@ -23,6 +23,7 @@ CHUNK_WORDS = 16  # 128 PRBS7 bits a run, 256 in all
 # After its PRBS each run carries a periodic segment, 1100 in the first run and 0110 in the second, for
 # the even/odd figure at the pads. Its first bits wait out the reflections of the PRBS before them.
 SEGMENTS = ((1, 1, 0, 0), (0, 1, 1, 0))
+DUTIES = (0.45, 0.55)  # bench clock of each run, the two ends of its duty range
 SEGMENT_WORDS = 4
 SEGMENT_SETTLE_BITS = 8
 LAUNCH_OHM = 200  # source resistance of the word sources, about a small kit flop's output
@@ -110,7 +111,7 @@ def divider_start(vdd):
     )
 
 
-def word_clock_deck(header, netlist, vdd, stop, flop, codes):
+def word_clock_deck(header, netlist, vdd, stop, flop, codes, duty):
     """The clock path as the lane holds it, to find the rising edges of ck250 for the data sources, with one
     kit flop on ck250 into a capture flop, whose launch timing the data sources copy.
 
@@ -125,7 +126,7 @@ def word_clock_deck(header, netlist, vdd, stop, flop, codes):
         + includes(header, netlist, ["clk_div", "dl_setpath", "dl_line", "ser_tree"])
         + f".include {flop}\n"
         + f"vsup vdd_lane 0 {vdd}\n"
-        + clock_sources()
+        + clock_sources(duty)
         + "iref vdd_lane iref 100u\n"
         + code_sources({net: level for net, level in codes.items() if net[0] in "cf" or net == "dl_sw"}, vdd)
         + f".subckt lane_clocks ckp ckn iref ck250 q {line_pins} dl_sw vdd vss\n"
@@ -200,7 +201,7 @@ PROBES = [
 ]
 
 
-def lane_deck(header, netlist, vdd, codes, word_edges, stop, main, post, launch):
+def lane_deck(header, netlist, vdd, codes, word_edges, stop, main, post, launch, duty):
     data = data_sources(word_edges, vdd, main, post, launch)
     vectors = " ".join(expression for _, expression in PROBES)
     deck = (
@@ -212,7 +213,7 @@ def lane_deck(header, netlist, vdd, codes, word_edges, stop, main, post, launch)
         + "\n* SUPPLIES\n"
         + f"vsup vdd_lane 0 {vdd}\n"
         + "\n* CLOCK, REFERENCE AND CODES\n"
-        + clock_sources()
+        + clock_sources(duty)
         + "iref vdd_lane iref 100u\n"
         + code_sources(codes, vdd)
         + "\n* WORDS, LAUNCHED AS THE KIT FLOP LAUNCHES THEM ON CK250\n"
@@ -248,53 +249,26 @@ def rising_edges(time, value, vdd):
 
 
 # TRAINED CODES
-def delay_codes(header, netlist, run_dir, vdd):
-    """Delay-line code from the plan's calibration arithmetic over this corner's block measurements."""
-    from bobsled import calib
-    from benches import dline
+def trained_codes(header, netlist, run_dir, vdd, corner):
+    """Block runs at this corner, then the logic's bring-up on the model built from them."""
+    from benches import dline, driver, train
 
-    found = dline.measure_line(header, netlist, Path(run_dir) / "dline", vdd)
-    result = calib.calibrate(found.delays())
-    if result.span_error:
-        raise spice.SimulationError(f"delay-line calibration failed: {result.reason}")
-    levels = {f"c{index}": level for index, level in enumerate(dline.coarse_levels(result.coarse))}
-    levels.update({f"f{index}": level for index, level in enumerate(dline.fine_levels(result.fine))})
-    report = {
-        "dl_nc": result.nc,
-        "dl_nr": result.nr,
-        "dl_nf": result.nf,
-        "dl_coarse_code": result.coarse,
-        "dl_fine_code": result.fine,
-        "dl_half_error_ps": result.error_ps,
-    }
-    return levels, report
-
-
-def trim_codes(header, netlist, run_dir, vdd):
-    from benches import driver
-
-    sweep = driver.impedance_sweep(header, netlist, Path(run_dir) / "trim", vdd)
-    pull_up, pull_down = driver.choose_codes(sweep["pull_up"], sweep["pull_down"])
-    levels = {}
-    for bank, code in (("tpu", pull_up), ("tpd", pull_down)):
-        for bit, level in enumerate(driver.code_bits(code)):
-            levels[f"{bank}{bit}"] = level
-    report = {
-        "trim_pull_up_code": pull_up,
-        "trim_pull_down_code": pull_down,
-        "trim_pull_up_ohm": sweep["pull_up"][pull_up],
-        "trim_pull_down_ohm": sweep["pull_down"][pull_down],
-    }
-    return levels, report, sweep
-
-
-def preset_codes():
-    from bobsled import preset
-
-    pulse, samples = preset.channel_pulse()
-    post_slices, _ = preset.choose(pulse, samples)
-    levels = {f"ps{slice_index}": int(slice_index < 8 + post_slices) for slice_index in (8, 9, 10, 11)}
-    return levels, {"preset_post_slices": post_slices}
+    run_dir = Path(run_dir)
+    found = dline.measure_line(header, netlist, run_dir / "dline", vdd)
+    delays = found.delays()
+    sweep = driver.impedance_sweep(header, netlist, run_dir / "trim", vdd)
+    trained = train.train(run_dir / "training", delays, sweep, vdd,
+                          f"lane bench at corner {corner}: dline block run and the driver's impedance sweep")
+    codes = {"idle": 0, "pd_swap": 0, "dl_sw": trained.sw}
+    codes.update({f"c{index}": level for index, level in enumerate(dline.coarse_levels(trained.coarse))})
+    codes.update({f"f{index}": level for index, level in enumerate(dline.fine_levels(trained.fine))})
+    for bank, code in (("tpu", trained.pull_up), ("tpd", trained.pull_down)):
+        codes.update({f"{bank}{bit}": level for bit, level in enumerate(driver.code_bits(code))})
+    codes.update({f"ps{8 + bit}": (trained.ps >> bit) & 1 for bit in range(4)})
+    report = trained.report(delays)
+    report.update(trim_pull_up_ohm=sweep["pull_up"][trained.pull_up],
+                  trim_pull_down_ohm=sweep["pull_down"][trained.pull_down])
+    return codes, report, sweep
 
 
 # BENCH
@@ -311,43 +285,47 @@ def chunk_streams():
     return runs
 
 
+def word_timing(header, netlist, run_dir, vdd, codes, duty):
+    """Rising edges of ck250 and the kit flop's launch timing at one duty of the bench clock."""
+    clocks_dir = Path(run_dir) / f"clocks{round(100 * duty)}"
+    flop = kit_flop(clocks_dir)
+    spice.run(word_clock_deck(header, netlist, vdd, SETTLE + 4 * WORD_PERIOD, flop, codes, duty), clocks_dir,
+              "clocks")
+    waves = read_waves(clocks_dir / "ck250.txt", ["ck250", "q"])
+    edges = rising_edges(waves["time"], waves["ck250"], vdd)
+    edges = edges[edges > SETTLE]
+    if edges.size < 2 or abs(edges[1] - edges[0] - WORD_PERIOD) > 10e-12:
+        raise spice.SimulationError(f"ck250 is not a steady 250 MHz clock after settling at {duty:.0%} duty")
+    launch = launch_timing(waves["time"], waves["ck250"], waves["q"], vdd, SETTLE - WORD_PERIOD)
+    return edges[0] + WORD_PERIOD * np.arange(CHUNK_WORDS + SEGMENT_WORDS), launch
+
+
 def run(header, netlist, run_dir, vdd, corner):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     cpu_start = clock.process_time() + children_cpu()
 
     figures = {}
-    codes = {"idle": 0, "pd_swap": 0, "dl_sw": 0}
-    trim_levels, trim_report, sweep = trim_codes(header, netlist, run_dir, vdd)
-    for levels, report in (delay_codes(header, netlist, run_dir, vdd), (trim_levels, trim_report),
-                           preset_codes()):
-        codes.update(levels)
-        figures.update(report)
+    codes, report, sweep = trained_codes(header, netlist, run_dir, vdd, corner)
+    figures.update(report)
 
-    # words are placed from the edges of ck250, found in a short run of the clock path with one kit flop
-    clocks_dir = run_dir / "clocks"
-    flop = kit_flop(clocks_dir)
-    small_header = spice.pruned_header(header, [Path(netlist).read_text(), flop.read_text()]
+    # words are placed from the edges of ck250, found at each duty in a short run of the clock path with
+    # one kit flop
+    small_header = spice.pruned_header(header, [Path(netlist).read_text(), kit_flop(run_dir).read_text()]
                                        + [assembly_text(name) for name in ASSEMBLY], run_dir / "models")
-    spice.run(word_clock_deck(small_header, netlist, vdd, SETTLE + 4 * WORD_PERIOD, flop, codes), clocks_dir,
-              "clocks")
-    waves = read_waves(clocks_dir / "ck250.txt", ["ck250", "q"])
-    edges = rising_edges(waves["time"], waves["ck250"], vdd)
-    edges = edges[edges > SETTLE]
-    if edges.size < 2 or abs(edges[1] - edges[0] - WORD_PERIOD) > 10e-12:
-        raise spice.SimulationError("ck250 is not a steady 250 MHz clock after settling")
-    launch = launch_timing(waves["time"], waves["ck250"], waves["q"], vdd, SETTLE - WORD_PERIOD)
-    figures.update({f"launch_{name}_ps": 1e12 * value for name, value in launch.items()})
-    word_edges = edges[0] + WORD_PERIOD * np.arange(CHUNK_WORDS + SEGMENT_WORDS)
-    stop = word_edges[-1] + TAIL_WORDS * WORD_PERIOD
+    with ThreadPoolExecutor(max_workers=len(DUTIES)) as pool:
+        timing = list(pool.map(lambda duty: word_timing(small_header, netlist, run_dir, vdd, codes, duty), DUTIES))
+    for duty, (_, launch) in zip(DUTIES, timing):
+        figures.update({f"launch_{name}_{round(100 * duty)}_ps": 1e12 * value for name, value in launch.items()})
+    stop = max(edges[-1] for edges, _ in timing) + TAIL_WORDS * WORD_PERIOD
 
-    # the PRBS is cut into runs, each simulated from the same start state
+    # the PRBS is cut into runs, each simulated from the same start state, the first at 45% duty
     streams = chunk_streams()
     with ThreadPoolExecutor(max_workers=CHUNKS) as pool:
         jobs = [
             pool.submit(lane_chunk, small_header, netlist, vdd, codes, word_edges, stop, run_dir / f"lane{index}",
-                        main, post, launch)
-            for index, (main, post) in enumerate(streams)
+                        main, post, launch, duty)
+            for index, ((main, post), duty, (word_edges, launch)) in enumerate(zip(streams, DUTIES, timing))
         ]
         chunks = [job.result() for job in jobs]
     sim_cpu = sum(chunk["cpu_s"] for chunk in chunks)
@@ -379,6 +357,7 @@ def run(header, netlist, run_dir, vdd, corner):
         common_mode_mvpp=1e3 * max(chunk["common_mode"] for chunk in chunks),
         energy_pj_per_bit=1e12 * sum(chunk["energy"] for chunk in chunks) / sum(c["energy_bits"] for c in chunks),
         retime_margin_ps=1e12 * min(chunk["margin"] for chunk in chunks),
+        **{f"retime_margin_{round(100 * duty)}_ps": 1e12 * chunk["margin"] for duty, chunk in zip(DUTIES, chunks)},
         latency_bits=chunks[0]["latency"],
         lane_sim_cpu_s=sim_cpu,
         lane_cpu_s_per_bit=sim_cpu / (CHUNKS * stop / UI),
@@ -394,9 +373,9 @@ def joined_even_odd(records):
     return measure.even_odd_records(times, direction, bits, UI)
 
 
-def lane_chunk(header, netlist, vdd, codes, word_edges, stop, chunk_dir, main, post, launch):
+def lane_chunk(header, netlist, vdd, codes, word_edges, stop, chunk_dir, main, post, launch, duty):
     """One run of the whole lane deck, measured on its own."""
-    deck = lane_deck(header, netlist, vdd, codes, word_edges, stop, main, post, launch)
+    deck = lane_deck(header, netlist, vdd, codes, word_edges, stop, main, post, launch, duty)
     usage = {}
     spice.run(deck, chunk_dir, "lane", usage=usage)
     return measure_chunk(chunk_dir, vdd, word_edges, main) | usage

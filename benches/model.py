@@ -1,4 +1,4 @@
-"""The model bench: the driver's block runs at the corner, the model's parameters from them, PRBS7 through the model."""
+"""The model bench: block runs at the corner, the logic's bring-up on the model built from them, PRBS7 through it."""
 
 import resource
 import sys
@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from bobsled import driver as model_driver
-from bobsled import lane, measure, preset
+from bobsled import lane, measure
 from bobsled.prbs import prbs7
 from benches import driver, spice
 
@@ -242,37 +242,48 @@ def children_cpu():
 
 
 def run(header, netlist, run_dir, vdd, corner):
+    from benches import dline, train
+
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     cpu_start = clock.process_time() + children_cpu()
     block_start = children_cpu()
 
+    # block runs at this corner
+    delays = dline.measure_line(header, netlist, run_dir / "dline", vdd).delays()
     sweep = driver.impedance_sweep(header, netlist, run_dir / "sweep", vdd)
-    pull_up_code, pull_down_code = driver.choose_codes(sweep["pull_up"], sweep["pull_down"])
     params, figures = block_parameters(header, netlist, run_dir, vdd, corner, sweep)
     model_driver.save(run_dir / PARAMETER_FILE, {corner: params},
                       f"model bench at corner {corner}: driver DC sweep and one side's edge transient")
     block_cpu = children_cpu() - block_start
 
-    pulse, samples = preset.channel_pulse()
-    post_slices, _ = preset.choose(pulse, samples)
+    # the logic's bring-up on the model
+    training_start = children_cpu()
+    trained = train.train(run_dir / "training", delays, sweep, vdd,
+                          f"model bench at corner {corner}: dline block run and the driver's impedance sweep")
+    figures.update(trained.report(delays))
+    training_cpu = children_cpu() - training_start
+
+    # the model at the logic's codes
     model_start = clock.process_time()
-    eye = lane.far_end_eye(prbs7(BITS), params, pull_up_code, pull_down_code, post_slices)
+    even_odd = 1e-12 * figures["dl_half_error_ps"]
+    eye = lane.far_end_eye(prbs7(BITS), params, trained.pull_up, trained.pull_down, trained.preset_slices,
+                           even_odd)
     model_cpu = clock.process_time() - model_start
 
-    pull_up, pull_down = params.side_impedance(pull_up_code, pull_down_code)
+    pull_up, pull_down = params.side_impedance(trained.pull_up, trained.pull_down)
     figures.update(
-        trim_pull_up_code=pull_up_code,
-        trim_pull_down_code=pull_down_code,
-        preset_post_slices=post_slices,
         model_zpu_ohm=pull_up,
         model_zpd_ohm=pull_down,
-        model_deemph_db=model_driver.deemphasis_db(params, pull_up_code, pull_down_code, post_slices),
+        model_even_odd_ps=2 * abs(figures["dl_half_error_ps"]),
+        model_deemph_db=model_driver.deemphasis_db(params, trained.pull_up, trained.pull_down,
+                                                   trained.preset_slices),
         model_eye_height_mv=eye["height_mv"],
         model_eye_width_ui=eye["width_ui"],
         model_bit_errors=eye["errors"],
         model_bits_checked=eye["bits"],
         model_cpu_s=model_cpu,
+        training_cpu_s=training_cpu,
         block_cpu_s=block_cpu,
         bench_cpu_s=clock.process_time() + children_cpu() - cpu_start,
     )

@@ -20,7 +20,7 @@ class LineDelays:
     """Measured delays in ps from the rising edge of ck, and the clock and PD figures."""
 
     coarse_ps: tuple  # live line at each coarse code, fine 0
-    fine_ps: tuple  # live line at coarse 0 and each fine code
+    fine_ps: tuple  # live line at coarse 0 and each fine code, taken as measured even where a bank is not monotonic
     set_ps: float  # set path, sw=0
     set_switched_ps: float  # set path, sw=1
     period_ps: float
@@ -33,8 +33,6 @@ class LineDelays:
         fine = _series(self.fine_ps, FINE_CODES, "fine_ps")
         if np.any(np.diff(coarse) <= 0):
             raise CalibrationError("coarse_ps must rise with the code")
-        if np.any(np.diff(fine) < 0):
-            raise CalibrationError("fine_ps must not fall with the code")
         for name in ("set_ps", "set_switched_ps", "period_ps", "high_ps", "offset_normal_ps", "offset_swapped_ps"):
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)) \

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import numpy as np
@@ -116,3 +117,19 @@ def test_missing_input_raises():
         calib.LineDelays(coarse_ps=tuple(range(32)), fine_ps=tuple(range(128)), set_ps=0.0)
     with pytest.raises(calib.CalibrationError):
         calib.calibrate(None)
+
+
+def test_a_fine_bank_that_is_not_monotonic_is_searched_as_measured():
+    # bit 6 of 48 units and bit 5 of 48: the search runs over the real delays and misses the half period
+    from benches.logic import params
+
+    delays = params.load("ss").delays
+    fine = np.asarray(delays.fine_ps)
+    lsb = (fine[-1] - fine[0]) / 127
+    weights = [1, 2, 4, 8, 16, 48, 48]
+    broken = [fine[0] + lsb * sum(w for bit, w in enumerate(weights) if code >> bit & 1) for code in range(128)]
+    assert np.any(np.diff(broken) < 0)
+    good = calib.calibrate(delays)
+    bad = calib.calibrate(dataclasses.replace(delays, fine_ps=tuple(broken)))
+    assert abs(good.error_ps) < 2
+    assert not bad.span_error and abs(bad.error_ps) > 10

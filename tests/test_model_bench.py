@@ -126,10 +126,27 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
 
 
-def test_failed_sweep_stops_the_bench(tmp_path, monkeypatch):
-    def failing(*args, **kwargs):
-        raise spice.SimulationError("ngspice exit 1")
+def failing(*args, **kwargs):
+    raise spice.SimulationError("ngspice exit 1")
 
+
+def test_failed_line_run_stops_the_bench(tmp_path, monkeypatch):
+    from benches import dline
+
+    monkeypatch.setattr(dline, "measure_line", failing)
+    with pytest.raises(spice.SimulationError):
+        model.run("header.sp", "cells.sp", tmp_path, 1.8, "tt")
+
+
+def test_failed_sweep_stops_the_bench(tmp_path, monkeypatch):
+    from benches import dline
+    from benches.logic import params
+
+    class Line:
+        def delays(self):
+            return params.load("tt").delays
+
+    monkeypatch.setattr(dline, "measure_line", lambda *args, **kwargs: Line())
     monkeypatch.setattr(model.driver, "impedance_sweep", failing)
     with pytest.raises(spice.SimulationError):
         model.run("header.sp", "cells.sp", tmp_path, 1.8, "tt")

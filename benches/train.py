@@ -1,0 +1,104 @@
+"""The logic's bring-up on the model with this corner's block figures, for the lane and model benches."""
+
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+from bobsled import calib
+from benches.logic import sim
+
+SET_NAME = "corner"
+MODULE = "benches.logic.bringup"
+
+
+class TrainingError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Trained:
+    pull_up: int  # trim codes
+    pull_down: int
+    coarse: int  # line code
+    fine: int
+    sw: int
+    preset_slices: int  # post slices on
+    ps: int  # ps8..ps11 selects, bit k for ps(8+k)
+    nc: int
+    nr: float
+    nf: float
+    half: int
+    bringup_us: float
+
+    def report(self, delays):
+        """Figures to print, with the line's half-period error at the trained code from the block run."""
+        return {
+            "trim_pull_up_code": self.pull_up,
+            "trim_pull_down_code": self.pull_down,
+            "dl_coarse_code": self.coarse,
+            "dl_fine_code": self.fine,
+            "dl_nc": self.nc,
+            "dl_nr": self.nr,
+            "dl_nf": self.nf,
+            "preset_post_slices": self.preset_slices,
+            "bringup_us": self.bringup_us,
+            "dl_half_error_ps": half_error_ps(delays, self.coarse, self.fine),
+        }
+
+
+def half_error_ps(delays, coarse, fine):
+    """Reset edge less half a period at a line code; the UI difference is twice this."""
+    return float(calib.relative_ps(delays, coarse, fine) - delays.period_ps / 2)
+
+
+def parameter_set(delays, pull_up_ohms, pull_down_ohms, vdd, about):
+    """A logic parameter set (tests/cases/logic format) from block figures."""
+    if not isinstance(delays, calib.LineDelays):
+        raise TrainingError("the line figures must be calib.LineDelays")
+    line = {name: getattr(delays, name) for name in ("coarse_ps", "fine_ps", "set_ps", "set_switched_ps",
+                                                      "period_ps", "high_ps", "offset_normal_ps",
+                                                      "offset_swapped_ps")}
+    line = {name: (list(map(float, value)) if isinstance(value, tuple) else float(value))
+            for name, value in line.items()}
+    replicas = {"pull_up_ohms": [float(x) for x in pull_up_ohms],
+                "pull_down_ohms": [float(x) for x in pull_down_ohms],
+                "zq_ohms": 50.0, "vdd": float(vdd), "offset_mv": 0.0, "stuck": None}
+    return {"about": about, "line": line, "replicas": replicas}
+
+
+def read_trained(path):
+    """Trained codes from the bring-up's results file; a bring-up that did not end in ready is an error."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise TrainingError(f"no trained codes in {path}: {error}") from None
+    try:
+        if data["ready"] != 1 or data["err"] != 0:
+            raise TrainingError(f"the logic ended with ready {data['ready']} and err {data['err']:04b}")
+        return Trained(pull_up=int(data["tpu"]), pull_down=int(data["tpd"]), coarse=int(data["coarse"]),
+                       fine=int(data["fine"]), sw=int(data["sw"]), preset_slices=int(data["preset_slices"]),
+                       ps=int(data["ps"]), nc=int(data["nc"]), nr=data["nr2"] / 2, nf=data["nf2"] / 2,
+                       half=int(data["half"]), bringup_us=float(data["bringup_us"]))
+    except (KeyError, TypeError) as error:
+        raise TrainingError(f"{path} lacks a field: {error}") from None
+
+
+def train(run_dir, delays, sweep, vdd, about):
+    """Write this corner's parameter set, run the logic's bring-up on it in Icarus, return the codes."""
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    data = parameter_set(delays, sweep["pull_up"], sweep["pull_down"], vdd, about)
+    (run_dir / f"{SET_NAME}.json").write_text(json.dumps(data, indent=1))
+    trained = run_dir / "trained.json"
+    if trained.exists():
+        trained.unlink()
+    try:
+        simulator = sim.build(run_dir / "sim")
+        results = sim.run(simulator, MODULE, run_dir / "sim",
+                          {"BRINGUP_FOLDER": str(run_dir), "BRINGUP_SET": SET_NAME}, name="bringup")
+        passed, failed = sim.read_results(results, ["bringup"])
+    except sim.BenchError as error:
+        raise TrainingError(str(error)) from None
+    if failed:
+        raise TrainingError(f"the bring-up failed (see {run_dir / 'sim' / 'bringup.log'})")
+    return read_trained(trained)
