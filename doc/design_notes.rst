@@ -216,6 +216,29 @@ Logic
   corner, before it plants a fault. A fault is checked on a copy of the tree with the bench it aims at, and
   in the whole run, where the spec results are shared (the logic fault took 13 s there).
 
+Training in the benches
+-----------------------
+
+- The lane and model benches measure the delay line (the ``dline`` decks) and one side's impedance per trim
+  code at their corner, write them as a logic parameter set, and run the RTL's bring-up on it in Icarus under
+  cocotb (``benches/train.py``, ``benches/logic/bringup.py``). The codes on the logic's outputs once ``ready``
+  is asserted (trim, coarse thermometer, fine, ``sw`` and the preset selects) drive the lane deck, and the time
+  from reset release to ``ready`` is printed as ``bringup_us``. At tt the logic found the codes that the
+  arithmetic had given before (7/7, 6/66, one post slice) in 3.03 us, and the lane carried 256 bits with no
+  error (``signoff sim`` of the lane at tt, schematic).
+- The lane's first run now goes at 45% duty of the bench clock and the second at 55%, each with its own clock
+  run for the word timing. At tt the retime margin read 74.8 ps at 45% against 174.8 ps at 55%, as the review
+  of the first lane predicted for the falling-edge divider.
+- The model bench prints its own figures at the logic's codes: the side impedances, even/odd as twice the
+  reset edge's departure from half a period at the trained code, and the eye. This even/odd holds the
+  calibration of the line, not the open-loop rebuild chain, which the ``clock`` bench holds over mismatch.
+- ``calib.LineDelays`` refused a fine bank whose delay falls with the code. A wiring slip can make one, and the
+  logic then searches over it as it is, so the model takes the delays as measured. With the first stage's
+  bit-6 switches driven from bit 5 (``tests/faults/fine_bank_bit6.patch``) the model bench at ss loaded 4/96
+  and read 37.1 ps of even/odd against the row's 10 ps. The search absorbs a plain weight error of bit 6:
+  by the arithmetic over the typed ss and tt sets, bit 6 at 56 or 48 units moved the half period by under
+  4 ps, so the fault is a split bit rather than a short one.
+
 Model
 -----
 
