@@ -181,8 +181,9 @@ revised after it was read once more. The numbers follow on from the plan's own l
      - medium
      - ``pd_normal_errors`` and ``pd_swapped_errors`` are project rows (at most 0). The logic reads the PD
        model ``calib.read``.
-     - Rows ``pd_normal_errors`` and ``pd_swapped_errors`` at every corner. The lane's codes from the logic
-       on the model at its corner come later (``lane_training`` in ``signoff/pending``).
+     - Rows ``pd_normal_errors`` and ``pd_swapped_errors`` at every corner. The ``lane`` and ``model`` benches
+       run the logic's bring-up on the model built from their corner's ``dline`` run (with its measured PD
+       offsets in both positions) and use the codes it leaves (``benches/train.py``).
    * - 13
      - Even/odd was taken at the final mux, and a 1010 pattern at the pads would mix in rise against fall.
      - medium
@@ -236,8 +237,9 @@ revised after it was read once more. The numbers follow on from the plan's own l
      - medium
      - The ``model`` bench prints the model's own figures at its corner, and the fault that must move a model
        row is aimed at one of them.
-     - ``model`` bench prints ``model_zpu_ohm``, ``model_zpd_ohm`` and the eye; the rows and the fault are
-       listed as ``model_rows`` and ``fault_circuit_model``.
+     - Rows ``model_zpu``, ``model_zpd``, ``model_even_odd`` and the model's eye at ss, from the ``model``
+       bench at the logic's codes; the fault ``fine_bank_bit6`` (bit-6 switches of the fine bank's first stage
+       on bit 5's drive) turns ``model_even_odd`` from 2 ps to 37 ps at ss.
    * - 22
      - 5 CPU s per bit and 30 minutes of CI do not follow from the fixes alone.
      - medium
