@@ -11,7 +11,7 @@ from benches.logic import zq_search
 
 ROOT = spice.ROOT
 LEAVES = ["zcal_pu_unit", "zcal_pd_unit", "zcal_half_pu", "zcal_half_pd", "zcal_leg_drv", "zcal_ladder",
-          "zcal_select", "zcal_comp", "pad_esd", "drv_ctrl", "predrv", "drv_slice"]
+          "zcal_select", "zcal_comp", "zcal_ctrl", "div2", "pad_esd", "drv_ctrl", "predrv", "drv_slice"]
 ASSEMBLIES = ["zcal", "drv_side", "driver"]
 CORNERS = {"tt": (1.8, 27), "ss": (1.71, 105), "ff": (1.89, -40)}
 
@@ -20,10 +20,14 @@ TRIM_BITS = 4
 TARGET_OHM = 50.0
 ZQ_OHM = 50.0
 PERIOD = 16e-9  # 62.5 MHz comparator clock
+WORD_PERIOD = PERIOD / 2  # word_clk, which the assembly divides by two
 CLOCK_EDGE = 100e-12
 SOURCE_OHMS = 50
 CODE_EDGE = 100e-12
 RISE_AT = PERIOD / 2  # clock rises half a period after each code change
+WORD_LEAD = 0.5e-9  # word_clk source edge ahead of RISE_AT, for the bench inverters and the divider
+CLOCK_SLACK = 1e-9  # latest comparator edge after RISE_AT at any corner
+PERIOD_TOLERANCE = 0.01
 READ_AT = PERIOD + PERIOD / 4  # the logic reads the held decision in the next reset phase
 SETTLED_AT = RISE_AT - 1e-9  # replica node and tap, static before the clock edge
 STOP = READ_AT + 0.5e-9
@@ -42,13 +46,16 @@ OPTIONS = "noinit reltol=1e-4 rshunt=1e12"
 # Bypass cuts the transient CPU tenfold, but it let cold operating points at ff settle on false
 # solutions, so every op runs without it and each transient starts from that op.
 EXACT = "option bypass=0"
-FAST = "option bypass=1"
+# With bypass on, each word_clk edge set off step-to-step ringing on floating stack nodes (in the
+# divider and the comparator's output latch) that held the step near 2 ps for whole half periods. A
+# trtol of 30 in the transients halves the CPU of a sample (424 to 206 s at tt). It moved the settled
+# node against the tap by at most 0.09 mV and the offset read by one 0.5 mV step.
+FAST = "option bypass=1 trtol=30"
 TRAN_STEP = 0.5e-9  # only the output step; the edges set the time step
 
-LOGIC_NETS = ["pu0", "pu1", "pu2", "pu3", "pd0", "pd1", "pd2", "pd3", "en_a", "en_b", "en_ref", "half_a",
-              "half_b", "sel_a", "sel_b"]
+LOGIC_NETS = ["pu0", "pu1", "pu2", "pu3", "pd0", "pd1", "pd2", "pd3", "zq_en", "zq_sel"]
 DRIVER_NETS = ["main_p", "main_n", "post_p", "post_n", "ps8", "ps9", "ps10", "ps11", "idle"]
-FINGERPRINT = ["v(zq)", "v(xzcal.node_b)", "v(xzcal.tap)"]
+FINGERPRINT = ["v(zq)", "v(xzcal.tap)"]
 FINGERPRINT_CODE = 5
 
 
@@ -278,7 +285,7 @@ def netlist_text(header, netlist, vdd, driver=False, sweep=None, center_dv=None)
     for path in includes:
         if not path.is_file():
             raise spice.SimulationError(f"{path} is missing")
-    width = PERIOD / 2 - CLOCK_EDGE
+    width = WORD_PERIOD / 2 - CLOCK_EDGE
     lines = ["* zcal, replica searches and the driver at the found codes"]
     lines += [f".include {path}" for path in includes]
     lines += [
@@ -297,22 +304,25 @@ def netlist_text(header, netlist, vdd, driver=False, sweep=None, center_dv=None)
             lines.append(f"v{net} {net} 0 0")
     lines += [
         "",
-        "* COMPARATOR CLOCK, 50 OHM AND TWO KIT INVERTERS",
-        f"vclk clk_src 0 pulse(0 {vdd} {RISE_AT - CLOCK_EDGE / 2:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e}"
-        f" {width:.4e} {PERIOD:.4e})",
-        f"rclk clk_src clk_in {SOURCE_OHMS}",
-        "xck1p clk_b clk_in vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "xck1n clk_b clk_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        "xck2p clk clk_b vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "xck2n clk clk_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "* WORD_CLK, 50 OHM AND TWO KIT INVERTERS",
+        f"vword word_src 0 pulse(0 {vdd} {RISE_AT - WORD_LEAD - CLOCK_EDGE / 2:.4e} {CLOCK_EDGE:.4e}"
+        f" {CLOCK_EDGE:.4e} {width:.4e} {WORD_PERIOD:.4e})",
+        f"rword word_src word_in {SOURCE_OHMS}",
+        "xwd1p word_b word_in vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xwd1n word_b word_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "xwd2p word_clk word_b vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58"
+        " ps=4.58",
+        "xwd2n word_clk word_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         "",
         "* CALIBRATION, ZQ IS THE BENCH'S 50 OHM",
         f"rzq zq zq_return {ZQ_OHM}",
         "vzq zq_return 0 0" if center_dv is None else stair_source(center_dv),
-        "xzcal zq pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 en_a en_b en_ref half_a half_b sel_a sel_b clk q q_b vdd 0"
-        " zcal",
+        "xzcal zq pu0 pu1 pu2 pu3 pd0 pd1 pd2 pd3 zq_en zq_sel word_clk q q_b vdd 0 zcal",
         f"cq q 0 {OUTPUT_LOAD:.3e}",
         f"cqb q_b 0 {OUTPUT_LOAD:.3e}",
+        "",
+        "* The divider starts with out low, so the comparator clock rises on the first word_clk edge.",
+        f".ic v(xzcal.xdiv.q)={vdd} v(xzcal.xdiv.m)=0",
         "",
     ]
     if driver:
@@ -338,13 +348,12 @@ def _codes(bank, code, vdd):
 
 
 def _fingerprint(vdd):
-    """One operating point that every run of a sample takes first, in the same state."""
-    lines = [_set(net, 1, vdd) for net in ("en_ref", "en_a", "en_b", "half_a", "half_b", "sel_a")]
+    """One operating point that every run of a sample takes first, in the same state, replica A on."""
+    lines = [_set("zq_en", 1, vdd), _set("zq_sel", 0, vdd)]
     lines += _codes("pu", FINGERPRINT_CODE, vdd) + _codes("pd", FINGERPRINT_CODE, vdd)
     lines += [EXACT, "option reltol=1e-6", "op", "option reltol=1e-4"]
     lines += [f"let fp_{index} = {probe}" for index, probe in enumerate(FINGERPRINT)]
     lines += ["print " + " ".join(f"fp_{index}" for index in range(len(FINGERPRINT)))]
-    lines += [_set(net, 0, vdd) for net in ("en_a", "en_b", "half_a", "half_b", "sel_a")]
     return lines
 
 
@@ -355,8 +364,9 @@ def _sweep_run(bank, vdd):
 
 def pull_up_control(vdd):
     lines = _fingerprint(vdd)
-    lines += [_set(net, 1, vdd) for net in ("en_a", "half_a", "sel_a")]
     lines += _sweep_run("pu", vdd)
+    lines += [f"meas tran clock_first when v(xzcal.clk)={vdd / 2:g} rise=1",
+              f"meas tran clock_last when v(xzcal.clk)={vdd / 2:g} rise={CODES}"]
     for code in range(CODES):
         at = SETTLED_AT + code * PERIOD
         lines += [f"meas tran inp_{code} find v(xzcal.inp) at={at:.4e}",
@@ -370,23 +380,22 @@ def pull_down_control(vdd, pu_code):
 
     # replica B at the found pull-up code
     lines += _codes("pu", pu_code, vdd)
-    lines += [_set(net, 1, vdd) for net in ("en_b", "half_b", "sel_b")]
+    lines += [_set("zq_sel", 1, vdd)]
     lines += _sweep_run("pd", vdd)
 
     # Offset, replica A at the found code with its half-step leg. A staircase in series with zq moves the
     # node across the tap, one step a clock period, in place of stepping zq: ngspice ignores an alter of a
     # resistor by less than about 0.1 ohm, and each cold op of a bisection took seconds at ff.
-    lines += [_set(net, 0, vdd) for net in ("en_b", "half_b", "sel_b")]
-    lines += [_set(net, 1, vdd) for net in ("en_a", "half_a", "sel_a")]
+    lines += [_set("zq_sel", 0, vdd)]
     stop = (len(stair_levels()) - 1) * PERIOD + STOP
     lines += [EXACT, "op", FAST, f"tran {TRAN_STEP:.1e} {stop:.4e}",
               "wrdata offset.txt v(q) v(q_b) v(xzcal.inp) v(xzcal.inn)"]
-    lines += [_set(net, 0, vdd) for net in ("en_a", "half_a", "sel_a")]
     return lines
 
 
 def driver_control(vdd, pu_code, pd_code):
-    lines = _fingerprint(vdd) + _codes("pu", pu_code, vdd) + _codes("pd", pd_code, vdd) + [EXACT]
+    lines = _fingerprint(vdd) + _codes("pu", pu_code, vdd) + _codes("pd", pd_code, vdd)
+    lines += [_set("zq_en", 0, vdd), EXACT]
     for bit in (1, 0):
         lines += [_set("main_p", bit, vdd), _set("main_n", 1 - bit, vdd), "op",
                   f"let pad_p_{bit} = v(txp)", f"let pad_n_{bit} = v(txn)",
@@ -459,6 +468,23 @@ def _fingerprint_values(figures, vdd):
     return values
 
 
+def check_clock(first, last):
+    """Time from a code change to the comparator's clock edge, from its first and sixteenth edges.
+
+    The divider must give one edge a code, 16 ns apart, each after the replica has settled and early
+    enough to resolve before the decision is read.
+    """
+    if not (np.isfinite(first) and np.isfinite(last)):
+        raise ZcalError("comparator clock edges must be finite times")
+    if not SETTLED_AT < first < RISE_AT + CLOCK_SLACK:
+        raise ZcalError(f"comparator clock first rises at {first * 1e9:.3f} ns, outside "
+                        f"{SETTLED_AT * 1e9:.1f} to {(RISE_AT + CLOCK_SLACK) * 1e9:.1f} ns")
+    period = (last - first) / (CODES - 1)
+    if not abs(period / PERIOD - 1) < PERIOD_TOLERANCE:
+        raise ZcalError(f"comparator clock period {period * 1e9:.3f} ns, not {PERIOD * 1e9:.1f} ns")
+    return first
+
+
 def check_tap(tap, vdd):
     """A tap away from VDD/3 means a false operating point or a broken ladder, never a result."""
     if not abs(tap / (vdd / 3) - 1) < TAP_TOLERANCE:
@@ -491,6 +517,10 @@ def run(header, netlist, run_dir, vdd):
 
     up_dir = run_dir / "pull_up"
     up = spice.run(deck(header, netlist, vdd, pull_up_control(vdd), sweep="pu"), up_dir, "pull_up")
+    for name in ("clock_first", "clock_last"):
+        if name not in up:
+            raise spice.SimulationError(f"pull-up sweep printed no {name}")
+    clock_after_code = check_clock(up["clock_first"], up["clock_last"])
     pu_table = read_table(up_dir / "pu.txt", vdd)
 
     # The pull-up result does not depend on the pull-down table, so a placeholder finds the code at
@@ -524,6 +554,7 @@ def run(header, netlist, run_dir, vdd):
         "pu_code": pu_code,
         "pd_code": pd_code,
         "zq_err": zq_err,
+        "clock_after_code_ns": clock_after_code * 1e9,
     }
     if offset is not None:
         figures["comparator_offset_mv"] = offset

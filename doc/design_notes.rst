@@ -315,3 +315,20 @@ Impedance calibration
   never uses that leg. The fault that is held is the base resistor drawn at 1.41 um
   (``tests/faults/zcal_replica_base.patch``), which drives the pull-up code to 15 and ``zpu`` to 38.8 ohm at
   tt.
+- The comparator clock is ``word_clk`` divided by two by a ``div2`` placed in the ``zcal`` assembly, beside
+  the comparator. It is not in ``clk_div``, because the loads on that chain's outputs set the serializer's
+  retime timing, and no 62.5 MHz route then crosses the lane. The logic no longer makes a comparator clock.
+- ``zq_en`` switches the VDD/3 ladder as well as the replicas, so the ladder draws current only during a
+  search. ``zcal_ctrl`` decodes ``zq_en`` and ``zq_sel`` into the replica enables, and each half-step leg is
+  on whenever its replica is.
+- The divider runs free, so its edges fall at any phase of the 32 ns decision window. The decision read at
+  phase 2 entered the synchroniser 24 ns after the code moved, and came from a comparator edge at least
+  7 ns after it. The logic bench answers a decision taken sooner after a replica change with the wrong
+  value. Every case passes, and a 9 ns settle fails the phase whose edge comes 8.4 ns after the code.
+- The ``zcal`` bench drives ``word_clk`` at 125 MHz through 50 ohm and two kit inverters, and fails unless the
+  comparator clock has a 16 ns period and first rises 7 to 9 ns after a code change (7.74 ns at tt).
+- With the divider, bypass let step-to-step ringing on floating stack nodes hold the time step near 2 ps
+  for whole half periods of ``word_clk``. A sample cost 424 CPU s at tt, against 50 before. A divider of
+  transmission-gate latches cost as much, and Gear integration or bypass off did not help. A trtol of 30
+  in the transients brings a sample to 81 to 214 s at tt and 198 s at ff. It moved the offset read by one
+  0.5 mV step.

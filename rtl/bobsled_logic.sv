@@ -35,7 +35,6 @@ module bobsled_logic #(
 
   // impedance replicas and comparator
   input  logic        zq_cmp_i,
-  output logic        zq_clk_o,
   output logic        zq_en_o,
   output logic        zq_sel_o,
   output logic [3:0]  zq_pu_o,
@@ -125,7 +124,6 @@ module bobsled_logic #(
     .error_o  (zq_error),
     .pu_code_o(zq_pu_found),
     .pd_code_o(zq_pd_found),
-    .zq_clk_o (zq_clk_o),
     .zq_en_o  (zq_en_o),
     .zq_sel_o (zq_sel_o),
     .zq_pu_o  (zq_pu_o),

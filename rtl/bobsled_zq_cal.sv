@@ -10,8 +10,7 @@ module bobsled_zq_cal (
   output logic       error_o,
   output logic [3:0] pu_code_o,
   output logic [3:0] pd_code_o,
-  output logic       zq_clk_o,     // comparator clock, ck250 / 4
-  output logic       zq_en_o,      // replicas and half-step leg on
+  output logic       zq_en_o,      // replicas, half-step legs and ladder on
   output logic       zq_sel_o,     // 0 replica A, 1 replica B
   output logic [3:0] zq_pu_o,
   output logic [3:0] zq_pd_o
@@ -47,8 +46,10 @@ module bobsled_zq_cal (
   logic [3:0] pu_found;    // pull-up result, reused by replica B
 
   // DECISION WINDOW
-  // The comparator fires as zq_clk rises at phases 2 and 6. The decision of phase 6, taken 12 ns
-  // after the code moved, has passed the synchroniser when phase 2 of the next window ends.
+  // The comparator runs free on word_clk / 2 in the zcal assembly, so its edges fall at any phase of
+  // the window. The decision read at phase 2 entered the synchroniser at phase 0, 24 ns after the code
+  // moved. It comes from the last comparator edge that resolved before then, which is at least 7 ns
+  // after the code moved, because the comparator fires every 16 ns and decides within 1 ns.
   logic       act;         // read the decision and move the replica code
   logic       pull_down;   // replica B is under test
   logic       too_weak;    // replica under test is weaker than the target
@@ -58,7 +59,6 @@ module bobsled_zq_cal (
   assign act        = (state != S_IDLE) && (phase == 3'd2);
   assign pull_down  = (state == S_PD_SEARCH) || (state == S_PD_HIGH) || (state == S_PD_LOW);
   assign too_weak   = pull_down ? decision : ~decision;
-  assign zq_clk_o   = phase[1];
   assign found      = too_weak ? (code | (4'd1 << bit_index)) : code;
   assign next_trial = (found | (4'd1 << (bit_index - 2'd1))) - 4'd1;
 

@@ -276,6 +276,41 @@ def test_driver_comes_after_the_replicas(tmp_path):
     assert "xdrv " not in zcal.netlist_text(header, cells, VDD)
 
 
+def test_comparator_clock_comes_from_word_clk(tmp_path):
+    header, cells = tmp_path / "h.sp", tmp_path / "c.sp"
+    header.write_text("")
+    cells.write_text("")
+    text = zcal.netlist_text(header, cells, VDD)
+    assert " zq_en zq_sel word_clk q q_b vdd 0 zcal" in text
+    source = next(line for line in text.splitlines() if line.startswith("vword "))
+    assert source.rstrip(")").split()[-1] == f"{zcal.PERIOD / 2:.4e}"
+    assert f"rword word_src word_in {zcal.SOURCE_OHMS}" in text
+    assert ".ic v(xzcal.xdiv.q)" in text
+    assert "vclk" not in text
+    assert "div2" in zcal.LEAVES and "zcal_ctrl" in zcal.LEAVES
+
+
+def test_clock_edge_after_code_known_answer():
+    first = 7.74e-9
+    assert zcal.check_clock(first, first + 15 * 16e-9) == pytest.approx(first)
+
+
+def test_clock_at_word_clk_rate_fails():
+    with pytest.raises(zcal.ZcalError, match="period"):
+        zcal.check_clock(7.74e-9, 7.74e-9 + 15 * 8e-9)
+    with pytest.raises(zcal.ZcalError, match="period"):
+        zcal.check_clock(7.74e-9, 7.74e-9 + 15 * 32e-9)
+
+
+def test_clock_before_the_replica_settles_or_too_late_fails():
+    with pytest.raises(zcal.ZcalError, match="first rises"):
+        zcal.check_clock(3e-9, 3e-9 + 15 * 16e-9)
+    with pytest.raises(zcal.ZcalError, match="first rises"):
+        zcal.check_clock(12e-9, 12e-9 + 15 * 16e-9)
+    with pytest.raises(zcal.ZcalError):
+        zcal.check_clock(float("nan"), 250e-9)
+
+
 def test_missing_header_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         zcal.netlist_text(tmp_path / "none.sp", tmp_path / "none.sp", VDD)

@@ -33,6 +33,17 @@ def test_rtl_search_over_known_tables(tmp_path):
     assert [r.zq_err for r in results] == [False, False, False, True, True, True, True, False]
 
 
+def test_search_never_reads_an_unsettled_decision(tmp_path):
+    # Each job starts a ck250 cycle later than the one before, so the free-running comparator clock
+    # meets the search at a different phase. With the default 7 ns every result is right. With 9 ns the
+    # phase whose decision comes 8.4 ns after the code moved goes wrong, which is the window's earliest.
+    nominal = (WEAK_TO_7, [1] * 7 + [0] * 9)
+    settled = zq_search.run_many([nominal] * 4, tmp_path / "settled")
+    assert [(r.pull_up, r.pull_down, r.zq_err) for r in settled] == [(7, 7, False)] * 4
+    early = zq_search.run_many([nominal] * 4, tmp_path / "early", settle_ps=9000)
+    assert any((r.pull_up, r.pull_down, r.zq_err) != (7, 7, False) for r in early)
+
+
 @pytest.mark.parametrize("pu_table, pd_table", [
     ([0] * 15, [0] * 16), ([0] * 16, [0] * 15 + [2]), ([0.5] * 16, [0] * 16)])
 def test_garbled_tables_are_refused(pu_table, pd_table):

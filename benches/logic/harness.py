@@ -61,6 +61,9 @@ class Bench:
         self.history = model.LineHistory()
         self.data_while_not_ready = 0
         self.stale_samples = 0
+        self.replica_state = None
+        self.replica_moved_ps = 0
+        self.settle_ps = model.COMPARATOR_SETTLE_PS
         self.model_errors = []
         self.tasks = []
         self.released_ps = 0
@@ -82,7 +85,7 @@ class Bench:
         tb.zq_cmp.value = 0
         tb.pd_q.value = 0
         tb.rst_n.value = 0
-        loops = (self._pd_loop, self._comparator_loop, self._guard_loop, self._stale_loop)
+        loops = (self._pd_loop, self._replica_loop, self._comparator_loop, self._guard_loop, self._stale_loop)
         self.tasks = [cocotb.start_soon(loop()) for loop in loops]
         if not release:
             return
@@ -119,17 +122,43 @@ class Bench:
             except (model.ModelError, ValueError) as error:
                 self.model_errors.append(str(error))
 
-    async def _comparator_loop(self):
+    def replica_controls(self):
         d = self.dut
+        return value(d.zq_en_o), value(d.zq_sel_o), value(d.zq_pu_o), value(d.zq_pd_o)
+
+    async def _replica_loop(self):
         while True:
-            await RisingEdge(d.zq_clk_o)
+            await FallingEdge(self.tb.ck250)
+            if value(self.tb.rst_n) == 0:
+                continue
             try:
-                if not value(d.zq_en_o):
+                state = self.replica_controls()
+            except model.ModelError as error:
+                self.model_errors.append(str(error))
+                continue
+            if state != self.replica_state:
+                # Outputs move on the rising edge, half a cycle before this point.
+                self.replica_state = state
+                self.replica_moved_ps = now_ps() - CYCLE_PS // 2
+
+    async def _comparator_loop(self):
+        # The comparator runs free on the divided word_clk. A decision taken before the replica settles
+        # is answered wrong on purpose, so a search that used one ends on a wrong code.
+        while True:
+            await RisingEdge(self.tb.zq_clk)
+            if value(self.tb.rst_n) == 0:
+                continue
+            try:
+                enabled, select_b, pull_up, pull_down = self.replica_controls()
+                if not enabled:
                     continue
-                decision = self.comparator.decide(value(d.zq_sel_o), value(d.zq_pu_o), value(d.zq_pd_o))
+                decision = self.comparator.decide(select_b, pull_up, pull_down)
             except (model.ModelError, ValueError, IndexError) as error:
                 self.model_errors.append(str(error))
                 continue
+            if (enabled, select_b, pull_up, pull_down) != self.replica_state or \
+                    now_ps() - self.replica_moved_ps < self.settle_ps:
+                decision ^= 1
             await Timer(model.COMPARATOR_DELAY_PS, "ps")
             self.tb.zq_cmp.value = decision
 

@@ -9,6 +9,7 @@ from bobsled import calib, zq
 # 4.5 ns at ss, the next set edge follows within 1 ns and q settles 300 ps later (dline bench).
 PD_LATENCY_PS = 5800
 COMPARATOR_DELAY_PS = 1000  # comparator clock to decision
+COMPARATOR_SETTLE_PS = 7000  # replica and tap settling after the logic moves them
 
 
 class ModelError(AssertionError):

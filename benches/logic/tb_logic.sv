@@ -10,6 +10,7 @@ module tb_logic;
   logic [15:0] reg_wdata = 16'd0;
   logic        reg_we = 1'b0;
   logic        zq_cmp = 1'b0;
+  logic        zq_clk = 1'b0;
   logic        pd_q = 1'b0;
 
   // CLOCKS
@@ -19,6 +20,11 @@ module tb_logic;
     ck250 = ~ck250;
     if (ck250 && word_clk_run) word_clk = ~word_clk;
   end
+
+  // COMPARATOR CLOCK
+  // The zcal assembly divides word_clk by two and its phase against the search is free. The delay
+  // stands for the divider's own, so the comparator sees codes that moved on the same ck250 edge.
+  always @(posedge word_clk) zq_clk <= #400 ~zq_clk;
 
   bobsled_logic u_dut (
     .ck250_i    (ck250),
@@ -38,7 +44,6 @@ module tb_logic;
     .tpd_o      (),
     .ps_o       (),
     .zq_cmp_i   (zq_cmp),
-    .zq_clk_o   (),
     .zq_en_o    (),
     .zq_sel_o   (),
     .zq_pu_o    (),

@@ -30,12 +30,13 @@ def _check(table, name):
     return [int(entry) for entry in table]
 
 
-def run_many(jobs, workdir=None):
+def run_many(jobs, workdir=None, settle_ps=None):
     """Search each (pu_table, pd_table) pair, each from reset, in one simulation.
 
     pu_table[k] is the decision with replica A at pull-up code k and the half-step leg in; pd_table[k]
     is the decision with replica B at the pull-up code that the search finds and pull-down code k. A
-    decision is 1 when the compared node is above the VDD/3 tap.
+    decision is 1 when the compared node is above the VDD/3 tap. A decision taken less than settle_ps
+    after the replica moved is answered wrong (the harness default when None).
     """
     tables = [{"pu_table": _check(pu, "pu_table"), "pd_table": _check(pd, "pd_table")} for pu, pd in jobs]
     if not tables:
@@ -47,8 +48,10 @@ def run_many(jobs, workdir=None):
     if results.exists():
         results.unlink()
     simulator = sim.build(workdir)
-    xml = sim.run(simulator, MODULE, workdir, {"ZQ_TABLES": str(source), "ZQ_RESULTS": str(results)},
-                  name="zq_search")
+    environment = {"ZQ_TABLES": str(source), "ZQ_RESULTS": str(results)}
+    if settle_ps is not None:
+        environment["ZQ_SETTLE_PS"] = str(int(settle_ps))
+    xml = sim.run(simulator, MODULE, workdir, environment, name="zq_search")
     passed, failed = sim.read_results(xml, ["zq_tables"])
     if failed:
         raise sim.BenchError(f"the impedance search did not finish; see {workdir / 'zq_search.log'}")

@@ -15,9 +15,14 @@ async def zq_tables(dut):
     with open(os.environ["ZQ_TABLES"]) as handle:
         jobs = json.load(handle)
     results = []
-    for job in jobs:
+    for index, job in enumerate(jobs):
+        # shifts the free-running comparator clock against the search from job to job
+        for _ in range(index % 4):
+            await RisingEdge(dut.ck250)
         bench = h.Bench(dut, params.load("tt"))
         bench.comparator = model.TableComparator(job["pu_table"], job["pd_table"])
+        if "ZQ_SETTLE_PS" in os.environ:
+            bench.settle_ps = int(os.environ["ZQ_SETTLE_PS"])
         await bench.start()
         await bench.wait_level(bench.dut.zq_en_o, 1, 2)
         await bench.wait_level(bench.dut.zq_en_o, 0, 5)
