@@ -92,8 +92,8 @@ def deck(header, netlist, vdd, pull_up, pull_down, presets=PRESETS):
     for bank, code in (("tpu", pull_up), ("tpd", pull_down)):
         lines += [f"v{bank}{bit} {bank}{bit} 0 {level * vdd}" for bit, level in enumerate(driver.code_bits(code))]
 
-    # Sources are the final mux's output inverter. main_p carries twelve predrivers and post_p four, so a
-    # weaker source puts the post edge ahead of the main edge at the pads (130 ps at ss with 2 and 4 um).
+    # Sources are the final mux's output inverter. A weaker source magnified any load difference between
+    # main_p and post_p (130 ps of post lead at ss with 2 and 4 um, before the post route got its dummy load).
     lines += ["", "* MAIN AND POST DATA"]
     lines += driver.buffered_inputs(PATTERN, vdd, LEAD_BITS * UI, width_n=6, width_p=12)
 
@@ -240,6 +240,14 @@ def smallest_step(figures):
     return float(np.min(np.diff(figures)))
 
 
+def largest_lead(leads):
+    """The post lead of largest magnitude over the presets, with its sign."""
+    leads = np.asarray(leads, dtype=float)
+    if leads.ndim != 1 or leads.size == 0 or not np.all(np.isfinite(leads)):
+        raise DeemphasisError("need a finite post lead for one or more presets")
+    return float(leads[np.argmax(np.abs(leads))])
+
+
 def preset_figures(workdir, presets=PRESETS):
     """De-emphasis, swings and post lead of each preset from the deck's wrdata files."""
     result = {}
@@ -278,6 +286,7 @@ def run(header, netlist, workdir, vdd):
     ordered = [found[preset]["db"] for preset in PRESETS]
     figures["max_db"] = ordered[-1]
     figures["min_step_db"] = smallest_step(ordered)
+    figures["post_lead_ps"] = largest_lead([found[preset]["post_lead_ps"] for preset in PRESETS if preset > 0])
     figures["bench_cpu_s"] = cpu_seconds() - start
     return figures
 

@@ -415,6 +415,7 @@ def measure_chunk(chunk_dir, vdd, word_edges, main):
     # Even/odd at the final 2:1 output over the PRBS, where the rebuilt clock sets each boundary; the row's
     # figure comes from the segments at the pads, joined across runs by the caller.
     mux = waves["main_p"] - waves["main_n"]
+    pads = prbs_window & (time >= measure.mid_bit_after(time, waves["txp"], waves["txn"], start, UI))
     energy_bits = int((prbs_end - start) / UI)
     energy = energy_bits * measure.energy_per_bit(time, -waves["supply"], vdd, start, start + energy_bits * UI,
                                                   energy_bits)
@@ -426,8 +427,7 @@ def measure_chunk(chunk_dir, vdd, word_edges, main):
         "latency": eye["latency"],
         "mux_edges": measure.edge_records(time[prbs_window], mux[prbs_window], UI),
         "segment_phase": measure.periodic_phase(time, near, 2 * UI, segment_start, segment_stop),
-        "skew": measure.pair_skew(time[prbs_window], waves["txp"][prbs_window], waves["txn"][prbs_window],
-                                  UI)[0],
+        "skew": measure.pair_skew(time[pads], waves["txp"][pads], waves["txn"][pads], UI)[0],
         "common_mode": measure.common_mode_swing(time[prbs_window], waves["txp"][prbs_window],
                                                  waves["txn"][prbs_window]),
         "clock_halves": measure.clock_halves(time, waves["ck1g"], waves["ck1g_b"], vdd / 2, start),

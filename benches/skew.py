@@ -168,15 +168,17 @@ def analyse(waves, bits, vdd):
     figures = {}
 
     # PADS
-    worst, rising, falling = measure.pair_skew(time, waves["txp"], waves["txn"], UI, start)
+    pads_start = measure.mid_bit_after(time, waves["txp"], waves["txn"], start, UI)
+    worst, rising, falling = measure.pair_skew(time, waves["txp"], waves["txn"], UI, pads_start)
     figures["pair_skew_ps"] = worst * 1e12
     figures["pair_skew_rise_ps"] = rising * 1e12
     figures["pair_skew_fall_ps"] = falling * 1e12
-    figures["common_mode_swing_mv"] = measure.common_mode_swing(time, waves["txp"], waves["txn"], start) * 1e3
+    figures["common_mode_swing_mv"] = measure.common_mode_swing(time, waves["txp"], waves["txn"], pads_start) * 1e3
 
     # FINAL 2:1 OUTPUTS
     for name in ("main", "post"):
-        worst, rising, falling = measure.pair_skew(time, waves[f"{name}_p"], waves[f"{name}_n"], UI, start)
+        mux_start = measure.mid_bit_after(time, waves[f"{name}_p"], waves[f"{name}_n"], start, UI)
+        worst, rising, falling = measure.pair_skew(time, waves[f"{name}_p"], waves[f"{name}_n"], UI, mux_start)
         tag = "mux" if name == "main" else "post_mux"
         figures[f"{tag}_skew_ps"] = worst * 1e12
         figures[f"{tag}_skew_rise_ps"] = rising * 1e12
@@ -196,6 +198,10 @@ def analyse(waves, bits, vdd):
     # SUPPLY
     current = -waves["supply"][window]
     figures["supply_current_pp_ma"] = float(np.ptp(current)) * 1e3
+    bits_drawn = int((time[-1] - start) // UI)
+    energy = measure.energy_per_bit(time, -waves["supply"], vdd, start, start + bits_drawn * UI, bits_drawn)
+    figures["supply_mw"] = energy / UI * 1e3
+    figures["energy_pj_per_bit"] = energy * 1e12
 
     # 4:2 CHANGES AGAINST ck1g
     margin = measure.retime_margin(time, [waves["main_even"], waves["main_odd"]], waves["ck1g"], vdd, start)

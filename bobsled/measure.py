@@ -258,6 +258,19 @@ def retime_margin(time, data_nets, clock, vdd, start):
     return float(margin)
 
 
+def mid_bit_after(time, true, complement, start, ui):
+    """Half a UI after the pair's first differential crossing past start.
+
+    A pair read from there has both sides of each transition in the window or both out, because a window
+    that opens between them leaves a crossing with no partner.
+    """
+    crossings_at, _ = crossings(time, np.asarray(true) - np.asarray(complement))
+    crossings_at = crossings_at[crossings_at > start]
+    if crossings_at.size == 0:
+        raise ValueError("the pair does not cross after the start time")
+    return float(crossings_at[0] + ui / 2)
+
+
 def pair_skew(time, true, complement, ui, start=0.0):
     """Intra-pair skew of a single-ended pair, in seconds: each side's crossings of its own mid-swing level.
 

@@ -1,4 +1,4 @@
-.subckt drv_ctrl idle ps8 ps9 ps10 ps11 tpd0 tpd1 tpd2 tpd3 idle_b sel_main8 sel_main9 sel_main10 sel_main11
+.subckt drv_ctrl d_post idle ps8 ps9 ps10 ps11 tpd0 tpd1 tpd2 tpd3 idle_b sel_main8 sel_main9 sel_main10 sel_main11
 + sel_post8 sel_post9 sel_post10 sel_post11 tpd_b0 tpd_b1 tpd_b2 tpd_b3 vdd vss
 
 * IDLE
@@ -49,6 +49,14 @@ xsp11n1 sel_post11 ps11_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 
 xsp11n2 sel_post11 idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsp11p1 sp11 idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsp11p2 sel_post11 ps11_b sp11 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* POST ROUTE DUMMY LOAD
+* d_post reaches four predrivers and d_main twelve. Eight copies of a predriver's post input hang on d_post
+* here, so both final muxes see the same load and the post edge reaches the pads with the main edge. In layout
+* they go beside slices 0 to 7, with the post route run past all twelve slices.
+xdumn vss d_post vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 m=8 mult=8 ad=0.32 as=0.32 pd=2.78 ps=2.78
+xdump vdd d_post vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 m=8 mult=8 ad=0.64 as=0.64 pd=4.98 ps=4.98
+xdumw d_post vss sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68    $ eight 2 fF route shares, as in predrv
 
 * PULL-DOWN TRIM BITS
 xtpd0n tpd_b0 tpd0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

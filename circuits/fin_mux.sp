@@ -75,9 +75,9 @@ xhcp yc yt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 xhcn yc yt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTPUT INVERTERS
-* The pfet is kept near the nfet's width rather than twice it, so each output falls about 20 ps ahead of its
-* partner's rise at tt (40 at ss, 19 at ff). The driver brings its pad up faster than down by 12 to 53 ps
-* with sharp inputs, and this lead offsets part of that.
+* The pfet is kept near the nfet's width rather than twice it, so each output falls about 23 ps ahead of its
+* partner's rise at tt (40 at ss, 19 at ff). The driver brings its pad up 25 to 37 ps ahead of its fall, and
+* the two leads largely cancel at the pads.
 xoutpp outp yt vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58    $ twelve predriver inputs with their routes, about 75 fF
 xoutpn outp yt vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xoutnp outn yc vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58

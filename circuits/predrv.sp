@@ -2,20 +2,29 @@
 + pgate_base pgate0 pgate1 pgate2 pgate3 ngate_base ngate0 ngate1 ngate2 ngate3 vdd vss
 
 * DATA SELECT, AOI22
+* Each pull-up branch puts its select device at vdd and its data device at data_b, so main and post slices
+* switch through the same stack. The minimum branch only holds data_b high while neither input is selected.
+* No branch pulls up with both inputs selected and both low, so drv_ctrl must never select both.
 xwmain d_main vss sky130_fd_pr__cap_mim_m3_1 w=0.85 l=0.85    $ stands for this slice's share of the data route, about 2 fF
 xwpost d_post vss sky130_fd_pr__cap_mim_m3_1 w=0.85 l=0.85
 xsn1 data_b d_main sm vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.32 as=0.32 pd=2.78 ps=2.78
 xsn2 sm sel_main vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.32 as=0.32 pd=2.78 ps=2.78
 xsn3 data_b d_post sp vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.32 as=0.32 pd=2.78 ps=2.78
 xsn4 sp sel_post vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.32 as=0.32 pd=2.78 ps=2.78
-xsp1 su d_main vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98
-xsp2 su sel_main vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98
-xsp3 data_b d_post su vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98
-xsp4 data_b sel_post su vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98
+xsp1 sum sel_post vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98
+xsp2 data_b d_main sum vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98
+xsp3 sup sel_main vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98
+xsp4 data_b d_post sup vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98
+xsp5 sui sel_main vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsp6 data_b sel_post sui vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * BUFFER
-xbn data data_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xbp data data_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* The pad's rising edge passes the nfet stacks of the select and of the NAND, and its falling edge the pfet
+* stacks, so their difference moves with the n to p ratio of the corner. The buffer is weak on purpose: it
+* puts more of each edge's delay in a device of the other kind. Together with the select stack above, it took
+* the driver's own rise lead from 28 ps at ss and 55 ps at ff to 40 and 43 ps.
+xbn data data_b vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18
+xbp data data_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78
 xwdata data vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4    $ stands for the data route to ten gate drivers, about 5 fF
 
 * PULL-UP GATE DRIVERS, NAND2 WITH THE TRIM BIT

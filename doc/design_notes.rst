@@ -86,6 +86,27 @@ Driver and predrivers
 - A separate idle-forcing NAND cost a stage. Idle is folded into the data select stage.
 - The pad fall time rose to 46 ps after that change. The NOR pull-up stack was widened (44.6 ps).
 
+- Driven alone by sharp complementary inputs, the driver brought its pad up 28 ps ahead of its fall at ss
+  and 55 ps at ff. The rising edge passed the nfet stacks of the AOI and the NAND and the falling edge their
+  pfet stacks, so the difference followed the corner's n to p ratio. A weaker NAND and a stronger NOR balanced
+  ff but left 38 ps between ss and ff, and AOI nfets of 0.75 um let the pad fall 140 ps early at ss. The
+  buffer after the AOI is now 1.8/3.6 um (from 3/6) and each AOI pull-up branch has its data pfet at the
+  output. The driver's rise lead is then 40 ps at ss and 43 ps at ff, and the final mux's fall lead cancels
+  most of it: the ``skew`` bench reads -9.0, -17.2 and -19.1 ps at tt, ss and ff, against -11.8, -29.3 and
+  -30.5 ps before.
+- In the first AOI the main data pfet sat at vdd and also charged the shared stack node, while the post data
+  pfet sat at the output. With the loads matched, that alone put the post edge 25 ps ahead at ss. With both
+  data pfets at the output the post edge is within 2 ps of the main edge at preset 1.
+- ``main_p`` carried twelve predriver inputs and ``post_p`` four, so the post edge led the main one by 24 ps
+  at ff, 37 ps at tt and 55 ps at ss (``deemph`` bench). Eight copies of a predriver's post input (gates and
+  route share) now hang on ``d_post`` in ``drv_ctrl``. In layout they belong beside slices 0 to 7, with the
+  post route run past all twelve slices. The post edge now trails by 1.4 to 8.2 ps at ss, 3.1 to 8.0 ps at tt
+  and 3.3 to 6.6 ps at ff over presets 1 to 4, more with every post slice, because the dummy copies a
+  deselected input, which loads the route less than a selected one. The bench prints ``post_lead_ps``.
+- At ff the ``skew`` bench's pad window opened between the two sides of one transition, so ``txp`` had a
+  crossing with no partner and the bench stopped. Each pair is now read from mid-bit after its first
+  differential crossing (``measure.mid_bit_after``), in the lane as well.
+
 Delay line and phase detector
 -----------------------------
 

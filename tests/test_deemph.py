@@ -90,6 +90,19 @@ def test_preset_figures_from_case_file(tmp_path):
     assert found["post_lead_ps"] == pytest.approx(0, abs=0.5)
 
 
+def test_largest_lead_both_orders():
+    assert deemph.largest_lead([3.0, -12.0, 5.0]) == pytest.approx(-12.0)
+    assert deemph.largest_lead([5.0, -12.0, 3.0]) == pytest.approx(-12.0)
+    assert deemph.largest_lead([12.0, 4.0, -5.0, 1.0]) == pytest.approx(12.0)
+    assert deemph.largest_lead([1.0, -5.0, 4.0, 12.0]) == pytest.approx(12.0)
+
+
+@pytest.mark.parametrize("leads", [[], [1.0, float("nan")], [[1.0, 2.0]], [float("inf")]])
+def test_largest_lead_bad_input(leads):
+    with pytest.raises(deemph.DeemphasisError):
+        deemph.largest_lead(leads)
+
+
 # PRESET STEPS
 def test_smallest_step_known():
     assert deemph.smallest_step([0.0, 1.58, 3.52, 6.02, 9.54]) == pytest.approx(1.58)

@@ -281,3 +281,19 @@ def test_segments_fail_on_a_wrong_pattern_or_window():
         measure.periodic_phase(time_a, a, period, 2e-9, 2.8e-9)
     with pytest.raises(ValueError):
         measure.segment_ui_difference(0.0, 0.0, UI)
+
+
+def test_mid_bit_after_known_answer():
+    ui = 500e-12
+    time = np.arange(0, 4e-9, 1e-12)
+    true = np.where((time // ui) % 2 == 1, 1.0, 0.0)
+    complement = 1.0 - true
+    # differential crossings at odd multiples of the UI edges: 500 ps, 1000 ps, ...
+    assert measure.mid_bit_after(time, true, complement, 0.7e-9, ui) == pytest.approx(1.25e-9, abs=2e-12)
+    assert measure.mid_bit_after(time, true, complement, 0.2e-9, ui) == pytest.approx(0.75e-9, abs=2e-12)
+
+
+def test_mid_bit_after_fails_without_a_crossing():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(ValueError):
+        measure.mid_bit_after(time, np.ones_like(time), np.zeros_like(time), 0.0, 500e-12)

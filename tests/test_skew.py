@@ -29,11 +29,11 @@ def clock(time, first_rise, high=570e-12, edge=30e-12):
     return np.clip(np.minimum(phase, high - phase) / edge + 0.5, 0, 1) * VDD
 
 
-def waves(pads=(0.0, 0.0), mux=(0.0, 0.0), data_phase=skew.DATA_PHASE, bump=0.0):
+def waves(pads=(0.0, 0.0), mux=(0.0, 0.0), data_phase=skew.DATA_PHASE, bump=0.0, pads_first=PADS_FIRST):
     """Synthetic run: the true side's rising and falling edges move by the given (rise, fall) shifts."""
     bits = skew.stream()
     time = np.arange(0, skew.stop_time(), DT)
-    true_pad = nrz(time, bits, PADS_FIRST, 0.7, 1.1, *pads)
+    true_pad = nrz(time, bits, pads_first, 0.7, 1.1, *pads)
     true_mux = nrz(time, bits, PADS_FIRST - 0.3e-9, 0.0, VDD, *mux)
     common = bump * np.exp(-(((time - 12e-9) / 60e-12) ** 2))
     periods = np.arange(bits.size // 2)
@@ -41,7 +41,7 @@ def waves(pads=(0.0, 0.0), mux=(0.0, 0.0), data_phase=skew.DATA_PHASE, bump=0.0)
     result = {
         "time": time,
         "txp": true_pad + common,
-        "txn": nrz(time, bits, PADS_FIRST, 1.1, 0.7) + common,
+        "txn": nrz(time, bits, pads_first, 1.1, 0.7) + common,
         "main_p": true_mux,
         "main_n": nrz(time, bits, PADS_FIRST - 0.3e-9, VDD, 0.0),
         "post_p": nrz(time, 1 - bits, PADS_FIRST - 0.3e-9 + UI, 0.0, VDD),
@@ -93,6 +93,42 @@ def test_common_mode_bump():
     bumped, _ = waves(bump=0.08)
     assert skew.analyse(quiet, bits, VDD)["common_mode_swing_mv"] == pytest.approx(0.0, abs=1.0)
     assert skew.analyse(bumped, bits, VDD)["common_mode_swing_mv"] == pytest.approx(80.0, abs=1.0)
+
+
+@pytest.mark.parametrize("pads", [(-20e-12, 20e-12), (20e-12, -20e-12)])
+def test_pad_transition_astride_the_start(pads):
+    # A transition whose two sides fall either side of the window start is left out whole.
+    bits = skew.stream()
+    start = skew.SET_RISE + skew.SETTLE_PERIODS * skew.PERIOD
+    first = next(k for k in range(2 * skew.SETTLE_PERIODS, bits.size) if bits[k] != bits[k - 1])
+    wave, bits = waves(pads=pads, pads_first=start - 10e-12 - first * UI)
+    figures = skew.analyse(wave, bits, VDD)
+    assert figures["pair_skew_rise_ps"] == pytest.approx(pads[0] * 1e12, abs=0.5)
+    assert figures["pair_skew_fall_ps"] == pytest.approx(pads[1] * 1e12, abs=0.5)
+
+
+def test_supply_power_and_energy():
+    wave, bits = waves()
+    figures = skew.analyse(wave, bits, VDD)
+    assert figures["supply_mw"] == pytest.approx(36.0, rel=1e-3)
+    assert figures["energy_pj_per_bit"] == pytest.approx(18.0, rel=1e-3)
+
+
+def test_supply_energy_follows_the_current():
+    wave, bits = waves()
+    wave["supply"] = np.where(wave["time"] < 10e-9, -10e-3, -30e-3)
+    figures = skew.analyse(wave, bits, VDD)
+    start = skew.SET_RISE + skew.SETTLE_PERIODS * skew.PERIOD
+    stop = start + int((wave["time"][-1] - start) // UI) * UI
+    expected = (10e-3 * (10e-9 - start) + 30e-3 * (stop - 10e-9)) / (stop - start) * VDD
+    assert figures["supply_mw"] == pytest.approx(expected * 1e3, rel=1e-3)
+
+
+def test_garbled_supply_fails():
+    wave, bits = waves()
+    wave["supply"][5000] = np.nan
+    with pytest.raises(ValueError):
+        skew.analyse(wave, bits, VDD)
 
 
 def test_wrong_bits_are_counted():

@@ -1,7 +1,7 @@
 .subckt drv_side d_main d_post ps8 ps9 ps10 ps11 idle tpu0 tpu1 tpu2 tpu3 tpd0 tpd1 tpd2 tpd3 pad vdd vss
 
 * CONTROL
-xctrl idle ps8 ps9 ps10 ps11 tpd0 tpd1 tpd2 tpd3 idle_b sel_main8 sel_main9 sel_main10 sel_main11
+xctrl d_post idle ps8 ps9 ps10 ps11 tpd0 tpd1 tpd2 tpd3 idle_b sel_main8 sel_main9 sel_main10 sel_main11
 + sel_post8 sel_post9 sel_post10 sel_post11 tpd_b0 tpd_b1 tpd_b2 tpd_b3 vdd vss drv_ctrl
 
 * SLICES 0 TO 5, HIGH IN IDLE
