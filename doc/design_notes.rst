@@ -66,8 +66,8 @@ Serializer
 - With 7/9 um output inverters the outputs fell 37 ps ahead at tt and the pads read 19, 70 and 9 ps of skew
   at tt, ss and ff (``skew`` bench). The mux lead grows at ss, while the driver alone brings its pad up ahead
   of its fall by 12, 33 and 53 ps at ss, tt and ff. The output inverters are 9/8 um, and the pads read 12, 29
-  and 31 ps, so ss and ff still miss the 20 ps row. The rest must come from the driver's own rise against
-  fall, and it is listed.
+  and 31 ps, so ss and ff still missed the 20 ps row. The rest came from the driver's own rise against fall,
+  which the predrivers now balance (see *Driver and predrivers*).
 - The new mux's output delay moves 7 to 10 ps with the bits before it (``ser_bench`` clock-to-output spread,
   0.45 ps before), and the final stages take about 0.43 mW more a tree. It loads ``ck1g`` with 15 fF a tree
   instead of 32 fF.
@@ -295,10 +295,10 @@ De-emphasis bench
   A level read at 0.7 UI then gave 8.45 dB in place of 9.51 dB at the strongest preset. The bench now drives
   its inputs through inverters of the final mux's output size (6 and 12 um) and reads every level at mid-bit,
   where the figure moves by less than 0.04 dB between 0.4 and 0.7 UI at ss.
-- The post edge still leads the main edge by 24 ps at ff, 37 ps at tt and 55 ps at ss, for the same load
-  difference. It is not fixed, and it is listed in ``signoff/pending``. The near-end figure does not see it,
-  but the boost of every transition bit ends that much early. The loads of ``main_p`` and ``post_p`` at the
-  final muxes must be matched.
+- The post edge then still led the main edge by 24 ps at ff, 37 ps at tt and 55 ps at ss, for the same load
+  difference. The near-end figure does not see it, but the boost of every transition bit ended that much
+  early. The loads are matched now (see *Driver and predrivers*), and the project row ``post_tap_timing``
+  holds the lead to 10 ps at ss.
 
 Impedance calibration
 ---------------------
