@@ -16,7 +16,7 @@ LINE_DELAY = 500e-12
 DUTIES = (0.45, 0.55)
 SETTLE = 3e-9
 
-FRONT_LEAVES = ["clk_rx", "div2", "div2_fall"]
+FRONT_LEAVES = ["clk_rx", "div2"]
 REBUILD_LEAVES = ["pulse_gen", "sr_latch", "ck1g_buf"]
 
 # LOAD ESTIMATES
@@ -132,7 +132,7 @@ def front_deck(corner, vdd, temp, stop, max_step):
         # Every divider starts with q high (output low). ck starts low, so the falling-edge stage has its
         # slave open and needs m = q, while the other two have their master open and need m = not q.
         initial.append(
-            f"v(xdiv{t}.xd500.q)={vdd} v(xdiv{t}.xd500.m)={vdd} v(xdiv{t}.xd250.q)={vdd} v(xdiv{t}.xd250.m)=0 "
+            f"v(xdiv{t}.xd500.q)={vdd} v(xdiv{t}.xd500.m)=0 v(xdiv{t}.xd250.q)={vdd} v(xdiv{t}.xd250.m)=0 "
             f"v(xdiv{t}.xdword.q)={vdd} v(xdiv{t}.xdword.m)=0"
         )
         probes += [

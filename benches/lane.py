@@ -103,9 +103,9 @@ def includes(header, netlist, assemblies):
 
 
 def divider_start(vdd):
-    """Divider states at t = 0 with ck low: every q high, each master open where its clock is low."""
+    """Divider states at t = 0 with ck low: every q high, every master open."""
     return (
-        f".ic v(xlane.xdiv.xd500.q)={vdd} v(xlane.xdiv.xd500.m)={vdd}"
+        f".ic v(xlane.xdiv.xd500.q)={vdd} v(xlane.xdiv.xd500.m)=0"
         f" v(xlane.xdiv.xd250.q)={vdd} v(xlane.xdiv.xd250.m)=0"
         f" v(xlane.xdiv.xdword.q)={vdd} v(xlane.xdiv.xdword.m)=0\n"
     )
@@ -115,7 +115,7 @@ def word_clock_deck(header, netlist, vdd, stop, flop, codes, duty):
     """The clock path as the lane holds it, to find the rising edges of ck250 for the data sources, with one
     kit flop on ck250 into a capture flop, whose launch timing the data sources copy.
 
-    ck250 follows ck's falling edge through two dividers, so ck, ck500 and ck250 carry the lane's own
+    ck250 follows ck's rising edge through two dividers, so ck, ck500 and ck250 carry the lane's own
     loads here: the set path and the live line at the lane's codes, and both serializer trees with their
     data and rebuilt clocks held low.
     """

@@ -44,6 +44,31 @@ Clock receiver, dividers and rebuild
 - Five delay inverters made a 183 ps pulse. Three make 125 ps.
 - The first ck1g buffer took 130 ps. It was upsized to 113 ps.
 
+- ``ck500`` came from a divider on the falling edge of ``ck``, so each 4:2 change moved 100 ps with the
+  duty of the bench clock and landed 61 ps after a ``ck1g`` edge at ss. All three stages of ``clk_div``
+  now turn on the rising edge of ``ck``. The least time from a change to a ``ck1g`` edge is 263 to 288 ps
+  at tt, 340 to 377 at ss and 235 to 237 at ff, at both duties (``clock`` bench, 10 samples at tt and ss,
+  2 at ff). A tracking delay would only move the change toward the next edge, so none was added. The
+  retiming latch's setup is 105, 144 and 85 ps at tt, ss and ff and its hold is negative, so the rows
+  ``retime_margin_45`` and ``retime_margin_55`` hold the margin to 150 ps.
+- The ``clock`` bench first read even/odd of 20 and 27 ps at tt, mostly from the open-loop rebuild chain.
+  On the worse sample the reset side was 2.0 ps slower through ``sr_latch``, 4.4 ps through the first
+  stage of ``ck1g_buf`` and 7.1 ps through its output stage, whose input fell 14 ps more slowly. We made
+  the timed devices of ``pulse_gen`` and ``sr_latch`` four times wider, doubled the first stage of
+  ``ck1g_buf`` and widened its output stage by 1.4. The chain's share is now within 1.9 ps.
+- What is left is mostly the coarse-cell mismatch of the live line. The search counts the period in steps
+  of the set path's own cell, so the half period loaded into the first cells is off by their mismatch,
+  by up to 8.3 ps (16.6 ps of UI difference at tt sample 10). Return-path NANDs four times wider in the
+  coarse cell, tried in a copy, broke the calibration (48 and 54 ps). Closing the loop around ``ck1g`` and
+  ``ck1g_b`` would remove the line's and the chain's terms together, and is the next step. Three of the 24
+  samples run miss the 10 ps row, which is listed.
+- The bench's line run first used a 10 ps time step, which misread the fine bank's range by 10% at ff and
+  moved the calibrated code by seven steps. It now runs at 5 ps, within one step of a 2 ps run. A sample
+  costs 104 to 170 CPU s.
+- ``ck250`` kept one edge per four ``ck`` periods through a calibration's sequence of line codes (each held
+  for one ``ck`` cycle, fewer than the logic holds them) and a reset in the middle of one, at every corner
+  (``clock_corner``).
+
 Serializer
 ----------
 
