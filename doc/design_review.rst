@@ -166,15 +166,20 @@ revised after it was read once more. The numbers follow on from the plan's own l
      - high
      - The serializer's timing moves so that each change sits near the middle of the ``ck1g`` period at
        every corner and both duties, from a clock that never stops or glitches during calibration.
-     - Not built yet. ``lane`` prints ``retime_margin_ps`` at 55% duty; the 45% run and the row are listed
-       as ``retime_margin`` in ``signoff/pending``.
+     - All three dividers of ``clk_div`` turn on the rising edge of ``ck``. Rows ``retime_margin_45`` and
+       ``retime_margin_55`` (150 ps, above the retiming latch's 144 ps setup at ss) over 10 samples at every
+       corner in the ``clock`` bench; the lane's first run goes at 45% duty and its second at 55%, and it
+       prints both margins.
    * - 11
      - The pulse generators, latch halves, ``ck1g`` buffers and mux clock devices follow the loop open, about
        11 ps of UI difference at 3 sigma, and identical cells never show it.
      - high
      - A ``clock`` bench over 10 fixed-seed mismatch samples at every corner, with the chain sized for it or
        the loop closed around the rebuilt clocks.
-     - Not built yet; listed as ``clock_mismatch`` with ``coarse_mismatch``.
+     - Row ``clock_even_odd`` over 10 samples at every corner in the ``clock`` bench, each sample at its own
+       calibrated code. The chain was widened and its share is within 1.9 ps; the live line's coarse-cell
+       mismatch still gives 15 to 21 ps in 3 of 24 samples, so the row is listed with its attempts and a
+       loop closed around ``ck1g`` and ``ck1g_b`` comes next.
    * - 12
      - ``dline`` printed the PD truth-table errors but no row held them, and the lane's codes never read
        the PD.
@@ -208,8 +213,8 @@ revised after it was read once more. The numbers follow on from the plan's own l
        apart with a 0.44 V common-mode bump.
      - medium
      - The true and complement sides switch together.
-     - Row ``pair_skew`` (±20 ps at the near-end pads) at every corner, met at tt (-12 ps) and listed at ss
-       and ff (-27 and -30 ps, the driver's own rise against fall); ``common_mode_mvpp`` printed.
+     - Row ``pair_skew`` (±20 ps at the near-end pads) at every corner. With the predrivers balanced the
+       ``skew`` bench reads -9.0, -17.2 and -19.1 ps at tt, ss and ff; ``common_mode_mvpp`` printed.
    * - 17
      - The near end rang at the channel's 6.6 ps lines under the lane's 10 ps step, 220 mVpp.
      - medium
@@ -226,7 +231,9 @@ revised after it was read once more. The numbers follow on from the plan's own l
      - A serializer clock from ``ck1g_b`` or the live set path stops or glitches during calibration.
      - high
      - One divider chain from a clock whose code never changes; ``sw`` written only while ``ck`` is low.
-     - Comes with finding 10 (``retime_margin``).
+     - The dividers run on ``ck``, whose code never changes. Row ``ck250_edge_errors`` (0) from the
+       ``clock_corner`` bench: a calibration's sequence of codes and a reset in the middle of one at every
+       corner.
    * - 20
      - The pad figure as first written read half the UI difference.
      - high
