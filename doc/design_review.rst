@@ -55,8 +55,10 @@ First review
      - ``ck500`` and ``ck1g`` start from the same rising edge of ``ck`` through paths of similar depth, so the
        4:2 outputs change inside the setup window of the retiming latch.
      - medium
-     - The divider that makes ``ck500`` runs on the falling edge of ``ck``.
-     - ``lane`` bench ``retime_margin_ps``; ``prbs_errors_tt``.
+     - The divider that makes ``ck500`` runs on the falling edge of ``ck``. Finding 10 undid this: the rebuild
+       path is about 390 ps longer than the divider path, so with every divider on the rising edge the change
+       sits 235 to 377 ps from any ``ck1g`` edge at both duties.
+     - Rows ``retime_margin_45`` and ``retime_margin_55`` (``clock`` bench); ``lane`` prints both margins.
    * - 6
      - The 8:4 stage takes half of each word 2 ns after launch, while the logic's outputs can arrive 2 to
        2.5 ns after launch at ss.

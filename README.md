@@ -17,7 +17,7 @@ package `bobsled` models the whole lane bit by bit.
  ckp/ckn ─► clk_rx ─► ck ─┬─► dl_setpath ──────────────► pulse_gen ─► S ┐
                           ├─► dl_line (coarse + fine) ─► pulse_gen ─► R ┴► sr_latch ─► ck1g_buf ─► ck1g, ck1g_b
                           ├─► pd_bb (line against set path, calibration only)
-                          └─► clk_div: ÷2 on falling ck ─► ck500 ─► ÷2 ─► ck250 ─► ÷2 ─► word_clk
+                          └─► clk_div: ÷2 ─► ck500 ─► ÷2 ─► ck250 ─► ÷2 ─► word_clk ─► ÷2 (zcal) ─► comparator clock
  main[7:0] ─► ser_flop ─► 8:4 (ck250) ─► 4:2 (ck500) ─► fin_mux, lvt (ck1g) ─► main_p/n ┐
  post[7:0] ─► ser_flop ─► 8:4 (ck250) ─► 4:2 (ck500) ─► fin_mux, lvt (ck1g) ─► post_p/n ┴► predrv ─► 12 drv_slice/side ─► txp/txn
  zq ─► replica A / replica B ─► zcal_comp (StrongARM) ─► rtl/ impedance search ─► trim codes
@@ -103,7 +103,7 @@ met yet are listed, with their reasons, in `signoff/pending`.
 | Block | File | What it is |
 |---|---|---|
 | `clk_rx` | `circuits/clk_rx.sp` | 50 Ω per side of kit poly to a decoupled centre tap, lvt NMOS pair biased from `iref` through a 1:10 mirror, CMOS output `ck` |
-| `div2`, `div2_fall` | `circuits/div2*.sp` | master-slave dividers; `clk_div` makes `ck500` on the falling edge of `ck`, then `ck250` and `word_clk` |
+| `div2` | `circuits/div2.sp` | master-slave divider; `clk_div` makes `ck500`, `ck250` and `word_clk`, each stage on the rising edge of the one before, starting from `ck` |
 | `dl_coarse_cell` | `circuits/dl_coarse_cell.sp` | one coarse step of the live line, two NAND gates, with the clock broadcast to every cell |
 | `dl_fine_bank` | `circuits/dl_fine_bank.sp` | 7-bit binary bank of switched MOS gate loads |
 | `dl_out_buf` | `circuits/dl_out_buf.sp` | output stage shared in shape by the line and the set path |
@@ -115,7 +115,7 @@ met yet are listed, with their reasons, in `signoff/pending`.
 | `drv_slice` | `circuits/drv_slice.sp` | one SST slice, a base leg and trim legs of weight 1, 2, 4 and 8, each a kit poly resistor shared by its pull-up and pull-down switch |
 | `pad_esd` | `circuits/pad_esd.sp` | ESD diodes and pad metal, 200 fF per pad |
 | `zcal_pu_unit`, `zcal_pd_unit`, `zcal_half_pu`, `zcal_half_pd` | `circuits/zcal_*.sp` | replica legs with the slice's own resistors and switches, and the half-step legs |
-| `zcal_leg_drv`, `zcal_ladder`, `zcal_select`, `zcal_comp` | `circuits/zcal_*.sp` | replica gate drivers, the VDD/3 ladder of kit resistors, the matched input selector and the untrimmed StrongARM comparator |
+| `zcal_leg_drv`, `zcal_ladder`, `zcal_select`, `zcal_comp`, `zcal_ctrl` | `circuits/zcal_*.sp` | replica gate drivers, the VDD/3 ladder of kit resistors, the matched input selector, the untrimmed StrongARM comparator and the replica enable decoder |
 | logic | `rtl/*.sv` | sequencer with time-outs, impedance and delay-line searches, PRBS7 and PRBS15, 16:8 serializer, registers, periodic recalibration in idle |
 | model | `bobsled/` | channel, driver, calibration blocks and the bit-by-bit lane; `python3 -m bobsled --params FILE` |
 
