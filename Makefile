@@ -7,7 +7,7 @@ CORNER ?= tt
 # Python first on PATH for the commands that signoff runs.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: test lane logic unit signoff pending tables plots clean
+.PHONY: test lane logic unit signoff pending tables plots crossed clean
 
 test: unit pending signoff
 
@@ -32,6 +32,11 @@ signoff: $(VENV)/ready
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# Outside CI: each block's shortest bench once at each crossing of corners/crossed.toml, about 90 CPU minutes,
+# table in build/crossed/results.md
+crossed: $(VENV)/ready
+	python3 -m benches.crossed
 
 tables: $(VENV)/ready
 	python3 -m benches.tables --out tables
