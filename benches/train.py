@@ -29,6 +29,7 @@ class Trained:
     nf: float
     half: int
     bringup_us: float
+    err: int  # recal failed, time-out, dl_span_err, zq_err; a search that fails keeps the codes it had
 
     def report(self, delays):
         """Figures to print, with the line's half-period error at the trained code from the block run."""
@@ -42,6 +43,7 @@ class Trained:
             "dl_nf": self.nf,
             "preset_post_slices": self.preset_slices,
             "bringup_us": self.bringup_us,
+            "logic_err": self.err,
             "dl_half_error_ps": half_error_ps(delays, self.coarse, self.fine),
         }
 
@@ -67,18 +69,22 @@ def parameter_set(delays, pull_up_ohms, pull_down_ohms, vdd, about):
 
 
 def read_trained(path):
-    """Trained codes from the bring-up's results file; a bring-up that did not end in ready is an error."""
+    """Trained codes from the bring-up's results file; a bring-up that did not end in ready is an error.
+
+    Ready with an error flag is a result: the logic keeps the codes it had when a search fails, and the
+    figures at those codes show what the lane would carry.
+    """
     try:
         data = json.loads(Path(path).read_text())
     except (OSError, ValueError) as error:
         raise TrainingError(f"no trained codes in {path}: {error}") from None
     try:
-        if data["ready"] != 1 or data["err"] != 0:
-            raise TrainingError(f"the logic ended with ready {data['ready']} and err {data['err']:04b}")
+        if data["ready"] != 1:
+            raise TrainingError(f"the logic ended without ready (state {data['state']}, err {data['err']:04b})")
         return Trained(pull_up=int(data["tpu"]), pull_down=int(data["tpd"]), coarse=int(data["coarse"]),
                        fine=int(data["fine"]), sw=int(data["sw"]), preset_slices=int(data["preset_slices"]),
                        ps=int(data["ps"]), nc=int(data["nc"]), nr=data["nr2"] / 2, nf=data["nf2"] / 2,
-                       half=int(data["half"]), bringup_us=float(data["bringup_us"]))
+                       half=int(data["half"]), bringup_us=float(data["bringup_us"]), err=int(data["err"]))
     except (KeyError, TypeError) as error:
         raise TrainingError(f"{path} lacks a field: {error}") from None
 

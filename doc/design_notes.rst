@@ -283,7 +283,16 @@ Training in the benches
   bit-6 switches driven from bit 5 (``tests/faults/fine_bank_bit6.patch``) the model bench at ss loaded 4/96
   and read 37.1 ps of even/odd against the row's 10 ps. The search absorbs a plain weight error of bit 6:
   by the arithmetic over the typed ss and tt sets, bit 6 at 56 or 48 units moved the half period by under
-  4 ps, so the fault is a split bit rather than a short one.
+  4 ps. Once the bank's load switches were widened for the crossed corners (see *Crossed corners*), the same
+  slip read 5.2 ps at ss, inside the row, so it is kept as a listed miss.
+- The binary search of the trim tolerates a trim leg of the wrong weight within a few codes. The weight-8
+  leg's resistor drawn with the weight-2 leg's geometry (``tests/faults/trim_leg_weight.patch``) makes the
+  impedance rise from code 7 to 8, and the model, which takes a sweep only when it falls with every code,
+  stopped at ss, so that slip is a listed miss. The circuit fault on a model row is the slice's base leg
+  drawn at the weight-8 leg's 1.41 um width (``tests/faults/slice_base_leg.patch``): no code reaches 50 ohm,
+  the search sets ``zq_err`` and keeps the reset code, and the model bench at ss read 82.1 and 89.1 ohm. The
+  model bench reports ready with an error flag as a result and prints ``logic_err``, which the row
+  ``model_logic_flags`` holds at 0.
 
 Model
 -----

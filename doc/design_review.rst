@@ -247,8 +247,8 @@ revised after it was read once more. The numbers follow on from the plan's own l
      - The ``model`` bench prints the model's own figures at its corner, and the fault that must move a model
        row is aimed at one of them.
      - Rows ``model_zpu``, ``model_zpd``, ``model_even_odd`` and the model's eye at ss, from the ``model``
-       bench at the logic's codes; the fault ``fine_bank_bit6`` (bit-6 switches of the fine bank's first stage
-       on bit 5's drive) turns ``model_even_odd`` from 2 ps to 37 ps at ss.
+       bench at the logic's codes; the fault ``slice_base_leg`` (the slice's base leg drawn at 1.41 um) turns
+       ``model_zpu`` from 50.2 to 82.1 ohm at ss.
    * - 22
      - 5 CPU s per bit and 30 minutes of CI do not follow from the fixes alone.
      - medium

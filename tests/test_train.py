@@ -48,10 +48,15 @@ def test_read_trained(tmp_path):
     assert trained.nr == 1.5 and trained.nf == 75.5
 
 
-@pytest.mark.parametrize("change", [dict(ready=0), dict(err=2)])
-def test_read_trained_refuses_a_failed_bringup(tmp_path, change):
+def test_read_trained_refuses_a_bringup_without_ready(tmp_path):
     with pytest.raises(train.TrainingError):
-        train.read_trained(trained_file(tmp_path, **change))
+        train.read_trained(trained_file(tmp_path, ready=0))
+
+
+def test_read_trained_keeps_the_error_flags(tmp_path):
+    trained = train.read_trained(trained_file(tmp_path, err=1, tpu=8, tpd=8))
+    assert trained.err == 1 and (trained.pull_up, trained.pull_down) == (8, 8)
+    assert trained.report(params.load("tt").delays)["logic_err"] == 1
 
 
 def test_read_trained_missing_or_garbled(tmp_path):
@@ -75,3 +80,13 @@ def test_train_matches_the_calibration_models(tmp_path, name):
     assert (trained.pull_up, trained.pull_down) == (search.pull_up, search.pull_down)
     assert trained.preset_slices == 1 and trained.sw == 0
     assert 1 < trained.bringup_us < 20
+    assert trained.err == 0
+
+
+def test_train_with_a_side_too_weak_keeps_the_reset_codes(tmp_path):
+    # every code of the pull-up above 75 ohm: the search ends at 15 with no flip, so zq_err and codes kept
+    parameters = params.load("tt")
+    sweep = sweep_of(parameters)
+    sweep["pull_up"] = [2 * ohm for ohm in sweep["pull_up"]]
+    trained = train.train(tmp_path, parameters.delays, sweep, parameters.replicas.vdd, "weak")
+    assert trained.err & 1 and (trained.pull_up, trained.pull_down) == (8, 8)
