@@ -36,6 +36,8 @@ RESOLVED = 0.2  # a read decision has one output above 0.8 VDD and the other bel
 NODE_SHARE = 2 / 3  # of a source in series with zq that reaches the node, 100 ohm over 150
 STAIR_SPAN = 0.015  # node against tap, either side, in the offset staircase
 STAIR_STEP = 0.5e-3
+COARSE_STEPS = 6  # fine steps in one coarse step, 3 mV
+FINE_MARGIN = 3  # fine steps on either side of the coarse bracket
 SAME_MISMATCH = 10e-6  # volts, fingerprint of two runs of one sample; mismatch moves these nodes by mV
 TAP_TOLERANCE = 0.02
 OUTPUT_LOAD = 2e-15  # logic input on q and q_b
@@ -51,12 +53,17 @@ EXACT = "option bypass=0"
 # trtol of 30 in the transients halves the CPU of a sample (424 to 206 s at tt). It moved the settled
 # node against the tap by at most 0.09 mV and the offset read by one 0.5 mV step.
 FAST = "option bypass=1 trtol=30"
+# Cold operating points of the driver deck at ff spent 18 s in failed gmin stepping. Without gmin
+# stepping they go from Newton to source stepping, which gave the same fingerprint and pad figures to
+# every printed digit in a third of the time. Newton alone converges at tt and ss.
+DRIVER_OP = "option gminsteps=0"
 TRAN_STEP = 0.5e-9  # only the output step; the edges set the time step
 
 LOGIC_NETS = ["pu0", "pu1", "pu2", "pu3", "pd0", "pd1", "pd2", "pd3", "zq_en", "zq_sel"]
 DRIVER_NETS = ["main_p", "main_n", "post_p", "post_n", "ps8", "ps9", "ps10", "ps11", "idle"]
 FINGERPRINT = ["v(zq)", "v(xzcal.tap)"]
 FINGERPRINT_CODE = 5
+SAVED = "save v(q) v(q_b) v(xzcal.clk) v(xzcal.inp) v(xzcal.inn) " + " ".join(FINGERPRINT)
 
 
 class ZcalError(RuntimeError):
@@ -130,8 +137,8 @@ def read_table(path, vdd):
     return [read_decision(time, q, q_b, READ_AT + code * PERIOD, vdd) for code in range(CODES)]
 
 
-def read_staircase(path, vdd):
-    """(step, node minus tap in mV, q, q_b) of each period of the offset staircase."""
+def read_staircase(path, vdd, count):
+    """(step, node minus tap in mV, q, q_b) of each of the first count periods of an offset staircase."""
     path = Path(path)
     if not path.is_file():
         raise ZcalError(f"{path} is missing")
@@ -142,7 +149,7 @@ def read_staircase(path, vdd):
     keep = np.concatenate([[True], np.diff(wave["time"]) > 0])
     time = wave["time"][keep]
     steps = []
-    for index in range(len(stair_levels())):
+    for index in range(count):
         settled = SETTLED_AT + index * PERIOD
         read = READ_AT + index * PERIOD
         if not (time[0] <= settled and read <= time[-1]):
@@ -186,6 +193,20 @@ def comparator_offset(steps, vdd):
     if below[0] > above[0]:
         raise ZcalError("comparator decisions are not monotonic in the node voltage")
     return (below[1] + above[1]) / 2
+
+
+def staircase_offset(figures, run_dir, vdd):
+    """Offset from the coarse staircase and the fine one that the run placed around its first 1."""
+    coarse = read_staircase(Path(run_dir) / "coarse.txt", vdd, len(coarse_levels()))
+    comparator_offset(coarse, vdd)
+    flip = next(index for index, (_, _, q, q_b) in enumerate(coarse) if classify(q, q_b, vdd))
+    placed = figures.get("coarse_flip")
+    if placed != flip:
+        raise ZcalError(f"run placed the fine staircase at coarse step {placed}, not {flip}")
+    fine = read_staircase(Path(run_dir) / "fine.txt", vdd, len(fine_levels(flip)))
+    if classify(*fine[0][2:], vdd):
+        raise ZcalError("the first fine step, at the bottom of the search, decided 1")
+    return comparator_offset(fine[1:], vdd)
 
 
 def same_mismatch(first, second):
@@ -255,25 +276,50 @@ def code_sweep(bank, bit, vdd):
 
 
 def stair_levels():
-    """Node-minus-tap targets of the offset staircase, centred on the tap whatever the code found."""
+    """Node-minus-tap targets of the offset search on its 0.5 mV grid, centred on the tap whatever the code
+    found."""
     count = int(round(2 * STAIR_SPAN / STAIR_STEP)) + 1
     return [-STAIR_SPAN + index * STAIR_STEP for index in range(count)]
 
 
-def stair_source(center_dv):
-    """vzq as a staircase that moves the node from 15 mV below the tap to 15 mV above, one step a period.
+def coarse_levels():
+    return stair_levels()[::COARSE_STEPS]
+
+
+def fine_levels(flip):
+    """The first coarse level, then the fine grid across the coarse bracket below index flip.
+
+    The comparator holds its last decision in the output latch, and after a 1 it flipped about 2 mV lower
+    at tt, so every fine step must follow a 0 as in one long upward staircase. The first coarse level
+    decided 0 and clears the latch ahead of the fine steps. The margin covers the 1 mV or so by which
+    the flip of one staircase moves against another's in these transients.
+    """
+    if not 1 <= flip < len(coarse_levels()):
+        raise ZcalError(f"coarse flip at step {flip} has no level below it")
+    grid = stair_levels()
+    start = max((flip - 1) * COARSE_STEPS - FINE_MARGIN, 0)
+    stop = min(flip * COARSE_STEPS + FINE_MARGIN, len(grid) - 1)
+    return [grid[0]] + grid[start:stop + 1]
+
+
+def stair_points(center_dv, levels):
+    """PWL points of vzq that hold the node at each level for one clock period.
 
     center_dv is the node minus the tap with vzq at 0, read in the pull-up sweep at the code found.
     """
     points = []
-    for index, target in enumerate(stair_levels()):
+    for index, target in enumerate(levels):
         level = (target - center_dv) / NODE_SHARE
         start = index * PERIOD
         if index:
-            points.append(f"{start:.4e} {points[-1].split()[1]}")
+            points.append((start, points[-1][1]))
             start += CODE_EDGE
-        points.append(f"{start:.4e} {level:.6e}")
-    return f"vzq zq_return 0 dc 0 pwl({' '.join(points)})"
+        points.append((start, level))
+    return " ".join(f"{time:.4e} {level:.6e}" for time, level in points)
+
+
+def stair_source(center_dv):
+    return f"vzq zq_return 0 dc 0 pwl({stair_points(center_dv, coarse_levels())})"
 
 
 def netlist_text(header, netlist, vdd, driver=False, sweep=None, center_dv=None):
@@ -363,7 +409,7 @@ def _sweep_run(bank, vdd):
 
 
 def pull_up_control(vdd):
-    lines = _fingerprint(vdd)
+    lines = [SAVED] + _fingerprint(vdd)
     lines += _sweep_run("pu", vdd)
     lines += [f"meas tran clock_first when v(xzcal.clk)={vdd / 2:g} rise=1",
               f"meas tran clock_last when v(xzcal.clk)={vdd / 2:g} rise={CODES}"]
@@ -375,8 +421,8 @@ def pull_up_control(vdd):
     return lines
 
 
-def pull_down_control(vdd, pu_code):
-    lines = _fingerprint(vdd)
+def pull_down_control(vdd, pu_code, center_dv):
+    lines = [SAVED] + _fingerprint(vdd)
 
     # replica B at the found pull-up code
     lines += _codes("pu", pu_code, vdd)
@@ -387,14 +433,33 @@ def pull_down_control(vdd, pu_code):
     # node across the tap, one step a clock period, in place of stepping zq: ngspice ignores an alter of a
     # resistor by less than about 0.1 ohm, and each cold op of a bisection took seconds at ff.
     lines += [_set("zq_sel", 0, vdd)]
-    stop = (len(stair_levels()) - 1) * PERIOD + STOP
-    lines += [EXACT, "op", FAST, f"tran {TRAN_STEP:.1e} {stop:.4e}",
-              "wrdata offset.txt v(q) v(q_b) v(xzcal.inp) v(xzcal.inn)"]
+    lines += _staircase("coarse", len(coarse_levels()))
+
+    # fine staircase below the first coarse 1
+    half = vdd / 2
+    lines += ["let coarse_flip = 0"]
+    for index in reversed(range(1, len(coarse_levels()))):
+        lines += [f"if coarse_q_{index} > {half:g}", f"if coarse_q_{index - 1} < {half:g}",
+                  f"let coarse_flip = {index}", "end", "end"]
+    lines += ["print coarse_flip"]
+    flips = range(1, len(coarse_levels()))
+    for flip in flips:
+        points = stair_points(center_dv, fine_levels(flip))
+        lines += [f"if coarse_flip = {flip}", f"alter @vzq[pwl] = [ {points} ]", "end"]
+    lines += _staircase("fine", max(len(fine_levels(flip)) for flip in flips))
     return lines
 
 
+def _staircase(name, count):
+    stop = (count - 1) * PERIOD + STOP
+    lines = [EXACT, "op", FAST, f"tran {TRAN_STEP:.1e} {stop:.4e}",
+             f"wrdata {name}.txt v(q) v(q_b) v(xzcal.inp) v(xzcal.inn)"]
+    reads = [READ_AT + index * PERIOD for index in range(count)]
+    return lines + [f"meas tran {name}_q_{index} find v(q) at={at:.4e}" for index, at in enumerate(reads)]
+
+
 def driver_control(vdd, pu_code, pd_code):
-    lines = _fingerprint(vdd) + _codes("pu", pu_code, vdd) + _codes("pd", pd_code, vdd)
+    lines = [DRIVER_OP] + _fingerprint(vdd) + _codes("pu", pu_code, vdd) + _codes("pd", pd_code, vdd)
     lines += [_set("zq_en", 0, vdd), EXACT]
     for bit in (1, 0):
         lines += [_set("main_p", bit, vdd), _set("main_n", 1 - bit, vdd), "op",
@@ -511,9 +576,17 @@ def _children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def small_header(header, netlist, run_dir, vdd):
+    """The header with only the FET model bins that the decks' sizes select."""
+    texts = [Path(netlist).read_text(), deck(header, netlist, vdd, [], driver=True)]
+    texts += [(ROOT / "circuits" / "assembly" / f"{name}.sp").read_text() for name in ASSEMBLIES]
+    return spice.pruned_header(header, texts, Path(run_dir) / "models")
+
+
 def run(header, netlist, run_dir, vdd):
     run_dir = Path(run_dir)
     cpu_start = _children_cpu()
+    header = small_header(header, netlist, run_dir, vdd)
 
     up_dir = run_dir / "pull_up"
     up = spice.run(deck(header, netlist, vdd, pull_up_control(vdd), sweep="pu"), up_dir, "pull_up")
@@ -531,8 +604,8 @@ def run(header, netlist, run_dir, vdd):
     center = up.get(f"dv_{pu_code}")
     if center is None:
         raise spice.SimulationError(f"pull-up sweep printed no dv_{pu_code}")
-    down = spice.run(deck(header, netlist, vdd, pull_down_control(vdd, pu_code), sweep="pd", center_dv=center),
-                     down_dir, "pull_down")
+    control = pull_down_control(vdd, pu_code, center)
+    down = spice.run(deck(header, netlist, vdd, control, sweep="pd", center_dv=center), down_dir, "pull_down")
     same_mismatch(_fingerprint_values(up, vdd), _fingerprint_values(down, vdd))
     pd_table = read_table(down_dir / "pd.txt", vdd)
     found_pu, pd_code, zq_err = search_codes(pu_table, pd_table)
@@ -541,7 +614,7 @@ def run(header, netlist, run_dir, vdd):
 
     # With zq_err the logic keeps its old codes, where the replica does not balance, so the staircase around
     # that code need not cross the tap and no offset is read.
-    offset = None if zq_err else comparator_offset(read_staircase(down_dir / "offset.txt", vdd), vdd)
+    offset = None if zq_err else staircase_offset(down, down_dir, vdd)
 
     side_dir = run_dir / "driver"
     side = spice.run(deck(header, netlist, vdd, driver_control(vdd, pu_code, pd_code), driver=True), side_dir,

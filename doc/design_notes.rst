@@ -387,3 +387,21 @@ Impedance calibration
   transmission-gate latches cost as much, and Gear integration or bypass off did not help. A trtol of 30
   in the transients brings a sample to 81 to 214 s at tt and 198 s at ff. It moved the offset read by one
   0.5 mV step.
+- We read the comparator offset in two staircases in the pull-down run. A coarse staircase steps the node
+  by 3 mV from 15 mV below the tap to 15 mV above. The run then places a fine staircase of 0.5 mV steps
+  across the coarse bracket, with 1.5 mV of margin on either side, behind one period at the bottom level.
+  That is 25 periods at most against 61, and the long staircase was about three quarters of a sample.
+- After a 1 the comparator flips about 2 mV lower than after a 0, because the output latch holds its
+  last decision. Every fine step therefore follows a 0, as in one long upward staircase, and the offset
+  we read is the upward threshold.
+- With the same levels the fine staircase repeats the flips of the long one (four samples, within
+  0.003 mV). Levels moved by 0.1 to 0.2 mV moved the flip by up to 1.7 mV, and a run at trtol 1 with Gear
+  and no bypass put the flip of tt sample 1 at 0.41 mV against 1.25 mV. The offset read is good to about
+  1 mV, not to its 0.5 mV step.
+- The runs keep only the FET model bins that the decks select and save only the vectors they read. The
+  driver deck's operating points skip gmin stepping (``gminsteps=0``), which spent 18 s at ff before
+  source stepping found the same point.
+- A sample now costs 44 to 49 CPU s at tt, 68 s at ss and 118 s at ff. At ff most of it is step-to-step
+  ringing in the pull-up sweep (about 56 s) and in the coarse staircase. Gear integration in the table
+  sweeps cut the ff pull-up sweep to 14 s with every decision kept, but it moved the staircase levels and
+  with them the offset read, so we do not use it.

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -332,9 +333,8 @@ def test_bench_outside_signoff_exits_non_zero(monkeypatch, capsys):
 
 
 # OFFSET STAIRCASE
-def staircase_wave(path, flip_at, steps=None):
-    """Node, tap and latch outputs of the offset staircase; the latch turns to 1 at step flip_at."""
-    levels = zcal.stair_levels()
+def staircase_wave(path, levels, flip_at, steps=None):
+    """Node, tap and latch outputs of an offset staircase; the latch turns to 1 at step flip_at."""
     steps = len(levels) if steps is None else steps
     rows = []
     q = 0.0
@@ -354,15 +354,17 @@ def staircase_wave(path, flip_at, steps=None):
 
 def test_staircase_offset_known_answer(tmp_path):
     # steps of 0.5 mV from -15 mV; the flip between steps 32 and 33 lies at +1.25 mV
-    steps = zcal.read_staircase(staircase_wave(tmp_path / "offset.txt", 33), VDD)
+    levels = zcal.stair_levels()
+    steps = zcal.read_staircase(staircase_wave(tmp_path / "offset.txt", levels, 33), VDD, len(levels))
     assert zcal.comparator_offset(steps, VDD) == pytest.approx(1.25, abs=1e-3)
-    steps = zcal.read_staircase(staircase_wave(tmp_path / "offset.txt", 25), VDD)
+    steps = zcal.read_staircase(staircase_wave(tmp_path / "offset.txt", levels, 25), VDD, len(levels))
     assert zcal.comparator_offset(steps, VDD) == pytest.approx(-2.75, abs=1e-3)
 
 
 def test_short_staircase_fails(tmp_path):
+    levels = zcal.stair_levels()
     with pytest.raises(zcal.ZcalError, match="ends before"):
-        zcal.read_staircase(staircase_wave(tmp_path / "offset.txt", 33, steps=40), VDD)
+        zcal.read_staircase(staircase_wave(tmp_path / "offset.txt", levels, 33, steps=40), VDD, len(levels))
 
 
 def test_staircase_is_centred_on_the_tap():
@@ -373,3 +375,94 @@ def test_staircase_is_centred_on_the_tap():
         text = zcal.stair_source(center)
         first = float(text.split("pwl(")[1].split()[1])
         assert first == pytest.approx((-zcal.STAIR_SPAN - center) / zcal.NODE_SHARE, rel=1e-5)
+
+
+def test_coarse_and_fine_levels_lie_on_the_grid():
+    coarse = zcal.coarse_levels()
+    assert len(coarse) == 11
+    assert coarse[0] == pytest.approx(-0.015) and coarse[-1] == pytest.approx(0.015)
+    assert coarse[1] - coarse[0] == pytest.approx(3e-3)
+    fine = zcal.fine_levels(6)
+    assert fine[0] == pytest.approx(-0.015)
+    assert [round(level * 1e4) for level in fine[1:]] == list(range(-15, 50, 5))
+    assert [round(level * 1e4) for level in zcal.fine_levels(1)] == [-150] + list(range(-150, -100, 5))
+    assert [round(level * 1e4) for level in zcal.fine_levels(10)[1:]] == list(range(105, 155, 5))
+    for flip in (0, 11):
+        with pytest.raises(zcal.ZcalError):
+            zcal.fine_levels(flip)
+
+
+def test_stair_points_hold_each_level_for_a_period():
+    values = [float(value) for value in zcal.stair_points(0.0, [0.0, 3e-3]).split()]
+    step = 3e-3 / zcal.NODE_SHARE
+    assert values == pytest.approx([0.0, 0.0, zcal.PERIOD, 0.0, zcal.PERIOD + zcal.CODE_EDGE, step])
+
+
+def test_run_places_every_fine_staircase():
+    control = zcal.pull_down_control(VDD, 7, 1.5e-3)
+    alters = [line for line in control if line.startswith("alter @vzq[pwl]")]
+    assert len(alters) == len(zcal.coarse_levels()) - 1
+    assert alters[3] == f"alter @vzq[pwl] = [ {zcal.stair_points(1.5e-3, zcal.fine_levels(4))} ]"
+    assert control.index("wrdata coarse.txt v(q) v(q_b) v(xzcal.inp) v(xzcal.inn)") < control.index(alters[0])
+
+
+def search_files(tmp_path, coarse_flip, fine_flip):
+    staircase_wave(tmp_path / "coarse.txt", zcal.coarse_levels(), coarse_flip)
+    staircase_wave(tmp_path / "fine.txt", zcal.fine_levels(coarse_flip), fine_flip)
+    return {"coarse_flip": float(coarse_flip)}
+
+
+def test_coarse_then_fine_offset_known_answer(tmp_path):
+    # coarse flip between 0 and +3 mV, fine flip between +1.0 and +1.5 mV
+    figures = search_files(tmp_path, 6, 7)
+    assert zcal.staircase_offset(figures, tmp_path, VDD) == pytest.approx(1.25, abs=1e-3)
+    # coarse flip between -9 and -6 mV, fine flip in the margin below -9 mV
+    figures = search_files(tmp_path, 3, 2)
+    assert zcal.staircase_offset(figures, tmp_path, VDD) == pytest.approx(-10.25, abs=1e-3)
+
+
+def test_fine_staircase_without_a_flip_fails(tmp_path):
+    figures = search_files(tmp_path, 6, 14)
+    with pytest.raises(zcal.ZcalError, match="flip"):
+        zcal.staircase_offset(figures, tmp_path, VDD)
+
+
+def test_coarse_staircase_without_a_flip_fails(tmp_path):
+    staircase_wave(tmp_path / "coarse.txt", zcal.coarse_levels(), 20)
+    with pytest.raises(zcal.ZcalError, match="flip"):
+        zcal.staircase_offset({"coarse_flip": 0.0}, tmp_path, VDD)
+
+
+def test_fine_staircase_elsewhere_than_the_coarse_flip_fails(tmp_path):
+    search_files(tmp_path, 6, 7)
+    with pytest.raises(zcal.ZcalError, match="coarse step"):
+        zcal.staircase_offset({"coarse_flip": 5.0}, tmp_path, VDD)
+    with pytest.raises(zcal.ZcalError, match="coarse step"):
+        zcal.staircase_offset({}, tmp_path, VDD)
+
+
+def test_fine_staircase_that_starts_high_fails(tmp_path):
+    figures = search_files(tmp_path, 6, 1)
+    staircase_wave(tmp_path / "fine.txt", zcal.fine_levels(6), 0)
+    with pytest.raises(zcal.ZcalError, match="first fine step"):
+        zcal.staircase_offset(figures, tmp_path, VDD)
+
+
+def test_missing_fine_staircase_fails(tmp_path):
+    figures = search_files(tmp_path, 6, 7)
+    (tmp_path / "fine.txt").unlink()
+    with pytest.raises(zcal.ZcalError, match="missing"):
+        zcal.staircase_offset(figures, tmp_path, VDD)
+
+
+def test_runs_save_every_vector_they_read():
+    saved = set(zcal.SAVED.split()[1:])
+    for control in (zcal.pull_up_control(VDD), zcal.pull_down_control(VDD, 7, 1.5e-3)):
+        assert control[0] == zcal.SAVED
+        read = set()
+        for line in control:
+            if line.startswith(("meas ", "wrdata ", "let fp_")):
+                read.update(re.findall(r"v\([^)]*\)", line))
+        assert read and read <= saved, read - saved
+    assert zcal.driver_control(VDD, 7, 7)[0] == zcal.DRIVER_OP
+
