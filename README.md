@@ -39,64 +39,67 @@ make test     # sets up build/venv, then the unit tests, the pending list and si
 
 Every figure below is from schematic simulations; no layout is drawn yet. The lane figures come from the
 `lane` bench, run by `signoff sim signoff/lane.toml lane --corner C` at each corner on this machine on
-2026-12-20 with commit 584eb29; the whole CI run of commit 618173d printed the same lane figures. At
-each corner the bench measures the delay line and the driver, computes the delay-line code with the
-calibration arithmetic that the logic also runs and the trim codes from the driver's impedance sweep, and then
-the whole transistor lane carries PRBS7 from the capture flops through the driver, pads and channel to the
-far-end pads, in two runs of 128 bits from the same start state. Each run ends with a periodic segment
-(1100 in the first, 0110 in the second) for the even/odd figure at the pads. The model columns are the
-`bobsled` model on the same 256 bits and codes, with the same corner's driver figures.
+2026-12-20 with commit 253ad62, on a machine shared with other runs (which shows in the CPU per bit). The fine
+bank's load switches were widened after that run (commit a042496), which moves the delay-line codes. At each
+corner the bench measures the delay line and the driver, builds the model's parameters from them, runs the
+logic's bring-up in Icarus against that model, and sets the lane to the codes the logic leaves. The whole
+transistor lane then carries PRBS7 from the capture flops through the driver, pads and channel to the far-end
+pads, in two runs of 128 bits from the same start state, the first with the bench clock at 45% duty and the
+second at 55%. Each run ends with a periodic segment (1100 in the first, 0110 in the second) for the even/odd
+figure at the pads. The model columns are the `bobsled` model on the same 256 bits and codes, with the same
+corner's block figures.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | PRBS7 bits compared at the far-end pads | 256 | 256 | 256 | 254 or more |
 | Bit errors among them | 0 | 0 | 0 | 0 |
-| Far-end eye height (smaller run) | 786 mVppd | 717 mVppd | 826 mVppd | 250 at ss |
-| Far-end eye width at 0 V (smaller run) | 0.836 UI | 0.826 UI | 0.838 UI | 0.6 at ss |
-| Model eye height, error against the transistors | 799 mVppd, 1.6% | 725 mVppd, 1.2% | 864 mVppd, 4.6% | 20% |
-| Model eye width, error against the transistors | 0.884 UI, 5.7% | 0.882 UI, 6.8% | 0.888 UI, 6.0% | 20% |
-| Even/odd UI difference at the near-end pads (segments) | 2.6 ps | 0.3 ps | 3.9 ps | 10 ps |
-| Even/odd UI difference at the final 2:1 output (PRBS) | 2.6 ps | 0.5 ps | 3.5 ps | (for comparison) |
-| Halves of `ck1g` and `ck1g_b`, difference | 2.8 ps | 0.6 ps | 3.4 ps | |
-| Intra-pair skew at the near-end pads, txp less txn | -12.1 ps | -26.8 ps | -30.3 ps | ±20 ps (project row) |
-| Common-mode swing at the near-end pads | 286 mVpp | 370 mVpp | 289 mVpp | |
-| Energy, calibration idle, all lane supply current | 16.1 pJ/bit | 15.0 pJ/bit | 17.2 pJ/bit | 35 at tt |
-| Least time from a 4:2 change to a `ck1g` edge | 175 ps | 71 ps | 239 ps | |
-| Delay-line code (coarse/fine), its half-period error | 6/66, 0.19 ps | 4/82, 0.92 ps | 8/74, 0.12 ps | |
-| Trim codes (pull-up/pull-down) | 7/7 | 11/13 | 3/2 | |
-| Post-cursor slices chosen | 1 | 1 | 1 | |
-| ngspice CPU per simulated bit, lane runs | 6.2 s | 6.3 s | 6.7 s | goal 5 s |
-| Peak memory of one lane run | 442 MB | 442 MB | 441 MB | goal 0.5 GB |
+| Far-end eye height (smaller run) | 852 mVppd | 760 mVppd | 848 mVppd | 250 at ss |
+| Far-end eye width at 0 V (smaller run) | 0.870 UI | 0.842 UI | 0.844 UI | 0.6 at ss |
+| Model eye height, error against the transistors | 866 mVppd, 1.7% | 814 mVppd, 7.2% | 912 mVppd, 7.5% | 20% |
+| Model eye width, error against the transistors | 0.900 UI, 3.4% | 0.898 UI, 6.7% | 0.900 UI, 6.6% | 20% |
+| Even/odd UI difference at the near-end pads (segments) | 4.6 ps | 1.1 ps | 7.5 ps | 10 ps |
+| Even/odd UI difference at the final 2:1 output (PRBS) | 3.2 ps | 2.0 ps | 6.2 ps | (for comparison) |
+| Halves of `ck1g` and `ck1g_b`, difference | 3.3 ps | 4.0 ps | 6.6 ps | |
+| Intra-pair skew at the near-end pads, txp less txn | -8.6 ps | -16.9 ps | -18.7 ps | ±20 ps (project row) |
+| Common-mode swing at the near-end pads | 127 mVpp | 353 mVpp | 250 mVpp | |
+| Energy, calibration idle, all lane supply current | 15.8 pJ/bit | 15.0 pJ/bit | 17.2 pJ/bit | 35 at tt |
+| Least time from a 4:2 change to a `ck1g` edge, 45% / 55% duty | 277 / 277 ps | 357 / 356 ps | 235 / 235 ps | 150 ps (project rows, `clock` bench) |
+| Delay-line code found by the logic (coarse/fine), its half-period error | 6/66, 0.19 ps | 4/82, 0.93 ps | 8/74, 0.05 ps | |
+| Trim codes found by the logic (pull-up/pull-down) | 7/7 | 11/13 | 3/2 | |
+| Post-cursor slices (the preset register's reset value) | 1 | 1 | 1 | |
+| Bring-up time, RTL on the model of the corner | 3.03 µs | 2.87 µs | 3.25 µs | 10 µs (stretch) |
+| ngspice CPU per simulated bit, lane runs | 10.0 s | 7.7 s | 8.1 s | goal 5 s |
+| Peak memory of one lane run | 448 MB | 448 MB | 448 MB | goal 0.5 GB |
 
-The intra-pair skew misses its project row at ss and ff and is on the pending list. The driver alone brings
-its pad up 12 to 53 ps ahead of its fall from ss to ff, and the final mux's own lead, which grows toward ss,
-can balance ss against ff but not remove both (see *Design notes*, serializer).
-
-The other benches, schematic. The `zcal` ranges come from `signoff run` of its rows alone on this machine, and
-the CI run of commit 618173d printed the same worst samples (48.26 and 47.99 Ω); the rest are the CI run's.
+The other benches, schematic.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Pull-up impedance after calibration, 10 mismatch samples a corner | 48.3 to 51.4 Ω | 45 to 55 Ω | `zcal` bench, tt, ss, ff |
-| Pull-down impedance after calibration, same samples | 48.0 to 51.3 Ω | 45 to 55 Ω | `zcal` bench |
-| Trim codes found over the samples (pull-up, pull-down) | 7 and 7 at tt, 11 to 13 and 12 to 14 at ss, 2 to 3 at ff | 1 to 14 (project row) | `zcal` bench |
-| Comparator offset at the compared node, over the 30 samples | -7.3 to +3.8 mV | 12 mV at 3 sigma (budget) | `zcal` bench |
-| De-emphasis at the strongest preset, ss | 9.51 dB | 6 dB or more | `deemph` bench |
-| Smallest step between presets, ss | 1.58 dB | 0.1 dB or more | `deemph` bench |
+| Pull-up impedance after calibration, 10 mismatch samples a corner | 48.3 to 51.4 Ω | 45 to 55 Ω | `zcal` bench, CI run of commit 618173d (comparator then clocked from a source) |
+| Pull-down impedance after calibration, same samples | 48.0 to 51.3 Ω | 45 to 55 Ω | the same run |
+| Trim codes found over the samples (pull-up, pull-down) | 7 and 7 at tt, 11 to 13 and 12 to 14 at ss, 2 to 3 at ff | 1 to 14 (project row) | the same run |
+| Comparator offset at the compared node, over the 30 samples | -7.3 to +3.8 mV | 12 mV at 3 sigma (budget) | the same run |
+| Even/odd at the final mux, each mismatch sample at its own calibrated code | 1.1 to 24.5 ps at tt, 1 of 10 samples over 10 ps | 10 ps (project row, listed) | `clock` bench, 10 samples at tt, commit 3e20bf0 |
+| Retiming latch setup at tt / ss / ff | 105 / 144 / 85 ps | | `clock_corner` bench |
+| `ck250` edges missing or extra through a calibration and a reset | 0 at every corner | 0 (project row) | `clock_corner` bench |
+| De-emphasis at the strongest preset, ss | 9.51 dB | 6 dB or more | `deemph` bench, after the predriver change |
+| Smallest step between presets, ss | 1.57 dB | 0.1 dB or more | the same run |
+| Post edge against the main edge at the pads, worst preset, tt / ss / ff | -8.1 / -8.2 / -6.6 ps | ±10 ps at ss (project row) | the same runs |
+| Model impedance at the logic's codes, ss | 50.2 and 50.1 Ω | 45 to 55 Ω (project rows) | `model` bench |
+| Model even/odd after the logic's calibration, ss | 2.1 ps | 10 ps (project row) | `model` bench, after the fine bank change |
 | Logic bench cases, failures, unknown outputs after reset | 34, 0, 0 | 10 or more, 0, 0 | `logic` bench |
-| Bring-up time, RTL on the model, tt / ss / ff parameter sets | 3.03 / 2.87 / 3.25 µs | 10 µs (stretch) | `logic` bench |
-| Delay-line span at ff | 1728 ps | 1200 ps or more | `dline` bench |
-| Largest fine step at ss | 1.31 ps | 4 ps | `dline` bench |
-| Fine range at ss | 1.58 coarse steps | 1 or more | `dline` bench |
+| Delay-line span at ff | 1728 ps | 1200 ps or more | `dline` bench, 0.84 um load switches |
+| Largest fine step at ss | 2.17 ps | 4 ps | the same bench |
+| Fine range at ss | 2.51 coarse steps | 1.25 or more (project row; the specification asks 1) | the same bench |
 | Channel loss at 1 GHz | 7.00 dB | 7.0 dB | `python3 -m benches.channel_spice --check` |
 | Channel near end behind an ideal 50 Ω source at the lane's step | 3.6 mVpp, 0.5 ps | 5 mVpp, 2 ps | the same check |
 
 ![Far-end eye at tt, first run of 128 bits](doc/plots/eye_tt.png)
 
 A few hundred bits prove no low error rate: the counts above are the bits simulated and compared, and ngspice's
-devices carry no noise in a transient. The bring-up times come from the logic bench's typed parameter sets for
-each corner, not yet from block runs in the same bench. Rows of the specification that are not built or not
-met yet are listed, with their reasons, in `signoff/pending`.
+devices carry no noise in a transient. The blocks' shortest benches were also run once at four crossings of
+process, supply, temperature and passives (`make crossed`, results in `doc/crossed_corners.rst`). Rows of the
+specification that are not built or not met yet are listed, with their reasons, in `signoff/pending`.
 
 ## Blocks
 
@@ -134,10 +137,18 @@ sign-off command `signoff`, which runs the benches of `signoff/lane.toml` at the
 `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`.
 
 The test command is `make test`. It runs the unit tests (`pytest`), prints `signoff/pending`, and runs
-`signoff run signoff/lane.toml` whole. On this machine (8 cores) the whole `.ci/run` of commit 618173d, on a
-clean clone with an empty HOME, took 40 minutes (2368 s of `make test`): 485 unit tests passed, the spec rows
-took 28 minutes, most of it the lane decks (six at once, 442 MB each), and the two faults 10 minutes, most of
-it the impedance fault's rerun of 30 `zcal` samples. It printed the figures above and ended `SIGNOFF OPEN`.
+`signoff run signoff/lane.toml` whole. The CPU of each bench, measured at one corner on this machine while
+other runs shared it, is below; the whole of CI comes to about 430 CPU minutes, over the 240 that a 2-core
+machine would need to finish inside two hours, and most of it is the lane and the mismatch samples.
+
+| Bench | CPU a run | Runs in CI | CPU minutes in CI |
+|---|---|---|---|
+| `lane` | 3600 to 4500 s | 3 | about 200 |
+| `clock` | about 210 s a sample | 30 | about 105 |
+| `zcal` | 44 to 49 s a sample at tt, 68 at ss, 118 at ff | 30, and 30 again for its fault | about 78 |
+| `model` | 200 to 250 s | 3, and 3 again for its fault | about 24 |
+| `dline`, `deemph`, `clock_corner`, `logic` | 60 to 330 s | 8, and 1 again for the logic fault | about 22 |
+
 While designing, `signoff sim signoff/lane.toml BENCH --corner tt` runs one bench at one corner (`skew` is a
 bench that no row reads, so it runs only that way). `make tables` regenerates the device tables and
 `make plots` the plots in `doc/plots/`.
