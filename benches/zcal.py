@@ -196,17 +196,26 @@ def comparator_offset(steps, vdd):
 
 
 def staircase_offset(figures, run_dir, vdd):
-    """Offset from the coarse staircase and the fine one that the run placed around its first 1."""
+    """Offset and its step in mV, from the coarse staircase and the fine one placed around its first 1.
+
+    Where the fine staircase does not bracket a flip of its own (three of 30 samples at ss read 1 on a fine
+    level below one that read 0 in the coarse staircase), the coarse bracket is returned with its 3 mV step.
+    """
     coarse = read_staircase(Path(run_dir) / "coarse.txt", vdd, len(coarse_levels()))
-    comparator_offset(coarse, vdd)
+    coarse_offset = comparator_offset(coarse, vdd)
     flip = next(index for index, (_, _, q, q_b) in enumerate(coarse) if classify(q, q_b, vdd))
     placed = figures.get("coarse_flip")
     if placed != flip:
         raise ZcalError(f"run placed the fine staircase at coarse step {placed}, not {flip}")
     fine = read_staircase(Path(run_dir) / "fine.txt", vdd, len(fine_levels(flip)))
-    if classify(*fine[0][2:], vdd):
-        raise ZcalError("the first fine step, at the bottom of the search, decided 1")
-    return comparator_offset(fine[1:], vdd)
+    lead = len(fine_lead(flip))
+    if any(classify(*step[2:], vdd) for step in fine[:lead]):
+        raise ZcalError("a coarse level leading into the fine steps decided 1")
+    try:
+        return comparator_offset(fine[lead:], vdd), 1e3 * STAIR_STEP
+    except ZcalError as error:
+        print(f"zcal: fine offset staircase unusable ({error}); the coarse bracket is kept", file=sys.stderr)
+        return coarse_offset, 1e3 * STAIR_STEP * COARSE_STEPS
 
 
 def same_mismatch(first, second):
@@ -286,20 +295,27 @@ def coarse_levels():
     return stair_levels()[::COARSE_STEPS]
 
 
+def fine_lead(flip):
+    """Coarse levels that lead into the fine steps, the same ones that decided 0 in the coarse staircase."""
+    return coarse_levels()[:max(flip - 1, 1)]
+
+
 def fine_levels(flip):
-    """The first coarse level, then the fine grid across the coarse bracket below index flip.
+    """The coarse levels below the bracket, then the fine grid across the coarse bracket below index flip.
 
     The comparator holds its last decision in the output latch, and after a 1 it flipped about 2 mV lower
-    at tt, so every fine step must follow a 0 as in one long upward staircase. The first coarse level
-    decided 0 and clears the latch ahead of the fine steps. The margin covers the 1 mV or so by which
-    the flip of one staircase moves against another's in these transients.
+    at tt, so every fine step must follow a 0 as in one long upward staircase. A jump straight from the
+    bottom level to the bracket read 1 up to 1.5 mV below a level that read 0 in the coarse staircase (three
+    of 30 samples at ss), so the fine run climbs the coarse levels below the bracket first and reaches it
+    in the same steps. The margin covers the 1 mV or so by which the flip of one staircase moves against
+    another's in these transients.
     """
     if not 1 <= flip < len(coarse_levels()):
         raise ZcalError(f"coarse flip at step {flip} has no level below it")
     grid = stair_levels()
     start = max((flip - 1) * COARSE_STEPS - FINE_MARGIN, 0)
     stop = min(flip * COARSE_STEPS + FINE_MARGIN, len(grid) - 1)
-    return [grid[0]] + grid[start:stop + 1]
+    return fine_lead(flip) + grid[start:stop + 1]
 
 
 def stair_points(center_dv, levels):
@@ -614,7 +630,7 @@ def run(header, netlist, run_dir, vdd):
 
     # With zq_err the logic keeps its old codes, where the replica does not balance, so the staircase around
     # that code need not cross the tap and no offset is read.
-    offset = None if zq_err else staircase_offset(down, down_dir, vdd)
+    offset, offset_step = (None, None) if zq_err else staircase_offset(down, down_dir, vdd)
 
     side_dir = run_dir / "driver"
     side = spice.run(deck(header, netlist, vdd, driver_control(vdd, pu_code, pd_code), driver=True), side_dir,
@@ -631,6 +647,7 @@ def run(header, netlist, run_dir, vdd):
     }
     if offset is not None:
         figures["comparator_offset_mv"] = offset
+        figures["comparator_offset_step_mv"] = offset_step
     figures.update(sides)
     figures["pu_table"] = int("".join(str(bit) for bit in reversed(pu_table)), 2)
     figures["pd_table"] = int("".join(str(bit) for bit in reversed(pd_table)), 2)

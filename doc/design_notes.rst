@@ -405,3 +405,9 @@ Impedance calibration
   ringing in the pull-up sweep (about 56 s) and in the coarse staircase. Gear integration in the table
   sweeps cut the ff pull-up sweep to 14 s with every decision kept, but it moved the staircase levels and
   with them the offset read, so we do not use it.
+- In the first CI run with the two staircases, three of 30 samples at ss read 1 on the first fine level,
+  1.5 mV below a level that read 0 in the coarse staircase, and the bench stopped with no impedance. The fine
+  run now climbs the coarse levels below the bracket before its fine steps, and where it still finds no
+  flip of its own the coarse bracket is kept and ``comparator_offset_step_mv`` reads 3 in place of 0.5. Sample
+  2 at ss then read -4.5 mV from the coarse bracket and 51.5 and 49.6 ohm. The cause of the fine run's
+  early 1 is not found.

@@ -383,10 +383,11 @@ def test_coarse_and_fine_levels_lie_on_the_grid():
     assert coarse[0] == pytest.approx(-0.015) and coarse[-1] == pytest.approx(0.015)
     assert coarse[1] - coarse[0] == pytest.approx(3e-3)
     fine = zcal.fine_levels(6)
-    assert fine[0] == pytest.approx(-0.015)
-    assert [round(level * 1e4) for level in fine[1:]] == list(range(-15, 50, 5))
+    assert [round(level * 1e4) for level in fine[:5]] == [-150, -120, -90, -60, -30]
+    assert [round(level * 1e4) for level in fine[5:]] == list(range(-15, 50, 5))
     assert [round(level * 1e4) for level in zcal.fine_levels(1)] == [-150] + list(range(-150, -100, 5))
-    assert [round(level * 1e4) for level in zcal.fine_levels(10)[1:]] == list(range(105, 155, 5))
+    assert [round(level * 1e4) for level in zcal.fine_levels(10)[9:]] == list(range(105, 155, 5))
+    assert len(zcal.fine_lead(6)) == 5 and len(zcal.fine_lead(1)) == 1
     for flip in (0, 11):
         with pytest.raises(zcal.ZcalError):
             zcal.fine_levels(flip)
@@ -414,17 +415,18 @@ def search_files(tmp_path, coarse_flip, fine_flip):
 
 def test_coarse_then_fine_offset_known_answer(tmp_path):
     # coarse flip between 0 and +3 mV, fine flip between +1.0 and +1.5 mV
-    figures = search_files(tmp_path, 6, 7)
-    assert zcal.staircase_offset(figures, tmp_path, VDD) == pytest.approx(1.25, abs=1e-3)
+    figures = search_files(tmp_path, 6, 11)
+    assert zcal.staircase_offset(figures, tmp_path, VDD) == pytest.approx((1.25, 0.5), abs=1e-3)
     # coarse flip between -9 and -6 mV, fine flip in the margin below -9 mV
-    figures = search_files(tmp_path, 3, 2)
-    assert zcal.staircase_offset(figures, tmp_path, VDD) == pytest.approx(-10.25, abs=1e-3)
+    figures = search_files(tmp_path, 3, 3)
+    assert zcal.staircase_offset(figures, tmp_path, VDD) == pytest.approx((-10.25, 0.5), abs=1e-3)
 
 
-def test_fine_staircase_without_a_flip_fails(tmp_path):
-    figures = search_files(tmp_path, 6, 14)
-    with pytest.raises(zcal.ZcalError, match="flip"):
-        zcal.staircase_offset(figures, tmp_path, VDD)
+def test_fine_staircase_without_a_flip_keeps_the_coarse_bracket(tmp_path):
+    # coarse flip between 0 and +3 mV; a fine staircase all 0, or 1 from its first fine level, gives that bracket
+    for fine_flip in (40, 5):
+        figures = search_files(tmp_path, 6, fine_flip)
+        assert zcal.staircase_offset(figures, tmp_path, VDD) == pytest.approx((1.5, 3.0), abs=1e-3)
 
 
 def test_coarse_staircase_without_a_flip_fails(tmp_path):
@@ -434,7 +436,7 @@ def test_coarse_staircase_without_a_flip_fails(tmp_path):
 
 
 def test_fine_staircase_elsewhere_than_the_coarse_flip_fails(tmp_path):
-    search_files(tmp_path, 6, 7)
+    search_files(tmp_path, 6, 11)
     with pytest.raises(zcal.ZcalError, match="coarse step"):
         zcal.staircase_offset({"coarse_flip": 5.0}, tmp_path, VDD)
     with pytest.raises(zcal.ZcalError, match="coarse step"):
@@ -442,9 +444,9 @@ def test_fine_staircase_elsewhere_than_the_coarse_flip_fails(tmp_path):
 
 
 def test_fine_staircase_that_starts_high_fails(tmp_path):
-    figures = search_files(tmp_path, 6, 1)
-    staircase_wave(tmp_path / "fine.txt", zcal.fine_levels(6), 0)
-    with pytest.raises(zcal.ZcalError, match="first fine step"):
+    figures = search_files(tmp_path, 6, 11)
+    staircase_wave(tmp_path / "fine.txt", zcal.fine_levels(6), 3)
+    with pytest.raises(zcal.ZcalError, match="leading into the fine steps"):
         zcal.staircase_offset(figures, tmp_path, VDD)
 
 
