@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from bobsled import calib, measure
-from benches import spice
+from benches import dline, spice
 from benches.spice import ROOT, SimulationError
 
 PERIOD = 1e-9
@@ -87,14 +87,8 @@ def clock_source(duty, vdd):
 
 
 def step_source(name, node, vdd, changes, start_level):
-    """A level that steps at the given (time, level) changes with 30 ps ramps."""
-    points = [f"0 {start_level * vdd:g}"]
-    level = start_level
-    for time, new in changes:
-        if new != level:
-            points.append(f"{time:.6e} {level * vdd:g} {time + EDGE:.6e} {new * vdd:g}")
-            level = new
-    return f"v{name} {node} 0 pwl({' '.join(points)})\n"
+    """A level that steps at the given (time, level) changes with 30 ps ramps, as the dline bench drives it."""
+    return dline._pwl(name, node, vdd, changes, start_level) + "\n"
 
 
 def code_steps(codes, phases):
