@@ -51,6 +51,9 @@ REBUILD_STEP = 5e-12
 DIVIDER_STEP = 10e-12  # edges are only counted
 # An operating point of its own fingerprints each run. The transient's starting point cannot serve, because
 # with the dividers' .ic it converges elsewhere at ff and the receiver only settles in the first nanoseconds.
+# That operating point is solved with bypass off: with bypass on, at ff, 1.89 V, -40 C and high passives it
+# once settled with the receiver's bias node at 0.10 V, where 100 uA into its diode needs about 0.75 V (a
+# false solution, which the transient leaves within its warm-up cycles).
 SAME_MISMATCH = 20e-6  # volts; a different mismatch draw moves these nodes by millivolts
 FINGERPRINT = {"fingerprint_outa": "v(xrx.outa)", "fingerprint_tail": "v(xrx.tail)", "fingerprint_out1": "v(xrx.out1)"}
 
@@ -222,9 +225,9 @@ def deck(title, header, netlist, vdd, sources, part, stop, step, columns, data):
         + sources
         + start
         + f".tran 1p {stop:.4e} 0 {step:.1e}\n"
-        + ".control\nset numdgt=12\nop\n"
+        + ".control\nset numdgt=12\noption bypass=0\nop\n"
         + "".join(f"let {name} = {node}\nprint {name}\n" for name, node in FINGERPRINT.items())
-        + "run\n"
+        + "option bypass=1\nrun\n"
         + f"wrdata {data} {' '.join(columns)}\n"
         + ".endc\n.end\n"
     )

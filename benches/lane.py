@@ -9,6 +9,7 @@ import numpy as np
 
 from bobsled import channel, measure
 from bobsled.prbs import post_stream, prbs7, words
+from benches import chain
 from benches import model as model_bench
 from benches import spice
 
@@ -334,13 +335,16 @@ def run(header, netlist, run_dir, vdd, corner):
     transistor_height = 1e3 * min(chunk["height"] for chunk in chunks)
     transistor_width = min(chunk["width_ui"] for chunk in chunks)
 
-    # the model on the same bits and codes, with this corner's block figures and the line's loaded error
+    # the model on the same bits and codes, with this corner's block figures, the line's loaded error and
+    # the open-loop chain's own even/odd
     model_start = children_cpu()
+    figures.update(chain.run(header, netlist, run_dir / "chain", vdd))
     prbs = np.concatenate([main[:CHUNK_WORDS].reshape(-1) for main, _ in streams])
     eye, _ = model_bench.model_eye(header, netlist, run_dir / "model", vdd, corner, prbs,
                                    figures["trim_pull_up_code"], figures["trim_pull_down_code"],
                                    figures["preset_post_slices"], sweep=sweep,
-                                   even_odd=1e-12 * figures["dl_half_error_ps"])
+                                   even_odd=model_bench.edge_error(figures["dl_half_error_ps"],
+                                                                   figures["chain_even_odd_ps"]))
     figures.update(model_bench.compare(eye, transistor_height, transistor_width))
     figures["model_cpu_s"] = children_cpu() - model_start
     skews = [chunk["skew"] for chunk in chunks]

@@ -222,6 +222,13 @@ def model_eye(header, netlist, run_dir, vdd, corner, bits, pull_up_code, pull_do
     return lane.far_end_eye(bits, params, pull_up_code, pull_down_code, post_slices, even_odd), params
 
 
+def edge_error(half_error_ps, chain_even_odd_ps):
+    """The model clock's edge error e (s), by which every odd bit boundary moves, from the line's loaded
+    half-period error h and the open-loop chain's own even/odd c (both ps, signed as the clock bench signs
+    them). The pads' two UIs then differ by 2e = 2h + c."""
+    return 1e-12 * (half_error_ps + 0.5 * chain_even_odd_ps)
+
+
 def compare(eye, height_mv, width_ui):
     """Agreement of the model's eye with the transistor lane's, in % of the transistor figure."""
     if not (height_mv > 0 and width_ui > 0):
@@ -242,7 +249,7 @@ def children_cpu():
 
 
 def run(header, netlist, run_dir, vdd, corner):
-    from benches import dline, train
+    from benches import chain, dline, train
 
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -253,6 +260,7 @@ def run(header, netlist, run_dir, vdd, corner):
     delays = dline.measure_line(header, netlist, run_dir / "dline", vdd).delays()
     sweep = driver.impedance_sweep(header, netlist, run_dir / "sweep", vdd)
     params, figures = block_parameters(header, netlist, run_dir, vdd, corner, sweep)
+    figures.update(chain.run(header, netlist, run_dir / "chain", vdd))
     model_driver.save(run_dir / PARAMETER_FILE, {corner: params},
                       f"model bench at corner {corner}: driver DC sweep and one side's edge transient")
     block_cpu = children_cpu() - block_start
@@ -266,7 +274,7 @@ def run(header, netlist, run_dir, vdd, corner):
 
     # the model at the logic's codes
     model_start = clock.process_time()
-    even_odd = 1e-12 * figures["dl_half_error_ps"]
+    even_odd = edge_error(figures["dl_half_error_ps"], figures["chain_even_odd_ps"])
     eye = lane.far_end_eye(prbs7(BITS), params, trained.pull_up, trained.pull_down, trained.preset_slices,
                            even_odd)
     model_cpu = clock.process_time() - model_start
@@ -275,7 +283,7 @@ def run(header, netlist, run_dir, vdd, corner):
     figures.update(
         model_zpu_ohm=pull_up,
         model_zpd_ohm=pull_down,
-        model_even_odd_ps=2 * abs(figures["dl_half_error_ps"]),
+        model_even_odd_ps=2e12 * abs(even_odd),
         model_deemph_db=model_driver.deemphasis_db(params, trained.pull_up, trained.pull_down,
                                                    trained.preset_slices),
         model_eye_height_mv=eye["height_mv"],

@@ -68,6 +68,13 @@ Clock receiver, dividers and rebuild
 - ``ck250`` kept one edge per four ``ck`` periods through a calibration's sequence of line codes (each held
   for one ``ck`` cycle, fewer than the logic holds them) and a reset in the middle of one, at every corner
   (``clock_corner``).
+- At the ff_passive_high crossing the ``clock`` bench stopped on sample 1, because its two runs' operating
+  points disagreed at the receiver (0.958 against 1.006 V). The op of one run had settled with the
+  receiver's bias node at 0.10 V, where 100 uA into its diode device needs about 0.75 V: a false solution,
+  and with the same deck it came and went with ``bypass``. We solve the fingerprint op with bypass off (the
+  transient keeps it, and leaves a false start within its warm-up cycles: the bias node read 0.75 V by 3 ns
+  in a rerun). Both runs of that sample then gave the same op, and the sample read 2.0 ps of even/odd
+  (one sample rerun at ff_passive_high, schematic).
 
 Serializer
 ----------
@@ -276,8 +283,14 @@ Training in the benches
   run for the word timing. At tt the retime margin read 74.8 ps at 45% against 174.8 ps at 55%, as the review
   of the first lane predicted for the falling-edge divider.
 - The model bench prints its own figures at the logic's codes: the side impedances, even/odd as twice the
-  reset edge's departure from half a period at the trained code, and the eye. This even/odd holds the
-  calibration of the line, not the open-loop rebuild chain, which the ``clock`` bench holds over mismatch.
+  reset edge's departure from half a period at the trained code, and the eye. This even/odd held the
+  calibration of the line but not the open-loop rebuild chain. We added a block run of the chain alone
+  (``benches/chain.py``: the pulse generators, latch, ``ck1g`` buffers and final stage driven by set and line
+  edges exactly one UI apart, through the line's own output buffer), whose even/odd at the final mux the
+  model adds to twice the line's error. At tt it reads -0.07 ps without mismatch, and the model's even/odd
+  0.94 ps (``signoff sim`` of the model bench at tt, schematic, 11 CPU s for the chain run); with the line's
+  edges 5 ps late it read 9.8 ps, so the chain and the line's error add as the model takes them. Over
+  mismatch the chain is the ``clock`` bench's.
 - ``calib.LineDelays`` refused a fine bank whose delay falls with the code. A wiring slip can make one, and the
   logic then searches over it as it is, so the model takes the delays as measured. With the first stage's
   bit-6 switches driven from bit 5 (``tests/faults/fine_bank_bit6.patch``) the model bench at ss loaded 4/96
