@@ -43,9 +43,13 @@ What failed, and the mend
 - The intra-pair skew read -35.4 ps at ss_cold in the first pass, before the predrivers were balanced, and
   -16.3 ps after it (row 20 ps).
 - The ``clock`` bench stopped at ff_passive_high sample 1: its two runs of the sample disagreed at a
-  fingerprint node (0.958 against 1.006), so it could not show that they carried the same mismatch. The
-  cause is not found yet. The ``clock_corner`` bench showed the retiming latch's setup at 162 ps at ss_cold,
-  above the 150 ps limit of the retime rows, where the margin itself was 385 ps.
+  fingerprint node (0.958 against 1.006), so it could not show that they carried the same mismatch. One
+  run's operating point was false: the receiver's bias node sat at 0.10 V, where 100 uA into its diode
+  device needs about 0.75 V, and with the same deck the false point came and went with ngspice's
+  ``bypass``. The fingerprint op is now solved with bypass off, and the bench ran both samples there (third
+  pass below).
+- The ``clock_corner`` bench showed the retiming latch's setup at 162 ps at ss_cold, above the 150 ps limit
+  of the retime rows, where the margin itself was 385 ps.
 
 Results
 -------
@@ -53,7 +57,8 @@ Results
 Schematic, on this machine on 2026-12-20. The first pass ran every bench at commits 437b627 to 160f177 (the
 ``zcal`` and ``skew`` runs and the ``dline`` run at ss_cold on a clean copy of 160f177). The second pass, after
 the fine bank's switches were widened and the predrivers balanced, ran ``dline``, ``model``, ``clock``,
-``clock_corner`` and ``skew`` (ss_cold and ff_hot_low only) on a clean copy of commit a830ab2. The ``deemph``
+``clock_corner`` and ``skew`` (ss_cold and ff_hot_low only) on a clean copy of commit a830ab2. The third pass
+ran ``clock`` at ff_passive_high on a clean copy of commit ac1f96f, after the fingerprint fix. The ``deemph``
 and ``zcal`` figures are from the first pass.
 
 ============================================  ==============  ==============  ==============  ==============  ==============
@@ -66,8 +71,8 @@ Wrong PD reads (second pass)                  0               0               0 
 Model impedance, pull-up (model)              45 to 55 ohm    50.7 ohm        50.2 ohm        50.6 ohm        50.4 ohm
 Model even/odd after calibration (model)      10 ps max       2.7 ps          1.0 ps          5.8 ps          0.3 ps
 Model eye height (model)                      250 mVppd min   810 mVppd       822 mVppd       813 mVppd       910 mVppd
-Even/odd over two samples (clock)             10 ps max       2.2 to 6.8 ps   4.8 to 13.9 ps  1.8 to 3.7 ps   bench stopped
-Retime margin, both duties (clock)            150 ps min      385 ps          320 ps          415 ps          bench stopped
+Even/odd over two samples (clock)             10 ps max       2.2 to 6.8 ps   4.8 to 13.9 ps  1.8 to 3.7 ps   2.0 to 4.3 (3rd)
+Retime margin, both duties (clock)            150 ps min      385 ps          320 ps          415 ps          254 ps (3rd)
 Missing or extra ck250 edges (clock_corner)   0               0               0               0               0
 Retiming latch setup (clock_corner)                           162 ps          104 ps          142 ps          86 ps
 Intra-pair skew (skew)                        20 ps max       -16.3 ps        -5.1 ps         -13.9 ps (1st)  -19.0 ps (1st)

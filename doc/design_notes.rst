@@ -61,7 +61,8 @@ Clock receiver, dividers and rebuild
   by up to 8.3 ps (16.6 ps of UI difference at tt sample 10). Return-path NANDs four times wider in the
   coarse cell, tried in a copy, broke the calibration (48 and 54 ps). Closing the loop around ``ck1g`` and
   ``ck1g_b`` would remove the line's and the chain's terms together, and is the next step. Three of the 24
-  samples run miss the 10 ps row, which is listed.
+  samples run miss the 10 ps row, which is listed. With the fine bank's wider switches, the whole CI run of
+  commit b198a3c missed in 5 of 27 samples (24.5 ps at tt, up to 16.1 ps at ss, 11.1 ps at ff).
 - The bench's line run first used a 10 ps time step, which misread the fine bank's range by 10% at ff and
   moved the calibrated code by seven steps. It now runs at 5 ps, within one step of a 2 ps run. A sample
   costs 104 to 170 CPU s.
@@ -73,8 +74,9 @@ Clock receiver, dividers and rebuild
   receiver's bias node at 0.10 V, where 100 uA into its diode device needs about 0.75 V: a false solution,
   and with the same deck it came and went with ``bypass``. We solve the fingerprint op with bypass off (the
   transient keeps it, and leaves a false start within its warm-up cycles: the bias node read 0.75 V by 3 ns
-  in a rerun). Both runs of that sample then gave the same op, and the sample read 2.0 ps of even/odd
-  (one sample rerun at ff_passive_high, schematic).
+  in a rerun). Both runs of each sample then gave the same op, and the crossing's two samples read 2.0 and
+  4.3 ps of even/odd (``python3 -m benches.crossed --bench clock --corner ff_passive_high`` on commit
+  ac1f96f, schematic).
 
 Serializer
 ----------

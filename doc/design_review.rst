@@ -180,8 +180,9 @@ revised after it was read once more. The numbers follow on from the plan's own l
        the loop closed around the rebuilt clocks.
      - Row ``clock_even_odd`` over 10 samples at every corner in the ``clock`` bench, each sample at its own
        calibrated code. The chain was widened and its share is within 1.9 ps; the live line's coarse-cell
-       mismatch still gives 15 to 21 ps in 3 of 24 samples, so the row is listed with its attempts and a
-       loop closed around ``ck1g`` and ``ck1g_b`` comes next.
+       mismatch still gives 10.3 to 24.5 ps in 5 of 27 samples (whole CI run of commit b198a3c), so the row
+       is listed with its attempts and a loop closed around ``ck1g`` and ``ck1g_b`` comes next. The model's
+       clock adds the chain's own even/odd at its corner (``benches/chain.py``).
    * - 12
      - ``dline`` printed the PD truth-table errors but no row held them, and the lane's codes never read
        the PD.
@@ -203,8 +204,8 @@ revised after it was read once more. The numbers follow on from the plan's own l
      - Per-run models with only the used bins, a channel of fewer and longer lines, words from sources timed
        by one kit flop.
      - ``tests/test_spice_bins.py`` (byte-identical waveforms); the ``lane`` bench prints
-       ``lane_cpu_s_per_bit`` and ``lane_peak_rss_mb`` (6.2 to 6.7 s and 442 MB at tt, ss and ff, against a goal
-       of 5 s and 0.5 GB).
+       ``lane_cpu_s_per_bit`` and ``lane_peak_rss_mb`` (6.5 to 6.8 s and 447 MB at tt, ss and ff in the whole
+       CI run of commit b198a3c, against a goal of 5 s and 0.5 GB; the miss is listed as ``ci_cpu``).
    * - 15
      - On a fresh clone ``make test`` stopped at a missing pytest.
      - low
@@ -254,4 +255,5 @@ revised after it was read once more. The numbers follow on from the plan's own l
      - medium
      - Each bench's CPU at one corner is measured before its rows land; the whole of CI stays under about
        240 CPU minutes.
-     - The README's CPU table and the CI time.
+     - The README's CPU table and the CI time: about 350 CPU minutes, and 68 minutes in the last CI run
+       on record, over the budget, listed as ``ci_cpu`` in ``signoff/pending``.

@@ -37,12 +37,11 @@ make test     # sets up build/venv, then the unit tests, the pending list and si
 
 ## Results
 
-Every figure below is from schematic simulations; no layout is drawn yet. The lane figures come from the
-`lane` bench, run by `signoff sim signoff/lane.toml lane --corner C` at each corner on this machine on
-2026-12-20 with commit 253ad62, on a machine shared with other runs (which shows in the CPU per bit). The fine
-bank's load switches were widened after that run (commit a042496), which moves the delay-line codes. At each
-corner the bench measures the delay line and the driver, builds the model's parameters from them, runs the
-logic's bring-up in Icarus against that model, and sets the lane to the codes the logic leaves. The whole
+Every figure below is from schematic simulations; no layout is drawn yet. Unless a row says otherwise, the
+figures come from the spec phase of one whole `.ci/run` of commit b198a3c on a clean clone on this machine
+(8 cores) on 2026-12-21, which was stopped in its fault phase once the spec rows had been judged. At each
+corner the `lane` bench measures the delay line and the driver, builds the model's parameters from them, runs
+the logic's bring-up in Icarus against that model, and sets the lane to the codes the logic leaves. The whole
 transistor lane then carries PRBS7 from the capture flops through the driver, pads and channel to the far-end
 pads, in two runs of 128 bits from the same start state, the first with the bench clock at 45% duty and the
 second at 55%. Each run ends with a periodic segment (1100 in the first, 0110 in the second) for the even/odd
@@ -53,44 +52,45 @@ corner's block figures.
 |---|---|---|---|---|
 | PRBS7 bits compared at the far-end pads | 256 | 256 | 256 | 254 or more |
 | Bit errors among them | 0 | 0 | 0 | 0 |
-| Far-end eye height (smaller run) | 852 mVppd | 760 mVppd | 848 mVppd | 250 at ss |
-| Far-end eye width at 0 V (smaller run) | 0.870 UI | 0.842 UI | 0.844 UI | 0.6 at ss |
-| Model eye height, error against the transistors | 866 mVppd, 1.7% | 814 mVppd, 7.2% | 912 mVppd, 7.5% | 20% |
-| Model eye width, error against the transistors | 0.900 UI, 3.4% | 0.898 UI, 6.7% | 0.900 UI, 6.6% | 20% |
-| Even/odd UI difference at the near-end pads (segments) | 4.6 ps | 1.1 ps | 7.5 ps | 10 ps |
-| Even/odd UI difference at the final 2:1 output (PRBS) | 3.2 ps | 2.0 ps | 6.2 ps | (for comparison) |
-| Halves of `ck1g` and `ck1g_b`, difference | 3.3 ps | 4.0 ps | 6.6 ps | |
-| Intra-pair skew at the near-end pads, txp less txn | -8.6 ps | -16.9 ps | -18.7 ps | ±20 ps (project row) |
-| Common-mode swing at the near-end pads | 127 mVpp | 353 mVpp | 250 mVpp | |
-| Energy, calibration idle, all lane supply current | 15.8 pJ/bit | 15.0 pJ/bit | 17.2 pJ/bit | 35 at tt |
-| Least time from a 4:2 change to a `ck1g` edge, 45% / 55% duty | 277 / 277 ps | 357 / 356 ps | 235 / 235 ps | 150 ps (project rows, `clock` bench) |
-| Delay-line code found by the logic (coarse/fine), its half-period error | 6/66, 0.19 ps | 4/82, 0.93 ps | 8/74, 0.05 ps | |
+| Far-end eye height (smaller run) | 814 mVppd | 760 mVppd | 849 mVppd | 250 at ss |
+| Far-end eye width at 0 V (smaller run) | 0.850 UI | 0.842 UI | 0.846 UI | 0.6 at ss |
+| Model eye height, error against the transistors | 865 mVppd, 6.3% | 814 mVppd, 7.2% | 912 mVppd, 7.4% | 20% |
+| Model eye width, error against the transistors | 0.896 UI, 5.4% | 0.898 UI, 6.7% | 0.900 UI, 6.4% | 20% |
+| Even/odd UI difference at the near-end pads (segments) | 3.0 ps | 1.4 ps | 5.3 ps | 10 ps |
+| Even/odd UI difference at the final 2:1 output (PRBS) | 1.8 ps | 1.9 ps | 4.5 ps | (for comparison) |
+| Halves of `ck1g` and `ck1g_b`, difference | 2.1 ps | 4.0 ps | 4.7 ps | |
+| Intra-pair skew at the near-end pads, txp less txn | -8.7 ps | -16.8 ps | -19.1 ps | ±20 ps (project row) |
+| Common-mode swing at the near-end pads | 264 mVpp | 357 mVpp | 248 mVpp | |
+| Energy, calibration idle, all lane supply current | 16.2 pJ/bit | 15.1 pJ/bit | 17.3 pJ/bit | 35 at tt |
+| Least time from a 4:2 change to a `ck1g` edge, 45% / 55% duty | 309 / 309 ps | 399 / 398 ps | 258 / 257 ps | 150 ps (project rows, `clock` bench) |
+| Delay-line code found by the logic (coarse/fine), its half-period error | 6/42, -0.44 ps | 4/51, 1.06 ps | 8/50, 0.44 ps | |
 | Trim codes found by the logic (pull-up/pull-down) | 7/7 | 11/13 | 3/2 | |
 | Post-cursor slices (the preset register's reset value) | 1 | 1 | 1 | |
 | Bring-up time, RTL on the model of the corner | 3.03 µs | 2.87 µs | 3.25 µs | 10 µs (stretch) |
-| ngspice CPU per simulated bit, lane runs | 10.0 s | 7.7 s | 8.1 s | goal 5 s |
-| Peak memory of one lane run | 448 MB | 448 MB | 448 MB | goal 0.5 GB |
+| ngspice CPU per simulated bit, lane runs | 6.7 s | 6.5 s | 6.8 s | goal 5 s |
+| Peak memory of one lane run | 447 MB | 447 MB | 448 MB | goal 0.5 GB |
 
-The other benches, schematic.
+The other benches, schematic, from the same run unless the row names another.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Pull-up impedance after calibration, 10 mismatch samples a corner | 48.3 to 51.4 Ω | 45 to 55 Ω | `zcal` bench, CI run of commit 618173d (comparator then clocked from a source) |
-| Pull-down impedance after calibration, same samples | 48.0 to 51.3 Ω | 45 to 55 Ω | the same run |
-| Trim codes found over the samples (pull-up, pull-down) | 7 and 7 at tt, 11 to 13 and 12 to 14 at ss, 2 to 3 at ff | 1 to 14 (project row) | the same run |
-| Comparator offset at the compared node, over the 30 samples | -7.3 to +3.8 mV | 12 mV at 3 sigma (budget) | the same run |
-| Even/odd at the final mux, each mismatch sample at its own calibrated code | 1.1 to 24.5 ps at tt, 1 of 10 samples over 10 ps | 10 ps (project row, listed) | `clock` bench, 10 samples at tt, commit 3e20bf0 |
+| Pull-up impedance after calibration, 10 mismatch samples a corner | 48.0 to 51.7 Ω | 45 to 55 Ω | `zcal` bench |
+| Pull-down impedance after calibration, same samples | 47.9 to 51.3 Ω | 45 to 55 Ω | the same run |
+| Trim codes found over the samples (pull-up, pull-down) | 7 to 8 at tt, 11 to 13 and 12 to 14 at ss, 2 to 3 at ff | 1 to 14 (project row) | the same run |
+| Comparator offset at the compared node, over the 30 samples | -6.8 to +2.4 mV | 12 mV at 3 sigma (budget) | the same run |
+| Even/odd at the final mux, each mismatch sample at its own calibrated code | 1.1 to 24.5 ps at tt (1 of 10 over 10 ps), 0.6 to 16.1 ps at ss (3 of 10 over), 0.5 to 11.1 ps at ff (1 of 7 over) | 10 ps (project row, listed) | `clock` bench; 3 ff samples stopped on the fingerprint op, mended after (commit ac1f96f) |
+| Least retime margin over the samples, both duties, tt / ss / ff | 295 / 381 / 252 ps | 150 ps (project rows) | the same run |
 | Retiming latch setup at tt / ss / ff | 105 / 144 / 85 ps | | `clock_corner` bench |
 | `ck250` edges missing or extra through a calibration and a reset | 0 at every corner | 0 (project row) | `clock_corner` bench |
-| De-emphasis at the strongest preset, ss | 9.51 dB | 6 dB or more | `deemph` bench, after the predriver change |
+| De-emphasis at the strongest preset, ss | 9.51 dB | 6 dB or more | `deemph` bench |
 | Smallest step between presets, ss | 1.57 dB | 0.1 dB or more | the same run |
-| Post edge against the main edge at the pads, worst preset, tt / ss / ff | -8.1 / -8.2 / -6.6 ps | ±10 ps at ss (project row) | the same runs |
+| Post edge against the main edge at the pads, worst preset, tt / ss / ff | -8.1 / -8.2 / -6.6 ps | ±10 ps at ss (project row) | ss in this run; tt and ff once each after the predriver change |
 | Model impedance at the logic's codes, ss | 50.2 and 50.1 Ω | 45 to 55 Ω (project rows) | `model` bench |
-| Model even/odd after the logic's calibration, ss | 2.1 ps | 10 ps (project row) | `model` bench, after the fine bank change |
+| Model even/odd after the logic's calibration, tt / ss / ff | 0.87 to 2.1 ps | 10 ps (project row) | `model` bench, before the open-loop chain term; with it, 0.94 ps at tt (`signoff sim` at commit ac1f96f) |
 | Logic bench cases, failures, unknown outputs after reset | 34, 0, 0 | 10 or more, 0, 0 | `logic` bench |
-| Delay-line span at ff | 1728 ps | 1200 ps or more | `dline` bench, 0.84 um load switches |
-| Largest fine step at ss | 2.17 ps | 4 ps | the same bench |
-| Fine range at ss | 2.51 coarse steps | 1.25 or more (project row; the specification asks 1) | the same bench |
+| Delay-line span at ff | 1728 ps | 1200 ps or more | `dline` bench |
+| Largest fine step at ss | 2.17 ps | 4 ps | the same run |
+| Fine range over the corners | 2.46 to 2.51 coarse steps | 1.25 or more (project row; the specification asks 1) | the same run |
 | Channel loss at 1 GHz | 7.00 dB | 7.0 dB | `python3 -m benches.channel_spice --check` |
 | Channel near end behind an ideal 50 Ω source at the lane's step | 3.6 mVpp, 0.5 ps | 5 mVpp, 2 ps | the same check |
 
@@ -137,17 +137,19 @@ sign-off command `signoff`, which runs the benches of `signoff/lane.toml` at the
 `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`.
 
 The test command is `make test`. It runs the unit tests (`pytest`), prints `signoff/pending`, and runs
-`signoff run signoff/lane.toml` whole. The CPU of each bench, measured at one corner on this machine while
-other runs shared it, is below; the whole of CI comes to about 430 CPU minutes, over the 240 that a 2-core
-machine would need to finish inside two hours, and most of it is the lane and the mismatch samples.
+`signoff run signoff/lane.toml` whole. The CPU of each bench in the spec phase of the whole CI run of commit
+b198a3c is below (the fault runs are estimated from the same figures). The whole of CI comes to about 350 CPU
+minutes, over the 240 that a 2-core machine would need to finish inside two hours, and most of it is the lane
+and the mismatch samples. On this 8-core machine the spec phase took 41 minutes; the last CI run on record
+took 68 minutes.
 
 | Bench | CPU a run | Runs in CI | CPU minutes in CI |
 |---|---|---|---|
-| `lane` | 3600 to 4500 s | 3 | about 200 |
-| `clock` | about 210 s a sample | 30 | about 105 |
-| `zcal` | 44 to 49 s a sample at tt, 68 at ss, 118 at ff | 30, and 30 again for its fault | about 78 |
-| `model` | 200 to 250 s | 3, and 3 again for its fault | about 24 |
-| `dline`, `deemph`, `clock_corner`, `logic` | 60 to 330 s | 8, and 1 again for the logic fault | about 22 |
+| `lane` | 2980 to 3170 s | 3 | 154 |
+| `clock` | 140 to 190 s a sample | 30 | about 84 (75 for the 27 samples that ended) |
+| `zcal` | 33 to 184 s a sample | 30, and 30 again for its fault | 38, and about 38 |
+| `model` | 180 to 250 s | 3, and 3 again for its fault | 10, and about 10 |
+| `dline`, `deemph`, `clock_corner`, `logic` | 60 to 330 s | 8, and 1 again for the logic fault | about 18 |
 
 While designing, `signoff sim signoff/lane.toml BENCH --corner tt` runs one bench at one corner (`skew` is a
 bench that no row reads, so it runs only that way). `make tables` regenerates the device tables and
