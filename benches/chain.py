@@ -1,16 +1,3 @@
-"""The open-loop rebuild chain alone at a corner: the model's parameter for the clock's own even/odd.
-
-The rebuilt clock's two UIs differ by twice the line's half-period error plus what the chain adds on its
-own: the pulse generators, the SR latch, the ck1g buffers and the final stage, whose rise and fall and
-even and odd sides are not matched. Here the chain is driven by set and line edges exactly one UI apart,
-each through the line's own output buffer, so the even/odd read at the final mux is the chain's alone:
-
-    even/odd at the pads = 2 * half-period error + chain even/odd   (ps, signed as the clock bench signs)
-
-The windows, the 1100 and 0110 segments and the measurements are the clock bench's, so the figure here
-is that bench's open_loop_ps plus final_mux_ps, without mismatch.
-"""
-
 from pathlib import Path
 
 import numpy as np
@@ -19,11 +6,12 @@ from bobsled import measure
 from benches import clock, spice
 from benches.spice import ROOT, SimulationError
 
+# DECK
 ASSEMBLY = ["clk_rebuild", "ser_tree"]
 EDGE = clock.EDGE
-# The 4:2 muxes move both data inputs of the final stage about 600 ps after ck1g rises (the clock bench's
-# change_after_ck1g at tt), and ck1g rises about 150 ps after the set edge, so the data here moves 0.75 of
-# a period after each set edge.
+# The 4:2 muxes move both data inputs of the final stage well inside the ck1g period (570 to 670 ps after
+# its rising edge in the clock bench). Here the data moves 0.75 of a period after each set edge, about
+# 540 ps after ck1g at tt.
 DATA_PHASE = 0.75
 HIGH = 0.5 * clock.UI  # the line's output pulses are about a quarter period wide; only their rising edges count
 STEP = clock.REBUILD_STEP
@@ -100,6 +88,7 @@ def deck(header, netlist, vdd):
     )
 
 
+# FIGURES
 def figures_of(wave, vdd):
     """Signed even/odd of the chain at the final mux (ps) and of its clock halves, as the clock bench signs
     them, with the line's half-period error of the ideal edges and where the data moves after ck1g."""
@@ -125,8 +114,15 @@ def figures_of(wave, vdd):
     }
 
 
+# RUN
 def run(header, netlist, run_dir, vdd):
-    """The chain's figures at this corner from one transient (figures_of), with its CPU seconds."""
+    """Even/odd of the open-loop rebuild chain alone at this corner, with set and line edges exactly one UI
+    apart, so that in the model
+
+        even/odd at the pads = 2 * h + c   (ps)
+
+    where h is the line's half-period error and c is chain_even_odd_ps, both signed as the clock bench signs
+    them. The figures are those of figures_of, with the run's CPU seconds."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     usage = {}

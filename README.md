@@ -94,7 +94,7 @@ The other benches, schematic, from the same run unless the row names another.
 | Channel loss at 1 GHz | 7.00 dB | 7.0 dB | `python3 -m benches.channel_spice --check` |
 | Channel near end behind an ideal 50 Ω source at the lane's step | 3.6 mVpp, 0.5 ps | 5 mVpp, 2 ps | the same check |
 
-![Far-end eye at tt, first run of 128 bits](doc/plots/eye_tt.png)
+![Far-end eye at tt, first run of 128 bits, lane bench in the whole CI run of commit b198a3c, schematic](doc/plots/eye_tt.png)
 
 A few hundred bits prove no low error rate: the counts above are the bits simulated and compared, and ngspice's
 devices carry no noise in a transient. The blocks' shortest benches were also run once at four crossings of
