@@ -51,12 +51,14 @@ xsp11p1 sp11 idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 xsp11p2 sel_post11 ps11_b sp11 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * POST ROUTE DUMMY LOAD
-* d_post reaches four predrivers and d_main twelve. Eight copies of a predriver's post input hang on d_post
-* here, so both final muxes see the same load and the post edge reaches the pads with the main edge. In layout
-* they go beside slices 0 to 7, with the post route run past all twelve slices.
-xdumn vss d_post vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 m=8 mult=8 ad=0.32 as=0.32 pd=2.78 ps=2.78
-xdump vdd d_post vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 m=8 mult=8 ad=0.64 as=0.64 pd=4.98 ps=4.98
-xdumw d_post vss sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68    $ eight 2 fF route shares, as in predrv
+* d_post reaches four predrivers and d_main twelve. Six copies of a predriver's post input hang on d_post
+* here. With eight, which even out the loads, the post step still reached the pads 5 to 13 ps after the main
+* edge over the corners and crossings, because a step of a few slices crosses its mid-level later than a full
+* edge; with nine it came later still. In layout they go beside slices 0 to 5, with the post route run past
+* all twelve slices.
+xdumn vss d_post vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 m=6 mult=6 ad=0.32 as=0.32 pd=2.78 ps=2.78
+xdump vdd d_post vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 m=6 mult=6 ad=0.64 as=0.64 pd=4.98 ps=4.98
+xdumw d_post vss sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32    $ six 2 fF route shares, as in predrv
 
 * PULL-DOWN TRIM BITS
 xtpd0n tpd_b0 tpd0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -137,6 +137,13 @@ Driver and predrivers
   post route run past all twelve slices. The post edge now trails by 1.4 to 8.2 ps at ss, 3.1 to 8.0 ps at tt
   and 3.3 to 6.6 ps at ff over presets 1 to 4, more with every post slice, because the dummy copies a
   deselected input, which loads the route less than a selected one. The bench prints ``post_lead_ps``.
+- At the ss_passive_low crossing (ss, 1.71 V, 105 C, low passives) the post edge trailed by 13.2 ps at
+  preset 4, over the 10 ps of ``post_tap_timing``. A ninth dummy copy, tried first, made it worse (12.6 ps
+  at ss), so the lag grows with the dummy and does not come from a short load. We cut the dummy to six
+  copies. Over presets 1 to 4 the post edge now leads by 4.1 to -1.4 ps at tt, 6.3 to 0.2 ps at ss, 1.9 to
+  -2.0 ps at ff and 5.2 to 1.6 ps at ff_passive_high, and trails by up to 5.1 ps at ss_passive_low
+  (``deemph`` bench at each corner, the crossings by ``benches.crossed``, schematic). The pair skew at ff
+  stays at -19.2 ps (``skew`` bench).
 - At ff the ``skew`` bench's pad window opened between the two sides of one transition, so ``txp`` had a
   crossing with no partner and the bench stopped. Each pair is now read from mid-bit after its first
   differential crossing (``measure.mid_bit_after``), in the lane as well.
