@@ -50,6 +50,10 @@ What failed, and the mend
   pass below).
 - The ``clock_corner`` bench showed the retiming latch's setup at 162 ps at ss_cold, above the 150 ps limit
   of the retime rows, where the margin itself was 385 ps.
+- With the predrivers balanced, the ``deemph`` bench put the post edge 13.2 ps after the main edge at
+  ss_passive_low (preset 4), over the 10 ps of ``post_tap_timing``, which CI holds at ss. The post route's
+  dummy load in ``drv_ctrl`` is now six predriver inputs in place of eight, and the worst preset reads 5.1 ps
+  late there and within 6.3 ps at every other crossing and corner (third pass).
 
 Results
 -------
@@ -58,8 +62,9 @@ Schematic, on this machine on 2026-12-20. The first pass ran every bench at comm
 ``zcal`` and ``skew`` runs and the ``dline`` run at ss_cold on a clean copy of 160f177). The second pass, after
 the fine bank's switches were widened and the predrivers balanced, ran ``dline``, ``model``, ``clock``,
 ``clock_corner`` and ``skew`` (ss_cold and ff_hot_low only) on a clean copy of commit a830ab2. The third pass
-ran ``clock`` at ff_passive_high on a clean copy of commit ac1f96f, after the fingerprint fix. The ``deemph``
-and ``zcal`` figures are from the first pass.
+ran ``clock`` at ff_passive_high on a clean copy of commit ac1f96f, after the fingerprint fix, ``zcal`` at
+every crossing on a clean copy of commit 4632273, and ``deemph`` at every crossing with the six-copy dummy
+load of commit 293312e.
 
 ============================================  ==============  ==============  ==============  ==============  ==============
 Figure                                        Limit           ss_cold         ff_hot_low      ss_passive_low  ff_passive_high
@@ -76,9 +81,11 @@ Retime margin, both duties (clock)            150 ps min      385 ps          32
 Missing or extra ck250 edges (clock_corner)   0               0               0               0               0
 Retiming latch setup (clock_corner)                           162 ps          104 ps          142 ps          86 ps
 Intra-pair skew (skew)                        20 ps max       -16.3 ps        -5.1 ps         -13.9 ps (1st)  -19.0 ps (1st)
-De-emphasis, strongest preset (deemph, 1st)   6 dB min        9.51 dB         9.51 dB         9.48 dB         9.53 dB
-Pull-up after calibration (zcal, 1st)         45 to 55 ohm    49.6 to 50.1    48.8 to 50.6    49.5 to 50.2    49.1 to 50.3
-Pull-down after calibration (zcal, 1st)       45 to 55 ohm    50.4 to 50.5    50.1            49.5 to 49.6    49.4 to 49.5
+De-emphasis, strongest preset (deemph, 3rd)   6 dB min        9.51 dB         9.51 dB         9.48 dB         9.53 dB
+Smallest preset step (deemph, 3rd)            0.1 dB min      1.57 dB         1.58 dB         1.56 dB         1.58 dB
+Post edge lead, presets 1 to 4 (deemph, 3rd)  10 ps max       6.0 to -0.8 ps  3.3 to -1.9 ps  1.8 to -5.1 ps  5.2 to 1.6 ps
+Pull-up after calibration (zcal, 3rd)         45 to 55 ohm    49.9 to 50.2    49.0 to 50.8    47.9 to 49.6    48.5 to 50.5
+Pull-down after calibration (zcal, 3rd)       45 to 55 ohm    50.4 to 50.5    50.0 to 50.1    47.7 to 49.5    49.5
 ============================================  ==============  ==============  ==============  ==============  ==============
 
 A bench run at a crossing covers two mismatch samples at most, and the ``skew`` bench 48 bits, so these runs

@@ -84,7 +84,7 @@ The other benches, schematic, from the same run unless the row names another.
 | `ck250` edges missing or extra through a calibration and a reset | 0 at every corner | 0 (project row) | `clock_corner` bench |
 | De-emphasis at the strongest preset, ss | 9.51 dB | 6 dB or more | `deemph` bench |
 | Smallest step between presets, ss | 1.57 dB | 0.1 dB or more | the same run |
-| Post edge against the main edge at the pads, worst preset, tt / ss / ff | -8.1 / -8.2 / -6.6 ps | ±10 ps at ss (project row) | ss in this run; tt and ff once each after the predriver change |
+| Post edge lead at the pads over presets 1 to 4, tt / ss / ff | 4.1 to -1.4 / 6.3 to 0.2 / 1.9 to -2.0 ps | ±10 ps at ss (project row) | `deemph` bench at each corner, commit 293312e (six dummy loads on the post route) |
 | Model impedance at the logic's codes, ss | 50.2 and 50.1 Ω | 45 to 55 Ω (project rows) | `model` bench |
 | Model even/odd after the logic's calibration, tt / ss / ff | 0.87 to 2.1 ps | 10 ps (project row) | `model` bench, before the open-loop chain term; with it, 0.94 ps at tt (`signoff sim` at commit ac1f96f) |
 | Logic bench cases, failures, unknown outputs after reset | 34, 0, 0 | 10 or more, 0, 0 | `logic` bench |
