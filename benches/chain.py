@@ -58,8 +58,7 @@ def deck(header, netlist, vdd):
     for path in includes:
         if not path.is_file():
             raise SimulationError(f"{path} is missing")
-    *_, switch_at, _, _ = clock.windows()
-    second = clock.windows()[1]
+    _, second, _, switch_at, _, _ = clock.windows()
     stop = second[1] + clock.PERIOD / 2
     even, odd = data_changes(switch_at, stop)
     load = f"{clock.PREDRIVER_LOAD:.3e}"
@@ -92,23 +91,14 @@ def deck(header, netlist, vdd):
 def figures_of(wave, vdd):
     """Signed even/odd of the chain at the final mux (ps) and of its clock halves, as the clock bench signs
     them, with the line's half-period error of the ideal edges and where the data moves after ck1g."""
-    time, half = wave["time"], vdd / 2
-    first, second, *_ = clock.windows()
-    mux = wave["v(main_p)"] - wave["v(main_n)"]
-    in_phase = measure.periodic_phase(time, mux, clock.PERIOD, *first)
-    antiphase = measure.periodic_phase(time, mux, clock.PERIOD, *second)
-    part = clock.window(wave, clock.SETTLE, second[1])
-    first_half, second_half = measure.clock_halves(part["time"], part["v(ck1g)"], part["v(ck1g_b)"], half)
-    set_rise = measure.edges(time, wave["v(set_out)"], half, 1)
-    line_rise = measure.edges(time, wave["v(line_out)"], half, 1)
-    set_rise = set_rise[(set_rise > clock.SETTLE) & (set_rise < second[1])]
-    changes, _ = measure.crossings(part["time"], part["v(main_even)"], half)
-    ck1g_rise = measure.edges(part["time"], part["v(ck1g)"], half, 1)
+    segments = clock.segment_figures(wave, vdd)
+    part = clock.window(wave, clock.SETTLE, clock.windows()[1][1])
+    changes, _ = measure.crossings(part["time"], part["v(main_even)"], vdd / 2)
+    ck1g_rise = measure.edges(part["time"], part["v(ck1g)"], vdd / 2, 1)
     return {
-        "chain_even_odd_ps": 1e12 * measure.segment_ui_difference(in_phase, antiphase, clock.UI),
-        "chain_halves_ps": 1e12 * (first_half - second_half),
-        "chain_input_half_error_ps": 1e12 * (float(np.mean(clock.following(set_rise, line_rise, "line_out")))
-                                             - clock.UI),
+        "chain_even_odd_ps": segments["even_odd_signed_ps"],
+        "chain_halves_ps": segments["clock_halves_ps"],
+        "chain_input_half_error_ps": segments["half_error_ps"],
         "chain_change_after_ck1g_ps": 1e12 * float(np.mean(clock.since(changes[changes > clock.SETTLE],
                                                                           ck1g_rise))),
     }

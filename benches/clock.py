@@ -367,15 +367,32 @@ def window(wave, start, stop):
     return {name: values[pick] for name, values in wave.items()}
 
 
-def rebuild_figures(wave, vdd):
-    """Even/odd at the main final mux, retime margins at both duties, half-period error and clock halves."""
+def segment_figures(wave, vdd):
+    """Signed even/odd at the main final mux from the 1100 and 0110 windows, the line's half-period error
+    and the difference of the ck1g and ck1g_b halves over the same span, in ps."""
     time, half = wave["time"], vdd / 2
-    first, second, narrow, *_ = windows()
+    first, second, *_ = windows()
     mux = wave["v(main_p)"] - wave["v(main_n)"]
     in_phase = measure.periodic_phase(time, mux, PERIOD, *first)
     antiphase = measure.periodic_phase(time, mux, PERIOD, *second)
-    difference = measure.segment_ui_difference(in_phase, antiphase, UI)
-    figures = {"even_odd_ps": 1e12 * abs(difference), "even_odd_signed_ps": 1e12 * difference}
+    set_rise = measure.edges(time, wave["v(set_out)"], half, 1)
+    line_rise = measure.edges(time, wave["v(line_out)"], half, 1)
+    set_rise = set_rise[(set_rise > SETTLE) & (set_rise < second[1])]
+    part = window(wave, SETTLE, second[1])
+    first_half, second_half = measure.clock_halves(part["time"], part["v(ck1g)"], part["v(ck1g_b)"], half)
+    return {
+        "even_odd_signed_ps": 1e12 * measure.segment_ui_difference(in_phase, antiphase, UI),
+        "half_error_ps": 1e12 * (float(np.mean(following(set_rise, line_rise, "line_out"))) - UI),
+        "clock_halves_ps": 1e12 * (first_half - second_half),
+    }
+
+
+def rebuild_figures(wave, vdd):
+    """Even/odd at the main final mux, retime margins at both duties, half-period error and clock halves."""
+    half = vdd / 2
+    first, second, narrow, *_ = windows()
+    segments = segment_figures(wave, vdd)
+    figures = {"even_odd_ps": abs(segments["even_odd_signed_ps"]), **segments}
 
     for tag, spans in (("55", (first, second)), ("45", (narrow,))):
         margins = []
@@ -389,13 +406,6 @@ def rebuild_figures(wave, vdd):
         figures[f"retime_margin_{tag}_ps"] = 1e12 * min(margins)
         figures[f"change_after_ck1g_{tag}_ps"] = 1e12 * float(np.mean(offsets))
 
-    set_rise = measure.edges(time, wave["v(set_out)"], half, 1)
-    line_rise = measure.edges(time, wave["v(line_out)"], half, 1)
-    set_rise = set_rise[(set_rise > SETTLE) & (set_rise < second[1])]
-    figures["half_error_ps"] = 1e12 * (float(np.mean(following(set_rise, line_rise, "line_out"))) - UI)
-    part = window(wave, SETTLE, second[1])
-    first_half, second_half = measure.clock_halves(part["time"], part["v(ck1g)"], part["v(ck1g_b)"], half)
-    figures["clock_halves_ps"] = 1e12 * (first_half - second_half)
     figures["open_loop_ps"] = figures["clock_halves_ps"] - 2 * figures["half_error_ps"]
     figures["final_mux_ps"] = figures["even_odd_signed_ps"] - figures["clock_halves_ps"]
     return figures
