@@ -7,7 +7,7 @@ CORNER ?= tt
 # Python first on PATH for the commands that signoff runs.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: test lane logic unit signoff pending tables plots crossed clean
+.PHONY: test lane logic unit layout signoff pending tables plots crossed clean
 
 test: unit pending signoff
 
@@ -26,8 +26,13 @@ logic: $(VENV)/ready
 unit: $(VENV)/ready
 	python3 -m pytest -q tests
 
-signoff: $(VENV)/ready
-	$(SIGNOFF) run signoff/lane.toml
+# The slice's GDS is built here from its script and never committed
+layout: $(VENV)/ready
+	python3 layout/drv_slice.py --gds build/gds/drv_slice.gds
+
+# Every configuration runs whole, even after one fails
+signoff: layout
+	status=0; for config in signoff/slice.toml signoff/lane.toml; do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
@@ -43,6 +48,7 @@ tables: $(VENV)/ready
 
 plots: $(VENV)/ready
 	python3 -m benches.plots $(if $(EYE),--eye $(EYE))
+	python3 layout/drv_slice.py --gds build/gds/drv_slice.gds --png doc/plots/drv_slice_layout.png
 
 clean:
 	rm -rf build

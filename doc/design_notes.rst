@@ -148,6 +148,36 @@ Driver and predrivers
   crossing with no partner and the bench stopped. Each pair is now read from mid-bit after its first
   differential crossing (``measure.mid_bit_after``), in the lane as well.
 
+Drawn slice
+-----------
+
+The slice is drawn by ``layout/drv_slice.py`` with gdstk, and CI builds its GDS from that script. The five legs
+stand side by side, each a column with its nfet at the bottom, its pfet in the shared n-well above and its
+resistor on top. Every pad end of the resistors is level under the pad bus, so the legs of different length
+reach down to their switches on third metal. The supplies run across on second metal over the switches, with
+taps at both ends of the slice. The cell is 17.3 by 27.3 um.
+
+- The first LVS run failed on the schematic's wire stand-in, a MIM capacitor with no drawn counterpart. We
+  removed it, since the extraction now carries the pad bus.
+- The first DRC run found five faults, all mended in the script:
+
+  - Separate p+ poly implants around neighbouring resistors sat closer than their 0.84 um spacing (rpm.2).
+    One implant now covers every resistor.
+  - Contact arrays centred on an odd 2.5 nm gave cuts of 0.175 and 0.145 um once each edge was snapped to the
+    grid (ct.1, ct.2, via.1a). The array origin is snapped and the exact cut size added to it.
+  - A single finger's gate strap of 0.33 by 0.23 um had less than the first metal's 0.083 um² (m1.6). Such
+    straps are widened to 0.5 um.
+  - The pfet gate-bar contacts sat 0.19 um off the p-diffusion, inside the 0.235 um that Magic asks of a poly
+    contact beside a p+ implant (licon.9 with psdm.5a). The pfet bar is now 0.155 um off its diffusion, as
+    the kit's own pfet has it.
+  - The tap contacts sat 0.06 um from the end of their local interconnect (li.5). They are 0.1 um in.
+
+- Magic extracts each resistor under its fixed-width name (``res_high_po_0p35`` and so on). We ran both names
+  at each width and length of the slice at tt, ss and ff, and they gave the same resistance to five digits,
+  so the schematic keeps the generic device.
+- The junction areas of the schematic's switches were the single-finger estimate (0.29 um of diffusion per
+  finger). They are now the extracted ones per finger, with the shared drains on the leg side.
+
 Delay line and phase detector
 -----------------------------
 

@@ -115,7 +115,7 @@ specification that are not built or not met yet are listed, with their reasons, 
 | `ser_flop`, `ser_latch`, `ser_mux2`, `ser_ckbuf` | `circuits/ser_*.sp` | capture flops on `ck250`, 8:4 on `ck250` and 4:2 on `ck500` latch-muxes |
 | `fin_latch`, `fin_mux` | `circuits/fin_*.sp` | retiming on `ck1g`, and the final 2:1: clocked inverters with lvt NMOS stacks that drive each output both ways in a window after their own clock's rising edge |
 | `drv_ctrl`, `predrv` | `circuits/drv_ctrl.sp`, `circuits/predrv.sp` | slice data select (main, post, idle) and the trimmed gate drivers of each leg |
-| `drv_slice` | `circuits/drv_slice.sp` | one SST slice, a base leg and trim legs of weight 1, 2, 4 and 8, each a kit poly resistor shared by its pull-up and pull-down switch |
+| `drv_slice` | `circuits/drv_slice.sp`, drawn by `layout/drv_slice.py` | one SST slice, a base leg and trim legs of weight 1, 2, 4 and 8, each a kit poly resistor shared by its pull-up and pull-down switch; the lane simulates its extraction |
 | `pad_esd` | `circuits/pad_esd.sp` | ESD diodes and pad metal, 200 fF per pad |
 | `zcal_pu_unit`, `zcal_pd_unit`, `zcal_half_pu`, `zcal_half_pd` | `circuits/zcal_*.sp` | replica legs with the slice's own resistors and switches, and the half-step legs |
 | `zcal_leg_drv`, `zcal_ladder`, `zcal_select`, `zcal_comp`, `zcal_ctrl` | `circuits/zcal_*.sp` | replica gate drivers, the VDD/3 ladder of kit resistors, the matched input selector, the untrimmed StrongARM comparator and the replica enable decoder |
@@ -130,14 +130,17 @@ model, which installs with numpy alone (`pip install .`).
 
 ## Running
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Python 3 (the virtual
-environment that `make` builds takes numpy, pytest, matplotlib and cocotb from `requirements.txt`), and the
-sign-off command `signoff`, which runs the benches of `signoff/lane.toml` at the corners of
-`signoff/lane.limits.toml` and judges every row. Only a last line of `SIGNOFF PASS` is signed off;
-`SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`.
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Magic and Netgen (which the
+sign-off command calls for the drawn slice), Python 3 (the virtual environment that `make` builds takes numpy,
+pytest, matplotlib, cocotb and gdstk from `requirements.txt`), and the sign-off command `signoff`. It judges
+two configurations: `signoff/slice.toml` holds the drawn slice to DRC, LVS and its impedance row at the
+corners of `signoff/slice.limits.toml`, and `signoff/lane.toml` runs the lane's benches at the corners of
+`signoff/lane.limits.toml`, with the slice extracted wherever a bench holds it. Only a last line of
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the list in
+`signoff/pending`.
 
-The test command is `make test`. It runs the unit tests (`pytest`), prints `signoff/pending`, and runs
-`signoff run signoff/lane.toml` whole. The CPU of each bench in the spec phase of the whole CI run of commit
+The test command is `make test`. It runs the unit tests (`pytest`), prints `signoff/pending`, builds the
+slice's GDS from `layout/drv_slice.py` (`make layout`), and runs `signoff run` whole on both configurations. The CPU of each bench in the spec phase of the whole CI run of commit
 b198a3c is below (the fault runs are estimated from the same figures). The whole of CI comes to about 350 CPU
 minutes, over the 240 that a 2-core machine would need to finish inside two hours, and most of it is the lane
 and the mismatch samples. On this 8-core machine the spec phase took 41 minutes; the last CI run on record
