@@ -172,6 +172,11 @@ taps at both ends of the slice. The cell is 17.3 by 27.3 um.
     the kit's own pfet has it.
   - The tap contacts sat 0.06 um from the end of their local interconnect (li.5). They are 0.1 um in.
 
+- The first pad connection ran full-width bars of second, third and fourth metal under the pad bus. They gave
+  8.56 fF from the pad to ground per slice in the extraction. Each pad head now climbs alone to the bus
+  through its own landing, which gives 6.02 fF. Halving the length of one resistor body left the pad's
+  figure unchanged, since the body's own capacitance is in the kit's resistor model, so most of the rest is
+  the resistor heads.
 - Magic extracts each resistor under its fixed-width name (``res_high_po_0p35`` and so on). We ran both names
   at each width and length of the slice at tt, ss and ff, and they gave the same resistance to five digits,
   so the schematic keeps the generic device.

@@ -81,7 +81,7 @@ RESISTOR_TOP = 27.00  # every resistor's pad end is level, under the pad bus
 # The pad bus is 3 um of fifth metal: the kit's technology LEF allows 10.17 mA/um average at 90 C there, so it
 # carries 30 mA against the 9 mA that a whole side passes at its pad end.
 PAD_BUS_HEIGHT = 3.0
-PAD_BAR_HEIGHT = 1.6
+PAD_LANDING = 1.2     # a via4 needs 0.19 um of fourth metal round it
 
 
 def snap(value):
@@ -285,16 +285,14 @@ def build():
     layout.box(RPM, bodies[0][0] - 0.2, min(body[1] for body in bodies) - 0.2, bodies[-1][2] + 0.2, RESISTOR_TOP + 0.2)
 
     # PAD BUS
+    # Each pad head climbs alone to the bus. Full-width bars on the lower metals under the bus added 2.5 fF of
+    # pad capacitance per slice.
     pad_y = (pad_heads[0][1][1] + pad_heads[0][1][3]) / 2
     for cx, _ in pad_heads:
-        layout.stack(cx, pad_y, 1, 2)
-    bar = (0, pad_y - PAD_BAR_HEIGHT / 2, cell_width, pad_y + PAD_BAR_HEIGHT / 2)
-    for metal in (MET2, MET3, MET4):
-        layout.box(metal, *bar)
-    inner = (bar[0] + 0.3, bar[1] + 0.2, bar[2] - 0.3, bar[3] - 0.2)
-    layout.cuts(VIA2, VIA2_SIZE, VIA2_PITCH, *inner)
-    layout.cuts(VIA3, VIA3_SIZE, VIA3_PITCH, *inner)
-    layout.cuts(VIA4, VIA4_SIZE, VIA4_PITCH, bar[0] + 0.4, pad_y - 0.4, bar[2] - 0.4, pad_y + 0.4)
+        layout.stack(cx, pad_y, 1, 3, width=PAD_LANDING, height=PAD_LANDING)
+        layout.box(MET4, cx - PAD_LANDING / 2, pad_y - PAD_LANDING / 2, cx + PAD_LANDING / 2, pad_y + PAD_LANDING / 2)
+        layout.cuts(VIA3, VIA3_SIZE, VIA3_PITCH, cx - 0.5, pad_y - 0.5, cx + 0.5, pad_y + 0.5)
+        layout.cuts(VIA4, VIA4_SIZE, VIA4_PITCH, cx - 0.4, pad_y - 0.4, cx + 0.4, pad_y + 0.4)
     layout.box(MET5, 0, pad_y - PAD_BUS_HEIGHT / 2, cell_width, pad_y + PAD_BUS_HEIGHT / 2)
     layout.port(MET5, "pad", 0, pad_y - PAD_BUS_HEIGHT / 2, 1.6, pad_y + PAD_BUS_HEIGHT / 2)
 
