@@ -29,12 +29,12 @@ xwdata data vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4    $ stands for the data 
 
 * PULL-UP GATE DRIVERS, NAND2 WITH THE TRIM BIT
 * The data device sits next to the output and the static enable next to vss, so the stack node stays low.
-xubn1 pgate_base data ubn vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.59 as=1.59 pd=11.58 ps=11.58
-xubn2 ubn vdd vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 ad=1.59 as=1.59 pd=11.58 ps=11.58
+xubn1 pgate_base data ubn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ pair skew: the base pull-up turns on later, mostly at ff
+xubn2 ubn vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xubp pgate_base data vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-xu3n1 pgate3 data u3n vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98
-xu3n2 u3n tpu3 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98
+xu3n1 pgate3 data u3n vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.96 as=0.96 pd=7.18 ps=7.18    $ pair skew: leg 3 turns on sooner where it is used, at ss
+xu3n2 u3n tpu3 vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.96 as=0.96 pd=7.18 ps=7.18
 xu3p1 pgate3 data vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.93 as=0.93 pd=6.98 ps=6.98
 xu3p2 pgate3 tpu3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -177,6 +177,15 @@ taps at both ends of the slice. The cell is 17.3 by 27.3 um.
   through its own landing, which gives 6.02 fF. Halving the length of one resistor body left the pad's
   figure unchanged, since the body's own capacitance is in the kit's resistor model, so most of the rest is
   the resistor heads.
+- With the slice extracted, the lane's pair skew read -20.6 ps at ff (limit ±20 ps), -10.6 at tt and -14.8
+  at ss (whole CI run of commit ee5d005). At ff the pad's rise leads its fall, while at ss the fall leads,
+  because the final mux's fall lead grows from 19 ps at ff to 41 ps at ss and the driver's own rise lead
+  does not. A uniform change of the gate drivers moves both corners the same way, so it can only trade one
+  for the other (base pull-up stack 5.5 to 4.5 um: ff -16.8 ps, ss -23.4 ps, ``skew`` bench). The trim codes
+  differ between the corners, and we used that. At ff the pull-up code is 3, so the weight-8 leg is off and
+  the base leg carries more of the edge, while at ss the code is 11 and leg 3 is on. The base pull-up stack
+  is now 5 um and the weight-8 leg's 3.3 um (from 2.2), which gives -17.5 ps at ff and -13.2 ps at ss in the
+  ``skew`` bench.
 - Magic extracts each resistor under its fixed-width name (``res_high_po_0p35`` and so on). We ran both names
   at each width and length of the slice at tt, ss and ff, and they gave the same resistance to five digits,
   so the schematic keeps the generic device.
