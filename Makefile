@@ -11,7 +11,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 test: unit pending signoff
 
-lane: $(VENV)/ready
+lane: layout
 	$(SIGNOFF) sim signoff/lane.toml lane --corner $(CORNER)
 
 $(VENV)/ready: requirements.txt pyproject.toml
@@ -40,7 +40,7 @@ pending:
 
 # Outside CI: each block's shortest bench once at each crossing of corners/crossed.toml, about 90 CPU minutes,
 # table in build/crossed/results.md
-crossed: $(VENV)/ready
+crossed: layout
 	python3 -m benches.crossed
 
 tables: $(VENV)/ready

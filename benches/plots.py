@@ -86,10 +86,11 @@ def main(argv=None):
 
     parser = argparse.ArgumentParser(description="Plots for doc/plots")
     parser.add_argument("--eye", help="lane.txt from a lane bench run; without it only the channel loss is drawn")
+    parser.add_argument("--eye-title", default="far-end eye, tt, slice extracted")
     args = parser.parse_args(argv)
     plot_channel_loss(Path("doc/plots/channel_loss.png"))
     if args.eye:
-        plot_eye(Path(args.eye), Path("doc/plots/eye_tt.png"))
+        plot_eye(Path(args.eye), Path("doc/plots/eye_tt.png"), title=args.eye_title)
 
 
 if __name__ == "__main__":

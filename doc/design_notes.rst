@@ -191,6 +191,24 @@ taps at both ends of the slice. The cell is 17.3 by 27.3 um.
   so the schematic keeps the generic device.
 - The junction areas of the schematic's switches were the single-finger estimate (0.29 um of diffusion per
   finger). They are now the extracted ones per finger, with the shared drains on the leg side.
+- The ``slice`` bench holds one slice's gates at DC levels with its pad loaded by 600 Ω to VDD/2, so the pad
+  sits where twelve slices put it. On the extraction the resistance nearest 600 Ω is within 0.11, 0.61 and
+  1.49% at tt, ss and ff, at codes 7/7, 12/13 and 3/2 (whole CI run of commit 39bd93d).
+- The ``rl`` bench holds the driver at DC levels, each pad on 50 Ω to VDD/2 behind a 1 H bias tee, and reads
+  Zdd from a differential AC current. Each pad's impedance depends only on its own conducting bank, so the
+  pads of 32 runs are added to give every pair of pull-up and pull-down codes. Runs with the banks at 0/15
+  and 15/0 agree with that sum within 0.005%.
+- The worst return loss on the extraction is 12.6, 10.7 and 12.8 dB at tt, ss and ff, always at 2 GHz and
+  at code 0 (code 15 at ff) of both banks (same CI run). At ss, code 0 is 164 Ω differential and at ff
+  code 15 is 64 Ω already at 50 MHz, because the trim range must span the corners, so the stretch row
+  cannot hold at every code whatever the pad capacitance.
+- The kit's ESD diodes have a series resistance near 1e-11 Ω, which leaves a rounding current of tens of
+  microamps in the operating point (30.5 µA in a lone reverse-biased ``pw2nd`` diode at 1.35 V, 1.5 pA with
+  a larger series resistance in a copy of the model). The driver's impedance sweep, run by hand at tt,
+  reads 49.45 Ω at code 7 with the diodes and 50.05 Ω without them. The slice bench has no pad and is not
+  affected. We have not changed the benches for it.
+- At ff every operating point of the driver needs gmin stepping, so ``rl`` takes 146 CPU s there against 24 s
+  at tt.
 
 Delay line and phase detector
 -----------------------------

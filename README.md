@@ -37,69 +37,81 @@ make test     # sets up build/venv, then the unit tests, the pending list and si
 
 ## Results
 
-Every figure below is from schematic simulations; no layout is drawn yet. Unless a row says otherwise, the
-figures come from the spec phase of one whole `.ci/run` of commit b198a3c on a clean clone on this machine
-(8 cores) on 2026-12-21, which was stopped in its fault phase once the spec rows had been judged. At each
-corner the `lane` bench measures the delay line and the driver, builds the model's parameters from them, runs
-the logic's bring-up in Icarus against that model, and sets the lane to the codes the logic leaves. The whole
-transistor lane then carries PRBS7 from the capture flops through the driver, pads and channel to the far-end
-pads, in two runs of 128 bits from the same start state, the first with the bench clock at 45% duty and the
-second at 55%. Each run ends with a periodic segment (1100 in the first, 0110 in the second) for the even/odd
-figure at the pads. The model columns are the `bobsled` model on the same 256 bits and codes, with the same
-corner's block figures.
+The driver's output stage, `drv_slice`, is drawn (`layout/drv_slice.py`), and every bench that holds a slice
+simulates its Magic extraction (capacitance only): `lane`, `deemph`, `zcal`, `model`, `rl` and `slice`. Every
+other block is simulated from its schematic. In the tables below, "extracted" marks a figure whose bench
+held the extracted slice, and "schematic" one whose bench held no slice. Unless a row says otherwise, the
+figures come from one whole `.ci/run` of commit 39bd93d on a clean clone on this machine (8 cores) on
+2026-12-21. At each corner the `lane` bench measures the delay line and the driver, builds the model's
+parameters from them, runs the logic's bring-up in Icarus against that model, and sets the lane to the codes
+the logic leaves. The whole transistor lane then carries PRBS7 from the capture flops through the driver,
+pads and channel to the far-end pads, in two runs of 128 bits from the same start state, the first with the
+bench clock at 45% duty and the second at 55%. Each run ends with a periodic segment (1100 in the first,
+0110 in the second) for the even/odd figure at the pads. The model columns are the `bobsled` model on the
+same 256 bits and codes, with the same corner's block figures.
 
-| Figure | tt | ss | ff | Limit |
+| Figure (lane bench, slice extracted) | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | PRBS7 bits compared at the far-end pads | 256 | 256 | 256 | 254 or more |
 | Bit errors among them | 0 | 0 | 0 | 0 |
-| Far-end eye height (smaller run) | 814 mVppd | 760 mVppd | 849 mVppd | 250 at ss |
-| Far-end eye width at 0 V (smaller run) | 0.850 UI | 0.842 UI | 0.846 UI | 0.6 at ss |
-| Model eye height, error against the transistors | 865 mVppd, 6.3% | 814 mVppd, 7.2% | 912 mVppd, 7.4% | 20% |
-| Model eye width, error against the transistors | 0.896 UI, 5.4% | 0.898 UI, 6.7% | 0.900 UI, 6.4% | 20% |
-| Even/odd UI difference at the near-end pads (segments) | 3.0 ps | 1.4 ps | 5.3 ps | 10 ps |
-| Even/odd UI difference at the final 2:1 output (PRBS) | 1.8 ps | 1.9 ps | 4.5 ps | (for comparison) |
-| Halves of `ck1g` and `ck1g_b`, difference | 2.1 ps | 4.0 ps | 4.7 ps | |
-| Intra-pair skew at the near-end pads, txp less txn | -8.7 ps | -16.8 ps | -19.1 ps | ±20 ps (project row) |
-| Common-mode swing at the near-end pads | 264 mVpp | 357 mVpp | 248 mVpp | |
-| Energy, calibration idle, all lane supply current | 16.2 pJ/bit | 15.1 pJ/bit | 17.3 pJ/bit | 35 at tt |
-| Least time from a 4:2 change to a `ck1g` edge, 45% / 55% duty | 309 / 309 ps | 399 / 398 ps | 258 / 257 ps | 150 ps (project rows, `clock` bench) |
+| Far-end eye height (smaller run) | 808 mVppd | 753 mVppd | 841 mVppd | 250 at ss |
+| Far-end eye width at 0 V (smaller run) | 0.846 UI | 0.836 UI | 0.842 UI | 0.6 at ss |
+| Model eye height, error against the transistors | 857 mVppd, 6.0% | 803 mVppd, 6.6% | 905 mVppd, 7.6% | 20% |
+| Model eye width, error against the transistors | 0.894 UI, 5.7% | 0.894 UI, 6.9% | 0.896 UI, 6.4% | 20% |
+| Even/odd UI difference at the near-end pads (segments) | 3.0 ps | 1.3 ps | 4.0 ps | 10 ps |
+| Intra-pair skew at the near-end pads, txp less txn | -7.0 ps | -12.9 ps | -17.4 ps | ±20 ps (project row) |
+| Common-mode swing at the near-end pads | 250 mVpp | 301 mVpp | 197 mVpp | |
+| Energy, calibration idle, all lane supply current | 16.5 pJ/bit | 15.4 pJ/bit | 17.7 pJ/bit | 35 at tt |
 | Delay-line code found by the logic (coarse/fine), its half-period error | 6/42, -0.44 ps | 4/51, 1.06 ps | 8/50, 0.44 ps | |
 | Trim codes found by the logic (pull-up/pull-down) | 7/7 | 11/13 | 3/2 | |
 | Post-cursor slices (the preset register's reset value) | 1 | 1 | 1 | |
 | Bring-up time, RTL on the model of the corner | 3.03 µs | 2.87 µs | 3.25 µs | 10 µs (stretch) |
-| ngspice CPU per simulated bit, lane runs | 6.7 s | 6.5 s | 6.8 s | goal 5 s |
-| Peak memory of one lane run | 447 MB | 447 MB | 448 MB | goal 0.5 GB |
+| ngspice CPU per simulated bit, lane runs | 6.8 s | 6.7 s | 7.1 s | goal 5 s |
+| Peak memory of one lane run | 500 MB | 501 MB | 500 MB | goal 0.5 GB |
 
-The other benches, schematic, from the same run unless the row names another.
+The drawn slice, from the `signoff/slice.toml` run of the same CI run: DRC clean in the kit's KLayout deck and
+in Magic, LVS matched, 17.3 by 27.3 um (472 um²). The extraction puts 6.0 fF from the pad to ground per slice.
 
-| Figure | Value | Limit | Run |
+![Layout of drv_slice, drawn by layout/drv_slice.py](doc/plots/drv_slice_layout.png)
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Slice resistance nearest 600 Ω, pull-up and pull-down (extracted, `slice` bench) | 600.6 and 599.9 Ω | 596.6 and 596.3 Ω | 591.1 and 601.8 Ω | |
+| Their codes (pull-up, pull-down) | 7, 7 | 12, 13 | 3, 2 | |
+| Largest error from 600 Ω | 0.11% | 0.61% | 1.49% | 10% |
+| Worst differential return loss, 50 MHz to 2 GHz, every code (extracted, `rl` bench) | 12.6 dB | 10.7 dB | 12.8 dB | 14 dB (stretch, not met) |
+| Where it falls (both banks' code, frequency) | 0, 2 GHz | 0, 2 GHz | 15, 2 GHz | |
+
+The other benches, from the same run unless the row names another.
+
+| Figure | Value | Limit | Netlist and run |
 |---|---|---|---|
-| Pull-up impedance after calibration, 10 mismatch samples a corner | 48.0 to 51.7 Ω | 45 to 55 Ω | `zcal` bench |
-| Pull-down impedance after calibration, same samples | 47.9 to 51.3 Ω | 45 to 55 Ω | the same run |
-| Trim codes found over the samples (pull-up, pull-down) | 7 to 8 at tt, 11 to 13 and 12 to 14 at ss, 2 to 3 at ff | 1 to 14 (project row) | the same run |
-| Comparator offset at the compared node, over the 30 samples | -6.8 to +2.4 mV | 12 mV at 3 sigma (budget) | the same run |
-| Even/odd at the final mux, each mismatch sample at its own calibrated code | 1.1 to 24.5 ps at tt (1 of 10 over 10 ps), 0.6 to 16.1 ps at ss (3 of 10 over), 0.5 to 11.1 ps at ff (1 of 7 over) | 10 ps (project row, listed) | `clock` bench; 3 ff samples stopped on the fingerprint op, mended after (commit ac1f96f) |
-| Least retime margin over the samples, both duties, tt / ss / ff | 295 / 381 / 252 ps | 150 ps (project rows) | the same run |
-| Retiming latch setup at tt / ss / ff | 105 / 144 / 85 ps | | `clock_corner` bench |
-| `ck250` edges missing or extra through a calibration and a reset | 0 at every corner | 0 (project row) | `clock_corner` bench |
-| De-emphasis at the strongest preset, ss | 9.51 dB | 6 dB or more | `deemph` bench |
-| Smallest step between presets, ss | 1.57 dB | 0.1 dB or more | the same run |
-| Post edge lead at the pads over presets 1 to 4, tt / ss / ff | 4.1 to -1.4 / 6.3 to 0.2 / 1.9 to -2.0 ps | ±10 ps at ss (project row) | `deemph` bench at each corner, commit 293312e (six dummy loads on the post route) |
-| Model impedance at the logic's codes, ss | 50.2 and 50.1 Ω | 45 to 55 Ω (project rows) | `model` bench |
-| Model even/odd after the logic's calibration, tt / ss / ff | 0.87 to 2.1 ps | 10 ps (project row) | `model` bench, before the open-loop chain term; with it, 0.94 ps at tt (`signoff sim` at commit ac1f96f) |
+| Pull-up impedance after calibration, 10 mismatch samples a corner | 47.8 to 52.0 Ω | 45 to 55 Ω | extracted, `zcal` bench |
+| Pull-down impedance after calibration, same samples | 47.9 to 51.3 Ω | 45 to 55 Ω | extracted, the same run |
+| Trim codes found over the samples (pull-up, pull-down) | 7 to 8 at tt, 11 to 13 and 12 to 14 at ss, 2 to 3 at ff | 1 to 14 (project row) | extracted, the same run |
+| Even/odd at the final mux, each mismatch sample at its own calibrated code | 1.1 to 24.5 ps at tt (1 of 10 over 10 ps), 0.6 to 16.1 ps at ss (3 of 10 over), 0.5 to 11.1 ps at ff (1 of 10 over) | 10 ps (project row, listed) | schematic, `clock` bench |
+| Least retime margin over the samples, both duties, tt / ss / ff | 295 / 381 / 249 ps | 150 ps (project rows) | schematic, the same run |
+| Retiming latch setup at tt / ss / ff | 105 / 144 / 85 ps | | schematic, `clock_corner` bench |
+| `ck250` edges missing or extra through a calibration and a reset | 0 at every corner | 0 (project row) | schematic, `clock_corner` bench |
+| De-emphasis at the strongest preset, ss | 9.49 dB | 6 dB or more | extracted, `deemph` bench |
+| Smallest step between presets, ss | 1.57 dB | 0.1 dB or more | extracted, the same run |
+| Post edge lead at the pads over presets 1 to 4, ss | 6.5 to -0.5 ps | ±10 ps at ss (project row) | extracted, the same run |
+| Model impedance at the logic's codes, tt / ss / ff | 49.4 and 50.2 / 50.2 and 50.1 / 50.6 and 49.7 Ω | 45 to 55 Ω (project rows) | extracted, `model` bench |
+| Model even/odd after the logic's calibration, tt / ss / ff | 0.94 / 1.97 / 0.81 ps | 10 ps (project row) | extracted, `model` bench |
 | Logic bench cases, failures, unknown outputs after reset | 34, 0, 0 | 10 or more, 0, 0 | `logic` bench |
-| Delay-line span at ff | 1728 ps | 1200 ps or more | `dline` bench |
-| Largest fine step at ss | 2.17 ps | 4 ps | the same run |
-| Fine range over the corners | 2.46 to 2.51 coarse steps | 1.25 or more (project row; the specification asks 1) | the same run |
+| Delay-line span at ff | 1728 ps | 1200 ps or more | schematic, `dline` bench |
+| Largest fine step at ss | 2.17 ps | 4 ps | schematic, the same run |
+| Fine range over the corners | 2.46 to 2.51 coarse steps | 1.25 or more (project row; the specification asks 1) | schematic, the same run |
 | Channel loss at 1 GHz | 7.00 dB | 7.0 dB | `python3 -m benches.channel_spice --check` |
 | Channel near end behind an ideal 50 Ω source at the lane's step | 3.6 mVpp, 0.5 ps | 5 mVpp, 2 ps | the same check |
 
-![Far-end eye at tt, first run of 128 bits, lane bench in the whole CI run of commit b198a3c, schematic](doc/plots/eye_tt.png)
+![Far-end eye at tt, first run of 128 bits, lane bench with the slice extracted, whole CI run of commit 39bd93d](doc/plots/eye_tt.png)
 
 A few hundred bits prove no low error rate: the counts above are the bits simulated and compared, and ngspice's
 devices carry no noise in a transient. The blocks' shortest benches were also run once at four crossings of
-process, supply, temperature and passives (`make crossed`, results in `doc/crossed_corners.rst`). Rows of the
-specification that are not built or not met yet are listed, with their reasons, in `signoff/pending`.
+process, supply, temperature and passives (`make crossed`, results in `doc/crossed_corners.rst`), before the
+slice was drawn. Rows of the specification that are not built or not met yet are listed, with their reasons,
+in `signoff/pending`.
 
 ## Blocks
 
@@ -140,19 +152,20 @@ corners of `signoff/slice.limits.toml`, and `signoff/lane.toml` runs the lane's 
 `signoff/pending`.
 
 The test command is `make test`. It runs the unit tests (`pytest`), prints `signoff/pending`, builds the
-slice's GDS from `layout/drv_slice.py` (`make layout`), and runs `signoff run` whole on both configurations. The CPU of each bench in the spec phase of the whole CI run of commit
-b198a3c is below (the fault runs are estimated from the same figures). The whole of CI comes to about 350 CPU
-minutes, over the 240 that a 2-core machine would need to finish inside two hours, and most of it is the lane
-and the mismatch samples. On this 8-core machine the spec phase took 41 minutes; the last CI run on record
-took 68 minutes.
+slice's GDS from `layout/drv_slice.py` (`make layout`), and runs `signoff run` whole on both configurations.
+The CPU of each bench in the spec phase of the whole CI run of commit 39bd93d is below (the fault runs are
+estimated from the same figures). The whole of CI comes to about 370 CPU minutes, over the 240 that a 2-core
+machine would need to finish inside two hours, and most of it is the lane and the mismatch samples. On this
+8-core machine that run took 57 minutes.
 
 | Bench | CPU a run | Runs in CI | CPU minutes in CI |
 |---|---|---|---|
-| `lane` | 2980 to 3170 s | 3 | 154 |
-| `clock` | 140 to 190 s a sample | 30 | about 84 (75 for the 27 samples that ended) |
-| `zcal` | 33 to 184 s a sample | 30, and 30 again for its fault | 38, and about 38 |
-| `model` | 180 to 250 s | 3, and 3 again for its fault | 10, and about 10 |
-| `dline`, `deemph`, `clock_corner`, `logic` | 60 to 330 s | 8, and 1 again for the logic fault | about 18 |
+| `lane` | 3090 to 3312 s | 3 | 159 |
+| `clock` | 133 to 191 s a sample | 30 | 83 |
+| `zcal` | 34 to 176 s a sample | 30, and 30 again for its fault | 38, and about 38 |
+| `model` | 239 to 297 s | 3, and 3 again for its fault | 13, and about 13 |
+| `dline`, `deemph`, `clock_corner`, `rl`, `logic` | 24 to 355 s | 11, and 1 again for the logic fault | about 24 |
+| `slice`, with the slice's DRC, LVS, extraction and layout fault | under 2 s a run | 3 | under 1 |
 
 While designing, `signoff sim signoff/lane.toml BENCH --corner tt` runs one bench at one corner (`skew` is a
 bench that no row reads, so it runs only that way). `make tables` regenerates the device tables and
