@@ -217,7 +217,6 @@ def column_width(leg):
 
 def build():
     layout = Slice()
-    tops = []
     x = FIRST_COLUMN
     columns = []
     for leg in LEGS:
