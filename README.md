@@ -61,7 +61,7 @@ same 256 bits and codes, with the same corner's block figures.
 | Even/odd UI difference at the near-end pads (segments) | 3.0 ps | 1.3 ps | 4.0 ps | 10 ps |
 | Intra-pair skew at the near-end pads, txp less txn | -7.0 ps | -12.9 ps | -17.4 ps | ±20 ps (project row) |
 | Common-mode swing at the near-end pads | 250 mVpp | 301 mVpp | 197 mVpp | |
-| Energy, calibration idle, all lane supply current | 16.5 pJ/bit | 15.4 pJ/bit | 17.7 pJ/bit | 35 at tt |
+| Energy, calibration idle, all lane supply current | 16.5 pJ/bit | 15.5 pJ/bit | 17.6 pJ/bit | 35 at tt |
 | Delay-line code found by the logic (coarse/fine), its half-period error | 6/42, -0.44 ps | 4/51, 1.06 ps | 8/50, 0.44 ps | |
 | Trim codes found by the logic (pull-up/pull-down) | 7/7 | 11/13 | 3/2 | |
 | Post-cursor slices (the preset register's reset value) | 1 | 1 | 1 | |
