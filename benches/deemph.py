@@ -1,7 +1,5 @@
 import os
-import resource
 import sys
-import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -263,16 +261,10 @@ def preset_figures(workdir, presets=PRESETS):
 
 
 # BENCH
-def cpu_seconds():
-    own = clock.process_time()
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own + children.ru_utime + children.ru_stime
-
-
 def run(header, netlist, workdir, vdd):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    start = cpu_seconds()
+    start = spice.cpu_seconds()
 
     texts = [Path(netlist).read_text(), assembly_text(), deck(header, netlist, vdd, 0, 0)]
     header = spice.pruned_header(header, texts, workdir / "models")
@@ -287,7 +279,7 @@ def run(header, netlist, workdir, vdd):
     figures["max_db"] = ordered[-1]
     figures["min_step_db"] = smallest_step(ordered)
     figures["post_lead_ps"] = largest_lead([found[preset]["post_lead_ps"] for preset in PRESETS if preset > 0])
-    figures["bench_cpu_s"] = cpu_seconds() - start
+    figures["bench_cpu_s"] = spice.cpu_seconds() - start
     return figures
 
 

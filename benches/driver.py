@@ -88,11 +88,12 @@ def _dc(name, node, level):
     return f"{name} {node} 0 {level}\n"
 
 
-def sweep_deck(header, netlist, vdd):
-    """DC deck: txp pulls up and txn pulls down, each pad loaded by 50 ohm to VDD/2."""
+def static_driver(vdd):
+    """The driver xdut with its inputs at DC levels: txp high, txn low, post slices off, both trim banks at code 0.
+
+    The sources are named v<node> (vmainp, vtpu0 ...) for the decks' alter lines, and vmid holds node mid at VDD/2.
+    """
     lines = [
-        "* driver impedance at every trim code",
-        _cells_text(header, netlist),
         _dc("vsup", "vdd", vdd),
         _dc("vmid", "mid", vdd / 2),
         _dc("vmainp", "main_p", vdd),
@@ -103,9 +104,17 @@ def sweep_deck(header, netlist, vdd):
     ]
     lines += [_dc(f"vps{k}", f"ps{k}", 0) for k in (8, 9, 10, 11)]
     lines += [_dc(f"v{bank}{bit}", f"{bank}{bit}", 0) for bank in ("tpu", "tpd") for bit in range(TRIM_BITS)]
-    lines += [
+    return lines + [
         "xdut main_p main_n post_p post_n ps8 ps9 ps10 ps11 idle tpu0 tpu1 tpu2 tpu3 tpd0 tpd1 tpd2 tpd3",
         "+ txp txn vdd 0 driver",
+    ]
+
+
+def sweep_deck(header, netlist, vdd):
+    """DC deck: txp pulls up and txn pulls down, each pad loaded by 50 ohm to VDD/2."""
+    lines = ["* driver impedance at every trim code", _cells_text(header, netlist)]
+    lines += static_driver(vdd)
+    lines += [
         f"rloadp txp mid {LOAD_OHM}",
         f"rloadn txn mid {LOAD_OHM}",
         ".options klu",

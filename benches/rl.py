@@ -1,6 +1,4 @@
-import resource
 import sys
-import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +8,6 @@ from benches.spice import ROOT, SimulationError
 
 STATES = (1, 0)  # 1 drives txp high, 0 drives it low
 CODES = range(driver.CODES)
-POST_SELECTS = (8, 9, 10, 11)
 REFERENCE_OHM = 100.0
 START_HZ = 50e6
 STOP_HZ = 2e9
@@ -54,26 +51,9 @@ def deck(header, netlist, vdd):
         f".include {Path(netlist).resolve()}",
     ]
     lines += [f".include {path}" for path in assembly_paths()]
+    lines += ["", "* DRIVER AT DC LEVELS, POST SLICES OFF"]
+    lines += driver.static_driver(vdd)
     lines += [
-        "",
-        "* SUPPLIES",
-        f"vsup vdd 0 {vdd}",
-        f"vmid mid 0 {vdd / 2}",
-        "",
-        "* DATA AND CONTROLS AT DC LEVELS, POST SLICES OFF",
-        f"vmainp main_p 0 {vdd}",
-        "vmainn main_n 0 0",
-        "vpostp post_p 0 0",
-        "vpostn post_n 0 0",
-        "vidle idle 0 0",
-    ]
-    lines += [f"vps{k} ps{k} 0 0" for k in POST_SELECTS]
-    lines += [f"v{bank}{bit} {bank}{bit} 0 0" for bank in ("tpu", "tpd") for bit in range(driver.TRIM_BITS)]
-    lines += [
-        "",
-        "* DRIVER",
-        "xdut main_p main_n post_p post_n ps8 ps9 ps10 ps11 idle tpu0 tpu1 tpu2 tpu3 tpd0 tpd1 tpd2 tpd3",
-        "+ txp txn vdd 0 driver",
         "",
         "* BIAS TEE",
         "* The 50 ohm loads set each pad's operating point as in the impedance sweep, and the inductors take",
@@ -236,16 +216,10 @@ def load_waves(workdir):
 
 
 # BENCH
-def cpu_seconds():
-    own = clock.process_time()
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own + children.ru_utime + children.ru_stime
-
-
 def run(header, netlist, workdir, vdd):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    start = cpu_seconds()
+    start = spice.cpu_seconds()
     for path in (Path(header), Path(netlist)):
         if not path.is_file():
             raise SimulationError(f"{path} is missing")
@@ -256,7 +230,7 @@ def run(header, netlist, workdir, vdd):
         (workdir / wave_name(*point)).unlink(missing_ok=True)
     spice.run(deck(header, netlist, vdd), workdir, "rl")
     result = figures(load_waves(workdir))
-    result["bench_cpu_s"] = cpu_seconds() - start
+    result["bench_cpu_s"] = spice.cpu_seconds() - start
     return result
 
 

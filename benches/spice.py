@@ -2,7 +2,9 @@
 
 import os
 import re
+import resource
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -37,6 +39,12 @@ def bench_context(name):
     header, netlist = signoff_header()
     run_dir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / name))
     return header, netlist, run_dir, float(os.environ.get("SIGNOFF_VDD", "1.8")), os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def cpu_seconds():
+    """CPU of this process and of every child it has waited for (ngspice runs), in seconds."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + children.ru_utime + children.ru_stime
 
 
 def print_figures(figures):

@@ -73,6 +73,8 @@ NFET_Y = 0.60         # bottom of every nfet; its gate bar and strap sit below
 LEG_STRAP = (2.90, 3.30)
 PFET_Y = 3.50
 NWELL_Y = 3.32
+PTAP = (NFET_Y, 2.60)
+NTAP = (3.60, 6.80)
 VSS_RAIL = (0.60, 1.60)
 VDD_RAIL = (3.50, 4.50)
 LEG_ROUTE = 0.80      # third-metal width from each leg strap up to its resistor
@@ -86,6 +88,10 @@ PAD_LANDING = 1.2     # a via4 needs 0.19 um of fourth metal round it
 
 def snap(value):
     return round(value / GRID) * GRID
+
+
+def diffusion_width(fingers):
+    return 2 * DIFF_END + LICON_SIZE + fingers * FINGER_PITCH
 
 
 class Slice:
@@ -118,7 +124,7 @@ class Slice:
     # DEVICES
     def mos(self, kind, x0, y0, width, fingers, gate_bar):
         """Multi-finger MOS, diffusion from (x0, y0); sources on the even columns. Returns column centres and the strap."""
-        x1 = x0 + 2 * DIFF_END + LICON_SIZE + fingers * FINGER_PITCH
+        x1 = x0 + diffusion_width(fingers)
         y1 = y0 + width
         self.box(DIFF, x0, y0, x1, y1)
         self.box(NSDM if kind == "n" else PSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
@@ -198,9 +204,13 @@ class Slice:
         self.cuts(VIA, VIA_SIZE, VIA_PITCH, cx - VIA_SIZE / 2, y0, cx + VIA_SIZE / 2, y1)
 
     def stack(self, cx, cy, lowest, highest, width=0.8, height=0.8):
-        """Landing from metal `lowest` up to metal `highest` (1 to 3), each via filling the landing."""
-        metals = {1: MET1, 2: MET2, 3: MET3}
-        cuts = {1: (VIA, VIA_SIZE, VIA_PITCH, 0.09), 2: (VIA2, VIA2_SIZE, VIA2_PITCH, 0.1)}
+        """Landing from metal `lowest` up to metal `highest` (1 to 4), each via filling the landing."""
+        metals = {1: MET1, 2: MET2, 3: MET3, 4: MET4}
+        cuts = {
+            1: (VIA, VIA_SIZE, VIA_PITCH, 0.09),
+            2: (VIA2, VIA2_SIZE, VIA2_PITCH, 0.1),
+            3: (VIA3, VIA3_SIZE, VIA3_PITCH, 0.1),
+        }
         x0, y0, x1, y1 = cx - width / 2, cy - height / 2, cx + width / 2, cy + height / 2
         for level in range(lowest, highest + 1):
             self.box(metals[level], x0, y0, x1, y1)
@@ -211,7 +221,7 @@ class Slice:
 
 def column_width(leg):
     _, (pw, pnf), (nw, nnf), (rw, _) = leg
-    device = max(2 * DIFF_END + LICON_SIZE + nf * FINGER_PITCH for nf in (pnf, nnf))
+    device = max(diffusion_width(pnf), diffusion_width(nnf))
     return max(device, rw + 0.4, RPM_MIN_WIDTH)
 
 
@@ -228,10 +238,8 @@ def build():
 
     # SUPPLY RAILS AND TAPS
     for tap_x in (EDGE_TAP_X, right_tap):
-        cx = layout.tap("p", tap_x, NFET_Y, LEG_STRAP[0] - 0.3)
-        layout.vias_on_strip(cx, (NFET_Y, LEG_STRAP[0] - 0.3), VSS_RAIL)
-        cx = layout.tap("n", tap_x, PFET_Y + 0.1, PFET_Y + 3.3)
-        layout.vias_on_strip(cx, (PFET_Y + 0.1, PFET_Y + 3.3), VDD_RAIL)
+        layout.vias_on_strip(layout.tap("p", tap_x, *PTAP), PTAP, VSS_RAIL)
+        layout.vias_on_strip(layout.tap("n", tap_x, *NTAP), NTAP, VDD_RAIL)
     layout.box(MET2, 0, VSS_RAIL[0], cell_width, VSS_RAIL[1])
     layout.box(MET2, 0, VDD_RAIL[0], cell_width, VDD_RAIL[1])
     layout.port(MET2, "vss", 0, VSS_RAIL[0], 0.6, VSS_RAIL[1])
@@ -246,10 +254,8 @@ def build():
         suffix = "_base" if name == "base" else name
 
         # Pull-down and pull-up switches, centred in the column
-        nfet_width = 2 * DIFF_END + LICON_SIZE + nnf * FINGER_PITCH
-        pfet_width = 2 * DIFF_END + LICON_SIZE + pnf * FINGER_PITCH
-        n_columns, n_strap = layout.mos("n", cx - nfet_width / 2, NFET_Y, nw, nnf, "below")
-        p_columns, p_strap = layout.mos("p", cx - pfet_width / 2, PFET_Y, pw, pnf, "above")
+        n_columns, n_strap = layout.mos("n", cx - diffusion_width(nnf) / 2, NFET_Y, nw, nnf, "below")
+        p_columns, p_strap = layout.mos("p", cx - diffusion_width(pnf) / 2, PFET_Y, pw, pnf, "above")
         pfet_top = max(pfet_top, PFET_Y + pw)
         layout.port(MET1, f"ngate{suffix}", *n_strap)
         layout.port(MET1, f"pgate{suffix}", *p_strap)
@@ -288,15 +294,13 @@ def build():
     # pad capacitance per slice.
     pad_y = (pad_heads[0][1][1] + pad_heads[0][1][3]) / 2
     for cx, _ in pad_heads:
-        layout.stack(cx, pad_y, 1, 3, width=PAD_LANDING, height=PAD_LANDING)
-        layout.box(MET4, cx - PAD_LANDING / 2, pad_y - PAD_LANDING / 2, cx + PAD_LANDING / 2, pad_y + PAD_LANDING / 2)
-        layout.cuts(VIA3, VIA3_SIZE, VIA3_PITCH, cx - 0.5, pad_y - 0.5, cx + 0.5, pad_y + 0.5)
+        layout.stack(cx, pad_y, 1, 4, width=PAD_LANDING, height=PAD_LANDING)
         layout.cuts(VIA4, VIA4_SIZE, VIA4_PITCH, cx - 0.4, pad_y - 0.4, cx + 0.4, pad_y + 0.4)
     layout.box(MET5, 0, pad_y - PAD_BUS_HEIGHT / 2, cell_width, pad_y + PAD_BUS_HEIGHT / 2)
     layout.port(MET5, "pad", 0, pad_y - PAD_BUS_HEIGHT / 2, 1.6, pad_y + PAD_BUS_HEIGHT / 2)
 
     # N-WELL over the pull-up row and its taps
-    layout.box(NWELL, EDGE_TAP_X - 0.18, NWELL_Y, right_tap + TAP_WIDTH + 0.18, max(pfet_top + 0.18, PFET_Y + 3.3 + 0.18))
+    layout.box(NWELL, EDGE_TAP_X - 0.18, NWELL_Y, right_tap + TAP_WIDTH + 0.18, max(pfet_top, NTAP[1]) + 0.18)
     return layout
 
 
