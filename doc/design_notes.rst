@@ -173,10 +173,10 @@ taps at both ends of the slice. The cell is 17.3 by 27.3 um.
   - The tap contacts sat 0.06 um from the end of their local interconnect (li.5). They are 0.1 um in.
 
 - The first pad connection ran full-width bars of second, third and fourth metal under the pad bus. They gave
-  8.56 fF from the pad to ground per slice in the extraction. Each pad head now climbs alone to the bus
-  through its own landing, which gives 6.02 fF. Halving the length of one resistor body left the pad's
-  figure unchanged, since the body's own capacitance is in the kit's resistor model, so most of the rest is
-  the resistor heads.
+  8.56 fF from the pad to ground per slice (``signoff extract`` of commit ff2db70). Each pad head now climbs
+  alone to the bus through its own landing, which gives 6.02 fF (the same, on commit ee5d005). Halving the
+  length of one resistor body in a copy left the pad's figure unchanged, since the body's own capacitance is
+  in the kit's resistor model, so most of the rest is the resistor heads.
 - With the slice extracted, the lane's pair skew read -20.6 ps at ff (limit ±20 ps), -10.6 at tt and -14.8
   at ss (whole CI run of commit ee5d005). At ff the pad's rise leads its fall, while at ss the fall leads,
   because the final mux's fall lead grows from 19 ps at ff to 41 ps at ss and the driver's own rise lead

@@ -248,12 +248,14 @@ revised after it was read once more. The numbers follow on from the plan's own l
      - The ``model`` bench prints the model's own figures at its corner, and the fault that must move a model
        row is aimed at one of them.
      - Rows ``model_zpu``, ``model_zpd``, ``model_even_odd`` and the model's eye at ss, from the ``model``
-       bench at the logic's codes; the fault ``slice_base_leg`` (the slice's base leg drawn at 1.41 um) turns
-       ``model_zpu`` from 50.2 to 82.1 ohm at ss.
+       bench at the logic's codes; the fault ``slice_base_leg`` (the slice's base leg drawn at 1.41 um, now in
+       ``layout/drv_slice.py``) turns ``model_zpu`` from 50.2 to 82.1 ohm at ss (``signoff sim`` of the
+       ``model`` bench on the patched extraction) and is caught in the fault phase of the whole CI run of
+       commit 39bd93d.
    * - 22
      - 5 CPU s per bit and 30 minutes of CI do not follow from the fixes alone.
      - medium
      - Each bench's CPU at one corner is measured before its rows land; the whole of CI stays under about
        240 CPU minutes.
-     - The README's CPU table and the CI time: about 350 CPU minutes, and 68 minutes in the last CI run
-       on record, over the budget, listed as ``ci_cpu`` in ``signoff/pending``.
+     - The README's CPU table and the CI time: about 370 CPU minutes, and 57 minutes in the whole CI run of
+       commit 39bd93d, over the budget, listed as ``ci_cpu`` in ``signoff/pending``.
