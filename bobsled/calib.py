@@ -73,6 +73,8 @@ class Calibration:
     nr_swapped: float = 0.0
     nf_normal: float = 0.0
     nf_swapped: float = 0.0
+    walk_nc: int = 0  # Nc of the coarse walk; nc is one lower after a boundary redo
+    redone: bool = False
 
 
 # PD READ MODEL
@@ -150,22 +152,35 @@ def half_period(nc, nf, nr):
 
 
 def calibrate(delays):
-    """The whole sequence: coarse walk, rest and fine searches in both PD positions, load."""
+    """The whole sequence: coarse walk, rest and fine searches in both PD positions, load.
+
+    When either rest search at Nc ends at its lowest code (0.5), the PD offset has pushed that position's
+    transition below coarse Nc, so both are redone at Nc - 1 and H = ((Nc - 1) Nf + Nr) / 2 fine steps.
+    """
     if not isinstance(delays, LineDelays):
         raise CalibrationError("calibrate needs LineDelays")
-    nc = coarse_walk(delays)
-    if nc is None:
+    walk_nc = coarse_walk(delays)
+    if walk_nc is None:
         return Calibration(span_error=True, reason="the coarse codes run out before the window ends")
-    if nc < MIN_NC:
-        return Calibration(span_error=True, reason=f"Nc = {nc} is below {MIN_NC}", nc=nc)
+    if walk_nc < MIN_NC:
+        return Calibration(span_error=True, reason=f"Nc = {walk_nc} is below {MIN_NC}", nc=walk_nc,
+                           walk_nc=walk_nc)
 
+    # boundary redo
+    nc = walk_nc
     nr_normal, nr_swapped = rest_search(delays, nc)
+    redone = min(nr_normal, nr_swapped) == 0.5
+    if redone:
+        nc -= 1
+        nr_normal, nr_swapped = rest_search(delays, nc)
+
     nf_normal, nf_swapped = fine_search(delays)
     nr = (nr_normal + nr_swapped) / 2
     nf = (nf_normal + nf_swapped) / 2
     half, coarse, fine = half_period(nc, nf, nr)
     found = dict(nc=nc, nr=nr, nf=nf, half=half, coarse=coarse, fine=fine, nr_normal=nr_normal,
-                 nr_swapped=nr_swapped, nf_normal=nf_normal, nf_swapped=nf_swapped)
+                 nr_swapped=nr_swapped, nf_normal=nf_normal, nf_swapped=nf_swapped, walk_nc=walk_nc,
+                 redone=redone)
     if not (0 <= coarse < COARSE_CODES and 0 <= fine < FINE_CODES):
         return Calibration(span_error=True, reason=f"H = {half} cannot be loaded", **found)
     error = relative_ps(delays, coarse, fine) - delays.period_ps / 2

@@ -71,7 +71,7 @@ def test_read_windows_in_both_positions():
 def test_walk_skips_ones_before_the_first_zero():
     cal = calib.calibrate(linear(normal=80.0, swapped=-80.0))
     assert calib.read(linear(normal=80.0, swapped=-80.0), 1, 0) == 1
-    assert cal.nc == 14
+    assert cal.walk_nc == 14
 
 
 def test_line_too_short_is_a_span_error():
