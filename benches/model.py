@@ -1,14 +1,15 @@
-"""The model bench: block runs at the corner, the logic's bring-up on the model built from them, PRBS7 through it."""
+"""The model bench: block runs at the corner, a calibration sweep, the logic's bring-up on the model, PRBS7 through it."""
 
 import resource
 import sys
 import time as clock
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
+from bobsled import calib, lane, measure
 from bobsled import driver as model_driver
-from bobsled import lane, measure
 from bobsled.prbs import prbs7
 from benches import driver, spice
 
@@ -23,9 +24,15 @@ EDGE_LOAD = driver.PAD_LOAD + lane.PAD_CAPACITANCE
 EDGE_LIMITS = (2e-12, 250e-12)  # s, search range of the fitted ramp
 FIT_ROUNDS = 4
 PARAMETER_FILE = "model_parameters.json"
+SWEEP_OFFSETS_PS = np.linspace(-15.0, 15.0, 121)  # PD offset, +o normal and -o swapped
+SWEEP_SCALES = np.linspace(0.95, 1.05, 41)  # line speed, every line and set-path delay
 
 
 class FitError(ValueError):
+    pass
+
+
+class SweepError(ValueError):
     pass
 
 
@@ -241,6 +248,82 @@ def compare(eye, height_mv, width_ui):
     }
 
 
+# HALF-PERIOD SWEEP
+
+@dataclass(frozen=True)
+class HalfPeriodSweep:
+    worst_ps: float  # largest |error| where calibration passes
+    error_ps: float  # signed error at that point
+    offset_ps: float
+    scale: float
+    failures: int  # points with a span error
+    redone: int  # points where the rest searches were redone one coarse code lower
+    points: int
+
+    def figures(self):
+        return {
+            "half_period_sweep_ps": self.worst_ps,
+            "half_period_sweep_offset_ps": self.offset_ps,
+            "half_period_sweep_scale": self.scale,
+            "half_period_sweep_failures": self.failures,
+        }
+
+
+def _grid(values, name):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise SweepError(f"the {name} hold something that is not a number") from None
+    if array.ndim != 1 or array.size == 0:
+        raise SweepError(f"the {name} must be a non-empty list, got shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise SweepError(f"the {name} hold a value that is not finite")
+    return array
+
+
+def line_at(delays, offset_ps, scale):
+    """The line with every line and set-path delay times `scale` and a PD offset o = `offset_ps`
+    (offset_normal = +o, offset_swapped = -o); the period and the PD window are held."""
+    return replace(delays, coarse_ps=tuple(scale * np.asarray(delays.coarse_ps)),
+                   fine_ps=tuple(scale * np.asarray(delays.fine_ps)), set_ps=scale * delays.set_ps,
+                   set_switched_ps=scale * delays.set_switched_ps, offset_normal_ps=float(offset_ps),
+                   offset_swapped_ps=-float(offset_ps))
+
+
+def half_period_sweep(delays, offsets_ps=SWEEP_OFFSETS_PS, scales=SWEEP_SCALES):
+    """Worst half-period error of calib.calibrate over a grid of PD offset o and line speed s.
+
+    h(o, s) = t_line(coarse, fine) - t_set - T / 2 in ps at the loaded code, on line_at(delays, o, s);
+    returns max |h| over the points without a span error, with its o (ps), s and sign, and the count
+    of points with a span error. The error takes the loaded code's value, so equal errors are common, and
+    a tie goes to the lowest o, then the lowest s, whatever the order of the grid.
+    """
+    if not isinstance(delays, calib.LineDelays):
+        raise SweepError("the sweep needs calib.LineDelays")
+    offsets_ps = _grid(offsets_ps, "offsets")
+    scales = _grid(scales, "scales")
+    if np.any(scales <= 0):
+        raise SweepError("every line speed scale must be positive")
+
+    worst = None
+    failures = redone = 0
+    for offset in offsets_ps:
+        for scale in scales:
+            result = calib.calibrate(line_at(delays, offset, scale))
+            if result.span_error:
+                failures += 1
+                continue
+            redone += result.redone
+            rank = (abs(result.error_ps), -offset, -scale)
+            if worst is None or rank > worst[0]:
+                worst = (rank, result.error_ps, float(offset), float(scale))
+    if worst is None:
+        raise SweepError("calibration fails at every point of the sweep")
+    _, error, offset, scale = worst
+    return HalfPeriodSweep(worst_ps=abs(error), error_ps=error, offset_ps=offset, scale=scale, failures=failures,
+                           redone=redone, points=offsets_ps.size * scales.size)
+
+
 # BENCH
 
 def children_cpu():
@@ -261,6 +344,7 @@ def run(header, netlist, run_dir, vdd, corner):
     sweep = driver.impedance_sweep(header, netlist, run_dir / "sweep", vdd)
     params, figures = block_parameters(header, netlist, run_dir, vdd, corner, sweep)
     figures.update(chain.run(header, netlist, run_dir / "chain", vdd))
+    figures.update(half_period_sweep(delays).figures())
     model_driver.save(run_dir / PARAMETER_FILE, {corner: params},
                       f"model bench at corner {corner}: driver DC sweep and one side's edge transient")
     block_cpu = children_cpu() - block_start

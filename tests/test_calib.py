@@ -133,3 +133,74 @@ def test_a_fine_bank_that_is_not_monotonic_is_searched_as_measured():
     bad = calib.calibrate(dataclasses.replace(delays, fine_ps=tuple(broken)))
     assert abs(good.error_ps) < 2
     assert not bad.span_error and abs(bad.error_ps) > 10
+
+
+# COARSE BOUNDARY
+# On linear() with a PD offset o (normal +o, swapped -o) the normal rest transition sits at D = 1000 + o and
+# the swapped one at 1000 - o. The walk stops on coarse 13 (D = 975) for -25 < o < 50, so the swapped
+# search at Nc ends at its lowest code once 1000 - o falls below fine code 1 (D = 976.25), at o > 23.75.
+
+def pd_offset(offset, **change):
+    return dataclasses.replace(linear(normal=offset, swapped=-offset), **change)
+
+
+def error_at_walk_nc(delays):
+    nc = calib.coarse_walk(delays)
+    nr = sum(calib.rest_search(delays, nc)) / 2
+    nf = sum(calib.fine_search(delays)) / 2
+    _, coarse, fine = calib.half_period(nc, nf, nr)
+    return calib.relative_ps(delays, coarse, fine) - delays.period_ps / 2
+
+
+def test_swapped_search_at_its_lowest_code_is_redone_one_coarse_code_lower():
+    delays = pd_offset(45.0)
+    assert calib.rest_search(delays, 13) == (55.5, 0.5)
+    cal = calib.calibrate(delays)
+    assert cal.redone and (cal.walk_nc, cal.nc) == (13, 12)
+    assert (cal.nr_normal, cal.nr_swapped, cal.nr, cal.half) == (115.5, 44.5, 80.0, 400)
+    assert abs(cal.error_ps) <= 1.25
+    # at the walk's Nc the swapped search stops 16 steps short, which leaves 8 steps in Nr and 4 in H
+    assert error_at_walk_nc(delays) == pytest.approx(5.0)
+
+
+def test_boundary_error_at_walk_nc_grows_with_the_offset():
+    errors = [error_at_walk_nc(pd_offset(offset)) for offset in (30.0, 45.0, 48.0)]
+    assert errors == pytest.approx([1.25, 5.0, 6.25])
+    for offset in (30.0, 45.0, 48.0):
+        cal = calib.calibrate(pd_offset(offset))
+        assert cal.redone and cal.error_ps == pytest.approx(0.0)
+
+
+# The walk's Nc reads 1 in the normal position, so the normal transition lies above coarse Nc and a normal
+# search at its lowest code is off by less than one fine step.
+def test_normal_search_at_its_lowest_code_is_redone_and_costs_under_a_fine_step():
+    delays = pd_offset(-24.0)
+    assert calib.rest_search(delays, 13) == (0.5, 39.5)
+    assert abs(error_at_walk_nc(delays)) < 1.25
+    cal = calib.calibrate(delays)
+    assert cal.redone and (cal.walk_nc, cal.nc) == (13, 12)
+    assert (cal.nr_normal, cal.nr_swapped, cal.half) == (60.5, 99.5, 400)
+    assert abs(cal.error_ps) <= 1.25
+
+
+@pytest.mark.parametrize("offset, lowest", [(23.5, (38.5, 1.5)), (-23.5, (1.5, 38.5))])
+def test_transition_past_fine_code_one_needs_no_redo(offset, lowest):
+    cal = calib.calibrate(pd_offset(offset))
+    assert not cal.redone and cal.nc == cal.walk_nc == 13
+    assert (cal.nr_normal, cal.nr_swapped) == lowest
+    assert cal.error_ps == pytest.approx(0.0)
+    assert calib.calibrate(pd_offset(24.0 if offset > 0 else -24.0)).redone
+
+
+@pytest.mark.parametrize("period, error", [(996.0, -0.5), (1004.0, 0.5)])
+def test_redone_error_keeps_its_sign(period, error):
+    # T / 2 is 398.4 or 401.6 fine steps, and H rounds to 398 or 402
+    cal = calib.calibrate(pd_offset(45.0, period_ps=period))
+    assert cal.redone and cal.nc == 12
+    assert cal.error_ps == pytest.approx(error)
+    assert cal.error_ps == pytest.approx(1.25 * cal.half - period / 2)
+
+
+def test_offset_past_the_boundary_makes_the_reset_late():
+    assert error_at_walk_nc(pd_offset(45.0, period_ps=996.0)) == pytest.approx(5.75)
+    assert error_at_walk_nc(pd_offset(45.0, period_ps=1004.0)) == pytest.approx(4.25)

@@ -1,9 +1,11 @@
 import numpy as np
 import pytest
 
+from bobsled import calib
 from bobsled import driver as model_driver
 from bobsled.prbs import prbs7
 from benches import model, spice
+from benches.logic import params
 
 PULL_UP = 50.0 * 1.35 / (1 + 0.05 * np.arange(16))
 PULL_DOWN = 50.0 * 1.30 / (1 + 0.05 * np.arange(16))
@@ -109,6 +111,144 @@ def test_model_eye_for_the_lane(tmp_path, monkeypatch):
     closed = model.model_eye("header.sp", "cells.sp", tmp_path, 1.8, "tt", prbs7(128), 0, 15, 1,
                              even_odd=100e-12)[0]
     assert closed["width_ui"] < eye["width_ui"] - 0.15
+
+
+# HALF-PERIOD SWEEP
+def line(step=75.0, lsb=1.25, base=400.0):
+    """A linear line whose set path is its zero code, 1000 ps period and 450 ps PD window."""
+    return calib.LineDelays(
+        coarse_ps=tuple(base + step * np.arange(calib.COARSE_CODES)),
+        fine_ps=tuple(base + lsb * np.arange(calib.FINE_CODES)), set_ps=base, set_switched_ps=base + step,
+        period_ps=1000.0, high_ps=450.0)
+
+
+def test_line_at_scales_the_line_and_sets_the_offsets():
+    moved = model.line_at(line(), 5.0, 1.02)
+    assert moved.coarse_ps[3] == pytest.approx(1.02 * 625.0)
+    assert moved.fine_ps[10] == pytest.approx(1.02 * 412.5)
+    assert (moved.set_ps, moved.set_switched_ps) == pytest.approx((408.0, 484.5))
+    assert (moved.offset_normal_ps, moved.offset_swapped_ps) == (5.0, -5.0)
+    assert (moved.period_ps, moved.high_ps) == (1000.0, 450.0)
+
+
+def test_sweep_known_answer_on_a_linear_line():
+    # At 1.02 a fine step is 1.275 ps: Nc = 13, Nr = 4.5, Nf = 60, H = 392 and the reset sits at 499.8 ps.
+    found = model.half_period_sweep(line(), [0.0, 45.0], [1.0, 1.02])
+    assert found.worst_ps == pytest.approx(0.2) and found.error_ps == pytest.approx(-0.2)
+    assert (found.offset_ps, found.scale) == (0.0, 1.02)
+    assert (found.failures, found.redone, found.points) == (0, 2, 4)
+
+
+def test_sweep_counts_span_errors():
+    # 240 ps steps: coarse 4 sits at 960 ps, which is 1008 ps at 1.05 and inside the window only for o = 15
+    found = model.half_period_sweep(line(step=240.0, lsb=4.0), [-15.0, 0.0, 15.0], [1.0, 1.05])
+    assert found.failures == 2 and found.points == 6
+    assert (found.offset_ps, found.scale) == (15.0, 1.05)
+    assert found.error_ps == pytest.approx(-0.2)
+
+
+def test_sweep_figures_for_the_bench():
+    figures = model.half_period_sweep(line(step=240.0, lsb=4.0), [-15.0, 0.0, 15.0], [1.0, 1.05]).figures()
+    assert figures == pytest.approx({"half_period_sweep_ps": 0.2, "half_period_sweep_offset_ps": 15.0,
+                                     "half_period_sweep_scale": 1.05, "half_period_sweep_failures": 2})
+
+
+def tabled(errors, base=400.0):
+    """A stand-in for calib.calibrate that returns errors[(offset, scale)], a span error where that is None."""
+    seen = []
+
+    def calibrate(delays):
+        scale = round(delays.set_ps / base, 6)
+        seen.append((delays.offset_normal_ps, delays.offset_swapped_ps, scale))
+        error = errors[(delays.offset_normal_ps, scale)]
+        if error is None:
+            return calib.Calibration(span_error=True, reason="stand-in")
+        return calib.Calibration(span_error=False, error_ps=error)
+
+    return calibrate, seen
+
+
+ERRORS = {(-15.0, 0.95): 1.0, (-15.0, 1.05): -3.0, (0.0, 0.95): 0.5, (0.0, 1.05): None,
+          (15.0, 0.95): 2.5, (15.0, 1.05): -0.25}
+
+
+@pytest.mark.parametrize("offsets", [[-15.0, 0.0, 15.0], [15.0, 0.0, -15.0]])
+@pytest.mark.parametrize("scales", [[0.95, 1.05], [1.05, 0.95]])
+def test_sweep_worst_does_not_depend_on_the_order(monkeypatch, offsets, scales):
+    calibrate, seen = tabled(ERRORS)
+    monkeypatch.setattr(calib, "calibrate", calibrate)
+    found = model.half_period_sweep(line(), offsets, scales)
+    assert (found.worst_ps, found.error_ps, found.offset_ps, found.scale) == (3.0, -3.0, -15.0, 1.05)
+    assert found.failures == 1 and len(seen) == 6
+
+
+@pytest.mark.parametrize("offsets", [[-15.0, 0.0, 15.0], [15.0, 0.0, -15.0]])
+@pytest.mark.parametrize("scales", [[0.95, 1.05], [1.05, 0.95]])
+def test_sweep_tie_goes_to_the_lowest_offset_then_scale(monkeypatch, offsets, scales):
+    errors = {**ERRORS, (-15.0, 1.05): 2.5, (-15.0, 0.95): -2.5}
+    monkeypatch.setattr(calib, "calibrate", tabled(errors)[0])
+    found = model.half_period_sweep(line(), offsets, scales)
+    assert (found.worst_ps, found.error_ps, found.offset_ps, found.scale) == (2.5, -2.5, -15.0, 0.95)
+
+
+def test_sweep_applies_the_offset_to_each_position_with_its_sign(monkeypatch):
+    # errors rise with the normal offset and the line's delay, so a flipped sign or an inverted scale moves the worst
+    errors = {(offset, scale): offset / 5 + 100 * (scale - 0.97) for offset in (-15.0, 15.0) for scale in (0.95, 1.05)}
+    calibrate, seen = tabled(errors)
+    monkeypatch.setattr(calib, "calibrate", calibrate)
+    found = model.half_period_sweep(line(), [-15.0, 15.0], [0.95, 1.05])
+    assert (found.worst_ps, found.offset_ps, found.scale) == pytest.approx((11.0, 15.0, 1.05))
+    assert all(swapped == -normal for normal, swapped, _ in seen)
+
+
+def test_sweep_of_the_typed_sets_sees_the_coarse_boundary():
+    # Rounding H and the two midpoint searches leave about a fine step; at the walk's Nc the worst is 7 ps.
+    for name in ("tt", "ss", "ff"):
+        delays = params.load(name).delays
+        fine = np.asarray(delays.fine_ps)
+        found = model.half_period_sweep(delays)
+        assert found.points == 121 * 41 and found.failures == 0
+        assert found.worst_ps < 1.5 * (fine[-1] - fine[0]) / 127
+        assert found.redone > 0
+        stale = 0.0
+        for offset in model.SWEEP_OFFSETS_PS[::4]:
+            for scale in model.SWEEP_SCALES[::4]:
+                moved = model.line_at(delays, offset, scale)
+                cal = calib.calibrate(moved)
+                if cal.redone:
+                    nr = sum(calib.rest_search(moved, cal.walk_nc)) / 2
+                    _, coarse, fine_code = calib.half_period(cal.walk_nc, cal.nf, nr)
+                    stale = max(stale, abs(calib.relative_ps(moved, coarse, fine_code) - moved.period_ps / 2))
+        assert stale > 5.0
+
+
+def test_sweep_order_on_a_typed_set():
+    delays = params.load("ss").delays
+    forward = model.half_period_sweep(delays, model.SWEEP_OFFSETS_PS[::3], model.SWEEP_SCALES[::2])
+    backward = model.half_period_sweep(delays, model.SWEEP_OFFSETS_PS[::-3], model.SWEEP_SCALES[::-2])
+    assert forward == backward
+
+
+@pytest.mark.parametrize("delays, offsets, scales", [
+    (None, [0.0], [1.0]),
+    ({"coarse_ps": [400.0] * 32}, [0.0], [1.0]),
+    (line(), [], [1.0]),
+    (line(), [0.0], []),
+    (line(), [[0.0, 1.0]], [1.0]),
+    (line(), ["a"], [1.0]),
+    (line(), [float("nan")], [1.0]),
+    (line(), [0.0], [1.0, float("inf")]),
+    (line(), [0.0], [0.0]),
+    (line(), [0.0], None),
+])
+def test_sweep_garbled_input_fails(delays, offsets, scales):
+    with pytest.raises(model.SweepError):
+        model.half_period_sweep(delays, offsets, scales)
+
+
+def test_sweep_where_every_point_fails_is_an_error():
+    with pytest.raises(model.SweepError, match="every point"):
+        model.half_period_sweep(line(step=20.0, lsb=0.4), [0.0, 5.0], [1.0])
 
 
 # BENCH FAILURES
