@@ -1,12 +1,16 @@
 // Lane logic on ck250: training sequencer, calibration searches, serializer and registers.
-module bobsled_logic #(
+module bobsled_logic
+  import bobsled_regmap_pkg::*;
+#(
   parameter int BIAS_CYCLES   = 64,  // reset step: reference current and replica bias
   parameter int LOAD_CYCLES   = 32,  // line and serializer settle after a code load
   // PD settle after a line code change. The dline bench shows the line at code 31 holding old
   // edges for 4.5 ns at ss and q settling 300 ps after the next set edge, so q answers for a
   // new code about 5.8 ns after the output flop moves it. With four cycles the first sample is
   // captured 12 ns after that, three being the least that still works.
-  parameter int SETTLE_CYCLES = 4
+  parameter int SETTLE_CYCLES = 4,
+  // Serializer latency from main_o to the driver, in whole ck250 cycles (capture flop and latch tree)
+  parameter int IDLE_DELAY    = 1
 ) (
   input  logic        ck250_i,
   input  logic        word_clk_i,
@@ -25,7 +29,7 @@ module bobsled_logic #(
 
   // status
   output logic        ready_o,
-  output logic        idle_o,
+  output logic        idle_o,       // driver idle, delayed by the serializer latency
   output logic [3:0]  err_o,        // recal failed, time-out, dl_span_err, zq_err
 
   // driver
@@ -67,9 +71,12 @@ module bobsled_logic #(
 
   // REGISTERS
   // word_clk is ck250 divided by two in the same divider chain, so the register outputs are
-  // used in the ck250 domain directly and timed as related clocks.
+  // used in the ck250 domain directly and timed as related clocks. The three controls that
+  // steer the sequencer pass one ck250 flop first to keep their fan-out off the bus timing.
+  logic        train_toggle_word, idle_request_word, recal_enable_word;
   logic        train_toggle;
   logic        idle_request;
+  logic        idle_staged;      // first ck250 stage of the idle request
   logic        recal_enable;
   logic [1:0]  source;
   logic [2:0]  preset;
@@ -87,7 +94,7 @@ module bobsled_logic #(
     S_TAPS       = 4'd3,
     S_READY      = 4'd4,
     S_SETTLE     = 4'd5,
-    S_STOPPED    = 4'd6
+    S_STOPPED    = 4'd6     // 7 is kept for the half-period trim
   } state_t;
 
   state_t     state;
@@ -99,9 +106,32 @@ module bobsled_logic #(
   logic [6:0] fine_trained;
   logic [3:0] tpu_pending;      // recalibration result held until the line also passes
   logic [3:0] tpd_pending;
+  logic [4:0]  nc_used;         // search results of the trained line codes
+  logic [7:0]  nr2_used;
+  logic [7:0]  nf2_used;
+  logic [10:0] half_used;
+  logic        redo_used;
+  logic        recal_aborted;   // an idle exit stopped a recalibration
+  logic        line_found;      // the line search has codes to apply
+  logic        trims_found;     // the impedance search has codes to apply
+
+  always_ff @(posedge ck250_i or negedge rst_n) begin : control_flops
+    if (!rst_n) begin
+      train_toggle <= 1'b0;
+      idle_staged  <= CTRL_IDLE_RESET;
+      idle_request <= CTRL_IDLE_RESET;
+      recal_enable <= CTRL_RECAL_EN_RESET;
+    end else begin
+      train_toggle <= train_toggle_word;
+      idle_staged  <= idle_request_word;
+      idle_request <= idle_staged;
+      recal_enable <= recal_enable_word;
+    end
+  end
 
   // SEARCHES
   logic        zq_start, zq_abort, zq_busy, zq_done, zq_error;
+  logic [1:0]  zq_step;
   logic [3:0]  zq_pu_found, zq_pd_found;
   logic        dl_start, dl_abort, dl_busy, dl_done, dl_span_error;
   logic [4:0]  dl_coarse_found;
@@ -109,6 +139,8 @@ module bobsled_logic #(
   logic [4:0]  dl_nc;
   logic [7:0]  dl_nr2, dl_nf2;
   logic [10:0] dl_half;
+  logic        dl_redo;
+  logic [2:0]  dl_step;
   logic [4:0]  search_coarse;
   logic [6:0]  search_fine;
   logic        search_sw, search_swap;
@@ -120,6 +152,7 @@ module bobsled_logic #(
     .abort_i  (zq_abort),
     .cmp_i    (zq_cmp_i),
     .busy_o   (zq_busy),
+    .step_o   (zq_step),
     .done_o   (zq_done),
     .error_o  (zq_error),
     .pu_code_o(zq_pu_found),
@@ -147,6 +180,8 @@ module bobsled_logic #(
     .nr2_o        (dl_nr2),
     .nf2_o        (dl_nf2),
     .half_o       (dl_half),
+    .redo_o       (dl_redo),
+    .step_o       (dl_step),
     .line_coarse_o(search_coarse),
     .line_fine_o  (search_fine),
     .line_sw_o    (search_sw),
@@ -157,47 +192,118 @@ module bobsled_logic #(
   logic        send;          // data goes out this cycle
   logic        word_seen;
   logic        train_seen;    // train_toggle already acted on
-  logic [19:0] step_count;    // cycles in this step, saturating
-  logic [19:0] step_limit;
+  logic        train_pending; // train_toggle differs from train_seen, a cycle late
+  logic [19:0] step_count;    // cycles in this step, saturating, from the second cycle
+  logic        entered;       // first cycle of a step, its counts not yet cleared
+  logic        exit_pending;  // idle left during a recalibration search, a cycle late
+  logic        past_reset;    // state is not S_RESET, set with it
+  logic        loading;       // state is S_TAPS or S_SETTLE, set with it
+  logic        in_ready;      // state is S_READY, set with it
+  logic        load_free;     // no search holds the line and no code waits to be taken
+  logic [19:0] step_mask;     // bits of step_count at or above the step's time-out
   logic [7:0]  wait_count;
   logic [7:0]  prescale;      // 256 cycles per interval unit
   logic [15:0] interval_count;
+  logic        interval_due;  // interval_count >= recal_interval, taken in mid-unit
+  logic        bias_done;     // wait_count >= BIAS_CYCLES, registered a cycle ahead
+  logic        load_done;     // wait_count == LOAD_CYCLES - 1, registered a cycle ahead
 
-  assign send = (state == S_READY) && !idle_request;
+  assign send = in_ready && !idle_request;
+  assign load_free = !zq_busy && !dl_busy && !line_found;
 
+  // COUNTERS
+  logic [19:0] step_next;
+  logic [7:0]  wait_next;
+  logic [7:0]  prescale_next;
+  logic [15:0] interval_next;
+  logic        interval_reached;
+
+  bobsled_adder #(.WIDTH(20)) u_step_count (
+    .a_i(step_count), .b_i(20'd0), .carry_i(1'b1), .sum_o(step_next), .carry_o()
+  );
+
+  bobsled_adder #(.WIDTH(8)) u_wait_count (
+    .a_i(wait_count), .b_i(8'd0), .carry_i(1'b1), .sum_o(wait_next), .carry_o()
+  );
+
+  bobsled_adder #(.WIDTH(8)) u_prescale (
+    .a_i(prescale), .b_i(8'd0), .carry_i(1'b1), .sum_o(prescale_next), .carry_o()
+  );
+
+  // interval_count moves once in 256 cycles, so three-cycle adders serve it.
+  bobsled_split_adder #(.WIDTH(16), .LOW(8)) u_interval_count (
+    .clk_i(ck250_i), .rst_ni(rst_n), .a_i(interval_count), .b_i(16'd0), .carry_i(1'b1),
+    .sum_o(interval_next), .carry_o()
+  );
+
+  bobsled_split_adder #(.WIDTH(16), .LOW(8)) u_interval_compare (
+    .clk_i(ck250_i), .rst_ni(rst_n), .a_i(interval_count), .b_i(~recal_interval), .carry_i(1'b1),
+    .sum_o(), .carry_o(interval_reached)
+  );
+
+  // TIME-OUT
+  // The limit 16 << n is a power of two, so the step has timed out once any bit of step_count at
+  // or above bit n + 4 is set. The mask and the test are registered, so a time-out acts one cycle
+  // after the count reaches the limit. The counts restart from the entered flag rather than from
+  // the branch that enters a step, which keeps the sequencer's decisions off their 28 flops, and
+  // the flags that read them are held clear in that first cycle.
   logic [3:0] limit_exponent;
+  logic       timed_step;   // this state has a time-out
+  logic       timed_out;
 
   assign limit_exponent = state == S_RESET      ? timeout_setting[3:0] :
                           state == S_IMPEDANCE  ? timeout_setting[7:4] :
                           state == S_DELAY_LINE ? timeout_setting[11:8] : timeout_setting[15:12];
-  assign step_limit = 20'd16 << limit_exponent;
-
-  logic timed_out;
-  assign timed_out = (state == S_RESET || state == S_IMPEDANCE || state == S_DELAY_LINE || state == S_TAPS)
-                     && step_count >= step_limit;
+  assign timed_step = (state == S_RESET || state == S_IMPEDANCE || state == S_DELAY_LINE || state == S_TAPS);
 
   task automatic enter(input state_t next);
-    state      <= next;
-    step_count <= 20'd0;
-    wait_count <= 8'd0;
+    state        <= next;
+    past_reset   <= next != S_RESET;
+    loading      <= next == S_TAPS || next == S_SETTLE;
+    in_ready     <= next == S_READY;
+    entered      <= 1'b1;
+    timed_out    <= 1'b0;
+    exit_pending <= 1'b0;
+    bias_done    <= 1'b0;
+    load_done    <= 1'b0;
   endtask
+
 
   always_ff @(posedge ck250_i or negedge rst_n) begin : sequencer
     if (!rst_n) begin
       state          <= S_RESET;
+      past_reset     <= 1'b0;
+      loading        <= 1'b0;
+      in_ready       <= 1'b0;
       recal          <= 1'b0;
       err            <= 4'd0;
-      tpu_trained    <= 4'd8;    // mid-range until the first search
-      tpd_trained    <= 4'd8;
-      coarse_trained <= 5'd6;    // unused until the first calibration
-      fine_trained   <= 7'd64;
+      tpu_trained    <= TPU_TRAINED_RESET;     // mid-range until the first search
+      tpd_trained    <= TPD_TRAINED_RESET;
+      coarse_trained <= COARSE_TRAINED_RESET;  // unused until the first calibration
+      fine_trained   <= FINE_TRAINED_RESET;
       tpu_pending    <= 4'd0;
       tpd_pending    <= 4'd0;
+      nc_used        <= NC_RESET[4:0];
+      nr2_used       <= NR2_RESET[7:0];
+      nf2_used       <= NF2_RESET[7:0];
+      half_used      <= HALF_RESET[10:0];
+      redo_used      <= 1'b0;
+      line_found     <= 1'b0;
+      trims_found    <= 1'b0;
+      recal_aborted  <= 1'b0;
       train_seen     <= 1'b0;
+      train_pending  <= 1'b0;
       step_count     <= 20'd0;
+      entered        <= 1'b0;
+      exit_pending   <= 1'b0;
+      step_mask      <= '1;
+      timed_out      <= 1'b0;
       wait_count     <= 8'd0;
       prescale       <= 8'd0;
       interval_count <= 16'd0;
+      interval_due   <= 1'b0;
+      bias_done      <= 1'b0;
+      load_done      <= 1'b0;
       zq_start       <= 1'b0;
       zq_abort       <= 1'b0;
       dl_start       <= 1'b0;
@@ -207,15 +313,63 @@ module bobsled_logic #(
       zq_abort <= 1'b0;
       dl_start <= 1'b0;
       dl_abort <= 1'b0;
-      if (step_count != 20'hfffff) step_count <= step_count + 20'd1;
+      entered       <= 1'b0;
+      train_pending <= train_toggle != train_seen;
+      exit_pending  <= recal && !idle_request && (state == S_IMPEDANCE || state == S_DELAY_LINE) && !entered;
+      step_mask     <= 20'hffff0 << limit_exponent;
+      timed_out     <= timed_step && !entered && |(step_count & step_mask);
+      bias_done     <= !entered && wait_count >= 8'(BIAS_CYCLES - 1);
+      load_done     <= !entered && wait_count == 8'(LOAD_CYCLES - 2) && load_free;
+      if (entered)                      step_count <= 20'd1;
+      else if (step_count != 20'hfffff) step_count <= step_next;
+      if (prescale == 8'h80) interval_due <= interval_reached;
 
-      if (train_toggle != train_seen) begin
+      // WAIT COUNT
+      // Counts in the reset step and in the load waits, never while a search still holds the line.
+      if (entered)              wait_count <= {7'd0, !past_reset || (loading && load_free)};
+      else if (!past_reset) begin
+        if (wait_count != 8'hff) wait_count <= wait_next;
+      end else if (loading && load_free) begin
+        wait_count <= wait_next;
+      end
+
+      // CODES IN USE
+      // The codes and their search results are taken a cycle after a search reports, from one
+      // flop, so the sequencer's priority logic stays off their enables.
+      trims_found <= 1'b0;
+      if (trims_found && recal) begin
+        tpu_pending <= zq_pu_found;
+        tpd_pending <= zq_pd_found;
+      end else if (trims_found) begin
+        tpu_trained <= zq_pu_found;
+        tpd_trained <= zq_pd_found;
+      end
+
+      line_found <= 1'b0;
+      if (line_found) begin
+        coarse_trained <= dl_coarse_found;
+        fine_trained   <= dl_fine_found;
+        nc_used        <= dl_nc;
+        nr2_used       <= dl_nr2;
+        nf2_used       <= dl_nf2;
+        half_used      <= dl_half;
+        redo_used      <= dl_redo;
+        if (recal) begin
+          tpu_trained   <= tpu_pending;
+          tpd_trained   <= tpd_pending;
+          recal_aborted <= 1'b0;
+        end
+      end
+
+      if (train_pending) begin
         // TRAINING REQUEST
-        train_seen <= train_toggle;
-        recal      <= 1'b0;
-        err        <= 4'd0;
-        zq_abort   <= 1'b1;
-        dl_abort   <= 1'b1;
+        train_seen    <= train_toggle;
+        train_pending <= 1'b0;
+        recal         <= 1'b0;
+        err           <= 4'd0;
+        recal_aborted <= 1'b0;
+        zq_abort      <= 1'b1;
+        dl_abort      <= 1'b1;
         enter(S_RESET);
       end else if (timed_out) begin
         // TIME-OUT
@@ -235,16 +389,16 @@ module bobsled_logic #(
             enter(S_STOPPED);
           end
         end
-      end else if (recal && !idle_request && (state == S_IMPEDANCE || state == S_DELAY_LINE)) begin
+      end else if (exit_pending) begin
         // IDLE EXIT DURING RECALIBRATION
-        zq_abort <= 1'b1;
-        dl_abort <= 1'b1;
+        zq_abort      <= 1'b1;
+        dl_abort      <= 1'b1;
+        recal_aborted <= 1'b1;
         enter(S_SETTLE);
       end else begin
         case (state)
           S_RESET: begin
-            if (wait_count != 8'hff) wait_count <= wait_count + 8'd1;
-            if (wait_count >= 8'(BIAS_CYCLES) && word_seen) begin
+            if (bias_done && word_seen) begin
               zq_start <= 1'b1;
               enter(S_IMPEDANCE);
             end
@@ -262,14 +416,8 @@ module bobsled_logic #(
                   enter(S_DELAY_LINE);
                 end
               end else begin
-                if (recal) begin
-                  tpu_pending <= zq_pu_found;
-                  tpd_pending <= zq_pd_found;
-                end else begin
-                  tpu_trained <= zq_pu_found;
-                  tpd_trained <= zq_pd_found;
-                end
-                dl_start <= 1'b1;
+                trims_found <= 1'b1;
+                dl_start    <= 1'b1;
                 enter(S_DELAY_LINE);
               end
             end
@@ -286,11 +434,8 @@ module bobsled_logic #(
                   enter(S_STOPPED);
                 end
               end else begin
-                coarse_trained <= dl_coarse_found;
-                fine_trained   <= dl_fine_found;
+                line_found <= 1'b1;
                 if (recal) begin
-                  tpu_trained <= tpu_pending;
-                  tpd_trained <= tpd_pending;
                   enter(S_SETTLE);
                 end else begin
                   enter(S_TAPS);
@@ -299,9 +444,10 @@ module bobsled_logic #(
             end
           end
 
+          // The load wait starts once an aborted search has let go of the line, so the line
+          // always has LOAD_CYCLES with its final codes before ready.
           S_TAPS, S_SETTLE: begin
-            wait_count <= wait_count + 8'd1;
-            if (wait_count == 8'(LOAD_CYCLES - 1)) begin
+            if (load_done) begin
               recal <= 1'b0;
               enter(S_READY);
             end
@@ -310,11 +456,12 @@ module bobsled_logic #(
           S_READY: begin
             // PERIODIC RECALIBRATION
             if (idle_request && recal_enable) begin
-              prescale <= prescale + 8'd1;
-              if (prescale == 8'hff) interval_count <= interval_count + 16'd1;
-              if (interval_count >= recal_interval) begin
+              prescale <= prescale_next;
+              if (prescale == 8'hff) interval_count <= interval_next;
+              if (interval_due) begin
                 prescale       <= 8'd0;
                 interval_count <= 16'd0;
+                interval_due   <= 1'b0;
                 recal          <= 1'b1;
                 zq_start       <= 1'b1;
                 enter(S_IMPEDANCE);
@@ -322,6 +469,7 @@ module bobsled_logic #(
             end else begin
               prescale       <= 8'd0;
               interval_count <= 16'd0;
+              interval_due   <= 1'b0;
             end
           end
 
@@ -345,6 +493,39 @@ module bobsled_logic #(
     .post_o     (post_o)
   );
 
+  // CODES ON THE OUTPUTS
+  // Trim, preset and line codes reach their outputs only while no data byte is in the serializer
+  // and the driver idles, so a register write made while data flows waits for the next idle.
+  logic [IDLE_DELAY + 2:0] sent;    // see DRIVER IDLE
+  logic        driver_idle;         // the value of idle_o, kept apart from its port flop
+  logic [3:0]  tpu_flop, tpd_flop;  // trim codes less their reset values
+  logic        codes_free;          // the outputs may take new codes
+  logic        history_busy;        // a data flag in sent_history, kept in its own flop
+  logic        code_pending;        // a written code waits for idle
+  logic [23:0] sources_q;           // the codes' sources a cycle late, tpu down to fine
+  logic [4:0]  code_differs;        // each code's output differs from its source, two cycles late
+  logic [3:0]  tpu_next, tpd_next;
+  logic [3:0]  ps_next;             // thermometer of the preset
+  logic [4:0]  coarse_next;
+  logic [6:0]  fine_next;
+  logic [4:0]  coarse_used;         // binary copy of dl_coarse_o
+
+  assign codes_free  = !history_busy && !send;
+
+  // The trim flops hold the code less its reset value, so they clear at reset and drive the pins
+  // without the slow clock-to-output of a set flop.
+  assign tpu_o = tpu_flop ^ TPU_CODE_RESET;
+  assign tpd_o = tpd_flop ^ TPD_CODE_RESET;
+  assign tpu_next    = tpu_override ? tpu_value : tpu_trained;
+  assign tpd_next    = tpd_override ? tpd_value : tpd_trained;
+  assign coarse_next = dl_busy ? search_coarse : (coarse_override ? coarse_value : coarse_trained);
+  assign fine_next   = dl_busy ? search_fine : (fine_override ? fine_value : fine_trained);
+
+  always_comb begin : preset_slices
+    for (int k = 0; k < 4; k++) ps_next[k] = preset > 3'(k);
+  end
+
+  // REGISTERS
   bobsled_regs u_regs (
     .clk_i            (word_clk_i),
     .rst_ni           (word_rst_n),
@@ -352,9 +533,9 @@ module bobsled_logic #(
     .reg_wdata_i      (reg_wdata_i),
     .reg_we_i         (reg_we_i),
     .reg_rdata_o      (reg_rdata_o),
-    .train_toggle_o   (train_toggle),
-    .idle_o           (idle_request),
-    .recal_en_o       (recal_enable),
+    .train_toggle_o   (train_toggle_word),
+    .idle_o           (idle_request_word),
+    .recal_en_o       (recal_enable_word),
     .source_o         (source),
     .preset_o         (preset),
     .recal_interval_o (recal_interval),
@@ -369,53 +550,94 @@ module bobsled_logic #(
     .fine_value_o     (fine_value),
     .err_i            (err),
     .ready_i          (ready_o),
-    .idle_i           (idle_o),
+    .idle_i           (driver_idle),
     .busy_i           (zq_busy || dl_busy),
     .state_i          (state),
+    .recal_aborted_i  (recal_aborted),
+    .code_pending_i   (code_pending),
+    .line_step_i      (dl_step),
+    .line_redo_i      (dl_redo),
+    .redo_in_use_i    (redo_used),
+    .zq_step_i        (zq_step),
+    .tpu_used_i       (tpu_o),
+    .tpd_used_i       (tpd_o),
+    .coarse_used_i    (coarse_used),
+    .fine_used_i      (dl_fine_o),
     .tpu_trained_i    (tpu_trained),
     .tpd_trained_i    (tpd_trained),
     .coarse_trained_i (coarse_trained),
     .fine_trained_i   (fine_trained),
-    .nc_i             (dl_nc),
-    .nr2_i            (dl_nr2),
-    .nf2_i            (dl_nf2),
-    .half_i           (dl_half)
+    .nc_i             (nc_used),
+    .nr2_i            (nr2_used),
+    .nf2_i            (nf2_used),
+    .half_i           (half_used)
   );
+
+  // DRIVER IDLE
+  // sent[1] flags a data byte on main_o now, sent[k] the byte k - 1 cycles back and sent[0] the
+  // byte launched at the next edge. The driver idles at cycle m only when the bytes on main_o at
+  // m - IDLE_DELAY and m - IDLE_DELAY - 1 were both idle, so a latency with a fraction of a cycle
+  // still sees whole idle bytes. The history runs one stage past the port flop, so the logic
+  // reads the driver's idle from it (driver_idle) and the port flop drives the pin alone. The
+  // flop holds the inverse of idle_o, so that it clears at reset like the rest.
+  logic [IDLE_DELAY + 2:1] sent_history;  // data flags of the bytes already launched
+  logic                    driver_active; // inverse of idle_o
+
+  assign sent        = {sent_history, send};
+  assign driver_idle = !(sent[IDLE_DELAY + 1] || sent[IDLE_DELAY + 2]);
+  assign idle_o      = !driver_active;
+
+  always_ff @(posedge ck250_i or negedge rst_n) begin : idle_history
+    if (!rst_n) begin
+      sent_history <= '0;
+      history_busy <= 1'b0;
+    end else begin
+      sent_history <= sent[IDLE_DELAY + 1:0];
+      history_busy <= |sent[IDLE_DELAY + 1:0];
+    end
+  end
 
   // OUTPUT FLOPS
   // dl_sw_o and pd_swap_o move only on a rising edge of ck250, which is a fixed phase of ck, and
   // only at the start of a settle window. That edge follows a falling edge of ck by the divider
   // delay, so the line block must pass sw through a latch that is open while ck is low to keep
   // the change off the set path's edge.
-  logic [4:0] line_coarse;  // code on the live line
-
-  assign line_coarse = dl_busy ? search_coarse : (coarse_override ? coarse_value : coarse_trained);
-
   always_ff @(posedge ck250_i or negedge rst_n) begin : outputs
     if (!rst_n) begin
-      ready_o     <= 1'b0;
-      idle_o      <= 1'b1;
-      err_o       <= 4'd0;
-      tpu_o       <= 4'd8;
-      tpd_o       <= 4'd8;
-      ps_o        <= 4'd0;
-      dl_coarse_o <= 31'd0;
-      dl_fine_o   <= 7'd0;
-      dl_sw_o     <= 1'b0;
-      pd_swap_o   <= 1'b0;
-      pd_en_o     <= 1'b0;
+      ready_o       <= 1'b0;
+      driver_active <= 1'b0;
+      err_o         <= 4'd0;
+      tpu_flop      <= 4'd0;
+      tpd_flop      <= 4'd0;
+      ps_o          <= 4'd0;
+      dl_coarse_o   <= 31'd0;
+      coarse_used   <= COARSE_CODE_RESET;
+      dl_fine_o     <= FINE_CODE_RESET;
+      dl_sw_o       <= 1'b0;
+      pd_swap_o     <= 1'b0;
+      pd_en_o       <= 1'b0;
+      sources_q     <= '0;
+      code_differs  <= 5'd0;
+      code_pending  <= 1'b0;
     end else begin
-      ready_o   <= state == S_READY;
-      idle_o    <= !send;
-      err_o     <= err;
-      tpu_o     <= tpu_override ? tpu_value : tpu_trained;
-      tpd_o     <= tpd_override ? tpd_value : tpd_trained;
-      for (int k = 0; k < 4; k++) ps_o[k] <= preset > 3'(k);
-      for (int k = 0; k < 31; k++) dl_coarse_o[k] <= line_coarse > 5'(k);
-      dl_fine_o <= dl_busy ? search_fine : (fine_override ? fine_value : fine_trained);
-      dl_sw_o   <= dl_busy && search_sw;
-      pd_swap_o <= dl_busy && search_swap;
-      pd_en_o   <= dl_busy;
+      ready_o       <= in_ready;
+      driver_active <= sent[IDLE_DELAY] || sent[IDLE_DELAY + 1];
+      err_o         <= err;
+      dl_sw_o       <= dl_busy && search_sw;
+      pd_swap_o     <= dl_busy && search_swap;
+      pd_en_o       <= dl_busy;
+      sources_q     <= {tpu_next, tpd_next, ps_next, coarse_next, fine_next};
+      code_differs  <= {sources_q[23:20] != tpu_o, sources_q[19:16] != tpd_o, sources_q[15:12] != ps_o,
+                        sources_q[11:7] != coarse_used, sources_q[6:0] != dl_fine_o};
+      code_pending  <= !codes_free && (|code_differs);
+      if (codes_free) begin
+        tpu_flop    <= tpu_next ^ TPU_CODE_RESET;
+        tpd_flop    <= tpd_next ^ TPD_CODE_RESET;
+        ps_o        <= ps_next;
+        coarse_used <= coarse_next;
+        dl_fine_o   <= fine_next;
+        for (int k = 0; k < 31; k++) dl_coarse_o[k] <= coarse_next > 5'(k);
+      end
     end
   end
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from benches.logic import cases, model, params, run, sim
+from benches.logic import cases, harness, model, params, run, sim
 from bobsled import calib
 
 CASES = Path(__file__).parent / "cases" / "logic"
@@ -143,3 +143,65 @@ def test_case_list_matches_the_cocotb_tests():
     decorated = re.findall(r"@cocotb\.test\(\)\s*\nasync def (\w+)\(", text)
     assert cases.CASES == decorated
     assert len(decorated) >= 16
+
+
+# CHECKS OVER RECORDED CYCLES
+
+def test_longest_runs_counts_each_state():
+    assert harness.longest_runs([0, 0, 1, 1, 1, 2, 1, 1]) == {0: 2, 1: 3, 2: 1}
+    assert harness.longest_runs([]) == {}
+
+
+def test_margin_misses_in_both_orders():
+    limits = {"reset_step": 256, "taps": 64}
+    assert harness.margin_misses({"reset_step": 128, "taps": 32}, limits, 2) == []
+    assert len(harness.margin_misses({"reset_step": 129, "taps": 32}, limits, 2)) == 1
+    assert len(harness.margin_misses({"reset_step": 128, "taps": 33}, limits, 2)) == 1
+    assert harness.margin_misses({"reset_step": 129, "taps": 32}, limits, 1) == []
+    with pytest.raises(model.ModelError):
+        harness.margin_misses({"reset_step": 10}, limits, 2)
+    with pytest.raises(ValueError):
+        harness.margin_misses({"reset_step": 10, "taps": 10}, limits, 0)
+
+
+def _idle_trace(data, delay):
+    return [int(m > delay and not data[m - delay] and not data[m - delay - 1]) for m in range(len(data))]
+
+
+def test_idle_misses_known_answer():
+    data = [False] * 6 + [True] * 5 + [False] * 8 + [True] * 4
+    idle = _idle_trace(data, 2)
+    assert harness.idle_misses(data, idle, 2) == []
+    late = [0] + idle[:-1]
+    early = idle[1:] + [idle[-1]]
+    assert harness.idle_misses(data, late, 2) and harness.idle_misses(data, early, 2)
+    assert harness.idle_misses(data, [1 - x for x in idle], 2)
+    single = _idle_trace(data, 3)
+    assert harness.idle_misses(data, single, 3) == [] and harness.idle_misses(data, single, 2)
+
+
+def test_idle_misses_refuses_a_short_or_uneven_trace():
+    with pytest.raises(model.ModelError):
+        harness.idle_misses([False] * 4, [1] * 3, 1)
+    with pytest.raises(model.ModelError):
+        harness.idle_misses([False] * 3, [1] * 3, 2)
+
+
+def test_packages_compile_first(tmp_path):
+    for name in ("a.sv", "z_pkg.sv", "c.sv", "b_pkg.sv"):
+        (tmp_path / name).write_text("")
+    assert [path.name for path in sim.rtl_files(tmp_path)] == ["b_pkg.sv", "z_pkg.sv", "a.sv", "c.sv"]
+    with pytest.raises(sim.BenchError):
+        sim.rtl_files(tmp_path / "absent")
+    names = [path.name for path in sim.rtl_files()]
+    assert names[0] == "bobsled_regmap_pkg.sv"
+    assert all(not name.endswith("_pkg.sv") for name in names[1:])
+    assert names[1:] == sorted(names[1:])
+
+
+def test_boundary_sets_sit_on_either_side_of_the_redo():
+    for corner in ("tt", "ss", "ff"):
+        below = calib.calibrate(params.load(f"boundary_{corner}_below").delays)
+        above = calib.calibrate(params.load(f"boundary_{corner}_above").delays)
+        assert not below.redone and above.redone
+        assert above.walk_nc == below.walk_nc + 1 and above.nc == below.nc

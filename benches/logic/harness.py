@@ -1,5 +1,6 @@
 """Coroutines that connect the models to the logic in Icarus, and the register bus."""
 
+import importlib.util
 import re
 
 import cocotb
@@ -9,12 +10,39 @@ from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
 from benches.logic import model
 from benches.logic.params import ROOT
 
+
+def _register_map():
+    spec = importlib.util.spec_from_file_location("bobsled_regmap", ROOT / "rtl" / "regmap.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.read()
+
+
 # REGISTER MAP
-CTRL, STATUS, TPU, TPD, COARSE, FINE, PRESET, NC, NR2, NF2, HALF, INTERVAL, TIMEOUT = range(13)
-TRAIN, IDLE, RECAL = 1, 2, 4
-SOURCE_WORD, SOURCE_PRBS7, SOURCE_PRBS15 = 0, 8, 16
-OVERRIDE = 0x8000
-TIMEOUT_RESET = 0x2754
+REGMAP = _register_map()
+(CTRL, STATUS, TPU, TPD, COARSE, FINE, PRESET, NC, NR2, NF2, HALF, INTERVAL, TIMEOUT, CAL_STATUS, TRIM,
+ TRIM_TIMEOUT) = (REGMAP.address(name) for name in (
+    "CTRL", "STATUS", "TPU", "TPD", "COARSE", "FINE", "PRESET", "NC", "NR2", "NF2", "HALF", "INTERVAL", "TIMEOUT",
+    "CAL_STATUS", "TRIM", "TRIM_TIMEOUT"))
+
+
+def _field(register, name):
+    for field in REGMAP.register(register).fields:
+        if field.name == name:
+            return field
+    raise model.ModelError(f"no field {register}.{name} in the register map")
+
+
+def fields(register, word):
+    """Every field of a register read as a dict of name to value."""
+    return {field.name: (word >> field.lsb) & ((1 << field.width) - 1) for field in REGMAP.register(register).fields}
+
+
+TRAIN, IDLE, RECAL = (1 << _field("CTRL", name).lsb for name in ("train", "idle", "recal_en"))
+SOURCE_WORD, SOURCE_PRBS7, SOURCE_PRBS15 = (code << _field("CTRL", "source").lsb for code in range(3))
+OVERRIDE = 1 << _field("TPU", "override").lsb
+TIMEOUT_RESET = REGMAP.register("TIMEOUT").reset
+TIMEOUT_STEPS = ("reset_step", "impedance", "delay_line", "taps")
 
 # SEQUENCER STATES
 S_RESET, S_IMPEDANCE, S_DELAY_LINE, S_TAPS, S_READY, S_SETTLE, S_STOPPED = range(7)
@@ -23,10 +51,55 @@ S_RESET, S_IMPEDANCE, S_DELAY_LINE, S_TAPS, S_READY, S_SETTLE, S_STOPPED = range
 DL_SAMPLE = 2
 
 # RESET VALUES AND TIMING OF THE RTL
-TRIM_RESET = 8
-COARSE_RESET, FINE_RESET = 6, 64
+TRIM_RESET = _field("TPU", "trained").reset
+COARSE_RESET, FINE_RESET = _field("COARSE", "trained").reset, _field("FINE", "trained").reset
 LOAD_CYCLES = 32
 CYCLE_PS = 4000
+
+
+def timeout_limits(setting):
+    """Time-out of each step in cycles, 16 << n for the exponent n of its field."""
+    exponents = fields("TIMEOUT", setting)
+    return {step: 16 << exponents[step] for step in TIMEOUT_STEPS}
+
+
+# CHECKS OVER RECORDED CYCLES
+
+def longest_runs(states):
+    """Longest run of consecutive cycles in each state, from one state value a cycle."""
+    runs, previous, length = {}, None, 0
+    for state in states:
+        length = length + 1 if state == previous else 1
+        previous = state
+        runs[state] = max(runs.get(state, 0), length)
+    return runs
+
+
+def margin_misses(durations, limits, factor):
+    """Steps whose duration times factor exceeds their time-out; every limit needs a duration."""
+    if factor <= 0:
+        raise ValueError("the margin factor must be positive")
+    misses = []
+    for step, limit in limits.items():
+        if step not in durations:
+            raise model.ModelError(f"no duration recorded for the {step} step")
+        if durations[step] * factor > limit:
+            misses.append(f"{step}: {durations[step]} cycles against a time-out of {limit}")
+    return misses
+
+
+def idle_misses(data, idle, delay):
+    """Cycles m where idle[m] differs from 'no data byte on main_o at m - delay and m - delay - 1'.
+
+    data[m] is True when main_o carried a data byte in cycle m. The first delay + 1 cycles have no
+    history and are not judged.
+    """
+    if len(data) != len(idle):
+        raise model.ModelError("data and idle traces differ in length")
+    if delay < 0 or len(data) <= delay + 1:
+        raise model.ModelError(f"a trace of {len(data)} cycles cannot be judged at a delay of {delay}")
+    return [m for m in range(delay + 1, len(data))
+            if bool(idle[m]) != (not data[m - delay] and not data[m - delay - 1])]
 
 
 def output_ports():
@@ -204,9 +277,12 @@ class Bench:
         return value(self.dut.reg_rdata_o)
 
     async def status(self):
-        word = await self.read(STATUS)
-        return dict(err=word & 0xF, ready=(word >> 4) & 1, idle=(word >> 5) & 1, busy=(word >> 6) & 1,
-                    refused=(word >> 7) & 1, state=(word >> 8) & 0xF)
+        found = fields("STATUS", await self.read(STATUS))
+        found["err"] = found["zq_err"] | found["dl_span_err"] << 1 | found["timeout"] << 2 | found["recal_failed"] << 3
+        return found
+
+    async def cal_status(self):
+        return fields("CAL_STATUS", await self.read(CAL_STATUS))
 
     # WAITING
     async def cycles(self, count):
@@ -233,6 +309,30 @@ class Bench:
         if result is not edge:
             raise AssertionError(f"{handle._name} did not go to {level} within {limit_us} us")
         return now_ps()
+
+    def idle_delay(self):
+        """IDLE_DELAY of the logic as elaborated."""
+        return int(self.dut.IDLE_DELAY.value)
+
+    # RECORDING
+    def record(self):
+        """Start keeping the outputs of every cycle, sampled at the falling edge of ck250."""
+        self.samples = []
+
+        async def keep():
+            while True:
+                await FallingEdge(self.tb.ck250)
+                d = self.dut
+                self.samples.append(dict(main=value(d.main_o), post=value(d.post_o), idle=value(d.idle_o),
+                                         ready=value(d.ready_o), **self.code_outputs()))
+
+        self.tasks.append(cocotb.start_soon(keep()))
+        return self.samples
+
+    def code_outputs(self):
+        d = self.dut
+        return dict(tpu=value(d.tpu_o), tpd=value(d.tpd_o), ps=value(d.ps_o),
+                    coarse=model.coarse_code(value(d.dl_coarse_o)), fine=value(d.dl_fine_o))
 
     # CODES ON THE OUTPUTS
     def codes(self):

@@ -16,11 +16,16 @@ class BenchError(RuntimeError):
     pass
 
 
-def sources():
-    files = sorted(RTL.glob("*.sv"))
+def rtl_files(folder=RTL):
+    """RTL in compile order: packages (*_pkg.sv) first, then the modules, each group by name."""
+    files = sorted(Path(folder).glob("*.sv"), key=lambda path: (not path.name.endswith("_pkg.sv"), path.name))
     if not files:
-        raise BenchError(f"no RTL in {RTL}")
-    return files + [TESTBENCH]
+        raise BenchError(f"no RTL in {folder}")
+    return files
+
+
+def sources():
+    return rtl_files() + [TESTBENCH]
 
 
 def runner():

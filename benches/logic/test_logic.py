@@ -12,6 +12,9 @@ from benches.logic import harness as h
 from benches.logic import params
 from bobsled import calib, prbs, zq
 
+# Half a fine step of rounding at ss and the PD offset left after swapping, with room
+HALF_ERROR_LIMIT_PS = 2.5
+
 
 def expected(parameters):
     return calib.calibrate(parameters.delays), zq.search(parameters.replicas)
@@ -144,6 +147,54 @@ async def pd_noisy(dut):
     await bringup_case(dut, "pd_noisy")
 
 
+# COARSE BOUNDARY OF THE CALIBRATION
+
+async def boundary_case(dut, name):
+    bench = await launch(dut, name)
+    await bench.wait_ready(20)
+    dut._log.info(f"{name}: ready {(h.now_ps() - bench.released_ps) / 1e6:.2f} us after reset")
+    cal = calib.calibrate(bench.parameters.delays)
+    assert cal.redone == name.endswith("_above"), f"{name} does not sit on its side of the boundary"
+    await trained(bench)
+    codes = bench.codes()
+    delays = bench.parameters.delays
+    error = calib.relative_ps(delays, codes["coarse"], codes["fine"]) - delays.period_ps / 2
+    dut._log.info(f"{name}: codes {codes['coarse']}/{codes['fine']}, half-period error {error:+.2f} ps")
+    assert abs(error) <= HALF_ERROR_LIMIT_PS, f"half-period error {error:+.2f} ps at the logic's codes"
+    redo = (await bench.cal_status())["redo_in_use"]
+    assert redo == int(cal.redone), f"redo_in_use reads {redo}, calib.calibrate redone {cal.redone}"
+
+
+@cocotb.test()
+async def boundary_tt_below(dut):
+    await boundary_case(dut, "boundary_tt_below")
+
+
+@cocotb.test()
+async def boundary_tt_above(dut):
+    await boundary_case(dut, "boundary_tt_above")
+
+
+@cocotb.test()
+async def boundary_ss_below(dut):
+    await boundary_case(dut, "boundary_ss_below")
+
+
+@cocotb.test()
+async def boundary_ss_above(dut):
+    await boundary_case(dut, "boundary_ss_above")
+
+
+@cocotb.test()
+async def boundary_ff_below(dut):
+    await boundary_case(dut, "boundary_ff_below")
+
+
+@cocotb.test()
+async def boundary_ff_above(dut):
+    await boundary_case(dut, "boundary_ff_above")
+
+
 @cocotb.test()
 async def line_sweep(dut):
     # The tt line scaled in time from 0.70 to 1.45 (coarse steps of 51 to 106 ps), with PD offsets
@@ -187,9 +238,12 @@ async def span_error_case(dut, name):
     check_zq(bench, result)
     status = await bench.status()
     assert status["err"] == 0b0010 and status["state"] == h.S_STOPPED, f"status {status}"
-    assert await bench.read(h.NC) == cal.nc
+    search = bench.dut.u_dl_cal
+    assert h.value(search.nc_o) == cal.nc, f"walk ended at Nc {h.value(search.nc_o)}, calib.calibrate {cal.nc}"
     if cal.half:
-        assert await bench.read(h.HALF) == cal.half
+        assert h.value(search.half_o) == cal.half
+    results = [await bench.read(address) for address in (h.NC, h.NR2, h.NF2, h.HALF)]
+    assert results == [0, 0, 0, 0], f"no codes of this search are in use, yet the results read {results}"
     bench.check_clean()
 
 
@@ -314,6 +368,38 @@ async def timeout_taps(dut):
     bench.check_clean()
 
 
+@cocotb.test()
+async def timeout_margin(dut):
+    # Each step of the bring-ups at tt, ss and ff, and of those that take the boundary redo, must
+    # take at most half of its time-out at reset.
+    limits = h.timeout_limits(h.TIMEOUT_RESET)
+    steps = dict(zip((h.S_RESET, h.S_IMPEDANCE, h.S_DELAY_LINE, h.S_TAPS), h.TIMEOUT_STEPS))
+    misses = []
+    for corner in ("tt", "ss", "ff", "boundary_tt_above", "boundary_ss_above", "boundary_ff_above"):
+        dut.rst_n.value = 0
+        await Timer(20, "ns")
+        bench = h.Bench(dut, params.load(corner))
+        states = []
+
+        async def watch():
+            while True:
+                await RisingEdge(dut.ck250)
+                if h.value(bench.dut.rst_n):
+                    states.append(h.value(bench.dut.state))
+
+        watcher = cocotb.start_soon(watch())
+        await bench.start()
+        await bench.wait_ready(20)
+        watcher.cancel()
+        runs = h.longest_runs(states)
+        durations = {name: runs[state] for state, name in steps.items() if state in runs}
+        dut._log.info(f"{corner}: step cycles {durations}, time-outs {limits}")
+        misses += [f"{corner} {miss}" for miss in h.margin_misses(durations, limits, 2)]
+        bench.check_clean()
+        bench.stop()
+    assert not misses, "; ".join(misses)
+
+
 # PERIODIC RECALIBRATION
 
 async def start_recal(bench):
@@ -357,6 +443,8 @@ async def recal_failure(dut):
     assert after["err"] == 0b1010, f"err {after['err']:04b}, expected dl_span_err and recal failed"
     assert {k: after[k] for k in ("tpu", "tpd", "coarse", "fine")} == \
         {k: before[k] for k in ("tpu", "tpd", "coarse", "fine")}, "old codes must be kept"
+    await check_results(bench, calib.calibrate(params.load("tt").delays))
+    assert (await bench.cal_status())["recal_aborted"] == 0, "a failed recalibration is not an abort"
 
     # comparator stuck, with a drifted line that must not be taken either
     bench.use(params.load("tt"))
@@ -372,6 +460,7 @@ async def recal_failure(dut):
     assert after["err"] == 0b1001, f"err {after['err']:04b}, expected zq_err and recal failed"
     assert {k: after[k] for k in ("tpu", "tpd", "coarse", "fine")} == \
         {k: before[k] for k in ("tpu", "tpd", "coarse", "fine")}, "old codes must be kept"
+    await check_results(bench, calib.calibrate(params.load("tt").delays))
     bench.check_clean()
 
 
@@ -402,18 +491,48 @@ async def recal_idle_exit(dut):
     after = bench.codes()
     assert {k: after[k] for k in ("tpu", "tpd", "coarse", "fine", "err")} == \
         {k: before[k] for k in ("tpu", "tpd", "coarse", "fine", "err")}, "saved codes must be restored"
-    await bench.cycles(4)
+    await bench.cycles(h.LOAD_CYCLES)
     assert h.value(bench.dut.idle_o) == 0
+    await check_results(bench, calib.calibrate(params.load("tt").delays))
+    assert (await bench.cal_status())["recal_aborted"] == 1, "the abort must be flagged"
+
+    # the flag clears at a training request
+    bench.use(params.load("tt"))
+    await bench.write(h.CTRL, h.TRAIN | h.IDLE)
+    await bench.wait_level(bench.dut.ready_o, 0, 1)
+    assert (await bench.cal_status())["recal_aborted"] == 0, "a training request must clear the abort flag"
+    await bench.wait_ready(20)
+
+    # and when a later recalibration applies its codes
+    bench.use(params.load("ss"))
+    await start_recal(bench)
+    await bench.wait_level(bench.dut.pd_en_o, 1, 5)
     await bench.write(h.CTRL, 0)
+    await bench.wait_ready(2)
+    assert (await bench.cal_status())["recal_aborted"] == 1
+    await start_recal(bench)
+    await bench.wait_ready(20)
+    await bench.write(h.CTRL, h.IDLE)
+    cal, result = expected(params.load("ss"))
+    check_line(bench, cal)
+    await check_results(bench, cal)
+    assert (await bench.cal_status())["recal_aborted"] == 0, "a completed recalibration must clear the abort flag"
     bench.check_clean()
 
 
 # REGISTERS
 
+async def enter_idle(bench, control=h.IDLE):
+    await bench.write(h.CTRL, control)
+    await bench.wait_level(bench.dut.idle_o, 1, 0.1)
+    await bench.cycles(2)
+
+
 @cocotb.test()
 async def override_readback(dut):
     bench = await launch(dut, "tt")
     await bench.wait_ready(20)
+    await enter_idle(bench)
     trained_codes = bench.codes()
     fields = ((h.TPU, "tpu", 15, 4), (h.TPD, "tpd", 2, 4), (h.COARSE, "coarse", 29, 5), (h.FINE, "fine", 3, 7))
     for address, key, forced, bits in fields:
@@ -433,6 +552,51 @@ async def override_readback(dut):
         assert await bench.read(h.PRESET) == preset
         await bench.cycles(2)
         assert h.value(bench.dut.ps_o) == (1 << preset) - 1, f"preset {preset} gives ps {h.value(bench.dut.ps_o):04b}"
+    for address in (h.TRIM, h.TRIM_TIMEOUT):
+        await bench.write(address, 0x00FF)
+        assert await bench.read(address) == 0, f"reserved address {address} must read 0"
+    assert (await bench.cal_status())["code_pending"] == 0
+    bench.check_clean()
+
+
+@cocotb.test()
+async def codes_wait_for_idle(dut):
+    bench = await launch(dut, "tt")
+    await bench.wait_ready(20)
+    await bench.write(h.CTRL, h.SOURCE_PRBS7)
+    await bench.cycles(8)
+    samples = bench.record()
+    delay = bench.idle_delay()
+    before = bench.code_outputs()
+    forced = dict(tpu=15, tpd=2, coarse=29, fine=3, ps=0b1111)
+    for address, key in ((h.TPU, "tpu"), (h.TPD, "tpd"), (h.COARSE, "coarse"), (h.FINE, "fine")):
+        assert forced[key] != before[key]
+        await bench.write(address, h.OVERRIDE | forced[key])
+    await bench.write(h.PRESET, 4)
+    await bench.cycles(40)
+    assert bench.code_outputs() == before, "a code moved while data flows"
+    assert (await bench.cal_status())["code_pending"] == 1
+    word = await bench.read(h.TPU)
+    assert word >> 15 == 1 and word & 0xF == before["tpu"], f"TPU reads {word:#06x} before idle"
+
+    await bench.write(h.CTRL, h.IDLE | h.SOURCE_PRBS7)
+    await bench.wait_for(lambda: bench.code_outputs() == forced, 1, "the written codes")
+    await bench.cycles(2)
+    assert (await bench.cal_status())["code_pending"] == 0
+    assert await bench.read(h.TPU) & 0xF == forced["tpu"]
+
+    # Every code change must come with the driver idle and no data byte in the serializer. PRBS7 has no
+    # byte of eight zeros, so a zero byte is an idle byte.
+    changes = 0
+    for m in range(delay + 2, len(samples)):
+        moved = [key for key in forced if samples[m][key] != samples[m - 1][key]]
+        if not moved:
+            continue
+        changes += 1
+        window = [samples[k]["main"] for k in range(m - delay - 2, m + 1)]
+        assert samples[m - 1]["idle"] and samples[m]["idle"] and not any(window), \
+            f"{moved} moved at cycle {m} with the driver idle {samples[m]['idle']} and bytes {window}"
+    assert changes, "no code change was recorded"
     bench.check_clean()
 
 
@@ -473,17 +637,23 @@ async def reset_mid_training(dut):
 
 # DATA PATH
 
-async def collect(bench, count):
-    """main and post bits of `count` cycles, bit 0 first, from the first cycle that sends."""
+async def collect(bench, samples, count):
+    """main and post bits of `count` cycles, bit 0 first, from the first cycle that sends.
+
+    The driver's idle drops IDLE_DELAY cycles after the first data byte leaves main_o, so the
+    recording must start before the idle exit.
+    """
     await bench.wait_level(bench.dut.idle_o, 0, 1)
-    await Timer(1, "ns")
+    delay = bench.idle_delay()
+    await bench.wait_for(lambda: len(samples) > count + delay + 2, 1, "recorded cycles")
+    fall = next(m for m in range(1, len(samples)) if samples[m - 1]["idle"] and not samples[m]["idle"])
+    first = fall - delay
+    assert first > 0 and samples[first - 1]["main"] == 0 and samples[first - 1]["post"] == 0
     main, post = [], []
-    for _ in range(count):
-        assert h.value(bench.dut.ready_o) == 1
-        main += [(h.value(bench.dut.main_o) >> k) & 1 for k in range(8)]
-        post += [(h.value(bench.dut.post_o) >> k) & 1 for k in range(8)]
-        await RisingEdge(bench.tb.ck250)
-        await Timer(1, "ns")
+    for sample in samples[first:first + count]:
+        assert sample["ready"] == 1
+        main += [(sample["main"] >> k) & 1 for k in range(8)]
+        post += [(sample["post"] >> k) & 1 for k in range(8)]
     return main, post
 
 
@@ -496,11 +666,10 @@ def check_post(main, post):
 async def prbs_case(dut, source, generator, count):
     bench = await launch(dut, "tt")
     await bench.wait_ready(20)
-    await bench.write(h.CTRL, h.IDLE | source)
-    await bench.cycles(4)
+    await enter_idle(bench, h.IDLE | source)
+    samples = bench.record()
     await bench.write(h.CTRL, source)
-    await FallingEdge(dut.ck250)
-    main, post = await collect(bench, count)
+    main, post = await collect(bench, samples, count)
     want = [int(x) for x in generator(len(main))]
     first_bad = next((i for i, (a, b) in enumerate(zip(main, want)) if a != b), None)
     assert first_bad is None, f"bit {first_bad} differs from the model's generator"
@@ -534,8 +703,10 @@ async def post_stream(dut):
     cocotb.start_soon(drive())
     await bench.write(h.CTRL, h.IDLE)
     await bench.wait_ready(20)
+    await bench.cycles(8)
+    samples = bench.record()
     await bench.write(h.CTRL, h.SOURCE_WORD)
-    main, post = await collect(bench, 64)
+    main, post = await collect(bench, samples, 64)
     stream = []
     for word in words:
         stream += [(word >> k) & 1 for k in range(16)]
@@ -555,8 +726,7 @@ async def electrical_idle(dut):
     await bench.cycles(4)
     assert h.value(bench.dut.main_o) or h.value(bench.dut.post_o)
     trims = (h.value(bench.dut.tpu_o), h.value(bench.dut.tpd_o), h.value(bench.dut.ps_o))
-    await bench.write(h.CTRL, h.IDLE | h.SOURCE_PRBS7)
-    await bench.cycles(2)
+    await enter_idle(bench, h.IDLE | h.SOURCE_PRBS7)
     for _ in range(40):
         await FallingEdge(dut.ck250)
         d = bench.dut
@@ -565,4 +735,47 @@ async def electrical_idle(dut):
         assert (h.value(d.tpu_o), h.value(d.tpd_o), h.value(d.ps_o)) == trims
     await bench.write(h.CTRL, h.SOURCE_PRBS7)
     await bench.wait_level(bench.dut.idle_o, 0, 0.1)
+    bench.check_clean()
+
+
+@cocotb.test()
+async def idle_latency(dut):
+    # Words whose bytes are never zero, so a zero byte on main_o is an idle byte.
+    bench = await launch(dut, "tt")
+    generator = random.Random(9)
+
+    async def drive():
+        while True:
+            await FallingEdge(dut.word_clk)
+            dut.word.value = generator.randrange(1, 256) << 8 | generator.randrange(1, 256)
+
+    cocotb.start_soon(drive())
+    await bench.write(h.CTRL, h.IDLE)
+    await bench.wait_ready(20)
+    delay = bench.idle_delay()
+    samples = bench.record()
+    await bench.cycles(10)
+    for control in (h.SOURCE_WORD, h.IDLE, h.SOURCE_WORD, h.IDLE, h.SOURCE_WORD):
+        await bench.write(h.CTRL, control)
+        await bench.cycles(30)
+    data = [sample["main"] != 0 for sample in samples]
+    idle = [sample["idle"] for sample in samples]
+    misses = h.idle_misses(data, idle, delay)
+    assert not misses, f"idle_o breaks the rule at IDLE_DELAY {delay} in cycles {misses[:8]}"
+
+    # each idle span must hold idle_o through its middle, and each data span must drop it
+    spans, start = [], 0
+    for m in range(1, len(data) + 1):
+        if m == len(data) or data[m] != data[start]:
+            spans.append((data[start], start, m))
+            start = m
+    inner = [(kind, begin, end) for kind, begin, end in spans[1:-1]]
+    assert [kind for kind, _, _ in inner] == [True, False, True, False, True][:len(inner)] and len(inner) >= 4, \
+        f"unexpected data and idle spans {spans}"
+    for kind, begin, end in inner:
+        middle = idle[begin + delay + 1:end + delay]
+        if kind:
+            assert not any(middle), f"idle_o asserted inside the data span at cycles {begin} to {end}"
+        else:
+            assert middle and all(middle), f"idle_o dropped inside the idle span at cycles {begin} to {end}"
     bench.check_clean()
