@@ -743,11 +743,14 @@ async def idle_latency(dut):
     # Words whose bytes are never zero, so a zero byte on main_o is an idle byte.
     bench = await launch(dut, "tt")
     generator = random.Random(9)
+    stream = []  # bytes of the driven words, low byte first
 
     async def drive():
         while True:
             await FallingEdge(dut.word_clk)
-            dut.word.value = generator.randrange(1, 256) << 8 | generator.randrange(1, 256)
+            low, high = generator.randrange(1, 256), generator.randrange(1, 256)
+            dut.word.value = high << 8 | low
+            stream.extend((low, high))
 
     cocotb.start_soon(drive())
     await bench.write(h.CTRL, h.IDLE)
@@ -778,4 +781,12 @@ async def idle_latency(dut):
             assert not any(middle), f"idle_o asserted inside the data span at cycles {begin} to {end}"
         else:
             assert middle and all(middle), f"idle_o dropped inside the idle span at cycles {begin} to {end}"
+
+    # idle starts and ends on word boundaries, so every data span is whole words, low byte first
+    for kind, begin, end in inner:
+        if not kind:
+            continue
+        sent = [sample["main"] for sample in samples[begin:end]]
+        places = [k for k in range(0, len(stream) - len(sent) + 1, 2) if stream[k:k + len(sent)] == sent]
+        assert len(sent) % 2 == 0 and places, f"cycles {begin} to {end} send a part of a word"
     bench.check_clean()
