@@ -7,7 +7,7 @@ CORNER ?= tt
 # Python first on PATH for the commands that signoff runs.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: test lane logic unit layout signoff pending tables plots crossed clean
+.PHONY: test lane logic flow training unit layout signoff pending tables plots crossed clean
 
 test: unit pending signoff
 
@@ -22,6 +22,15 @@ $(VENV)/ready: requirements.txt pyproject.toml
 
 logic: $(VENV)/ready
 	python3 -m benches.logic
+
+# The logic through the stock flow, about 30 CPU minutes, work folder build/flow
+flow: $(VENV)/ready
+	python3 -m benches.flow
+
+# Training timing from the logic on the model, parameter sets from the model bench's runs in SETS
+SETS ?= build/timing/sets
+training: $(VENV)/ready
+	python3 -m benches.training --sets $(SETS) --out build/timing/run
 
 unit: $(VENV)/ready
 	python3 -m pytest -q tests

@@ -340,6 +340,41 @@ Logic
   corner, before it plants a fault. A fault is checked on a copy of the tree with the bench it aims at, and
   in the whole run, where the spec results are shared (the logic fault took 13 s there).
 
+Logic through the flow
+----------------------
+
+The logic goes through the stock OpenROAD flow on sky130hd by ``flow/run.sh``, and the ``flow`` bench times
+the routed design at the slow and fast corners in separate sessions with the flow's own extraction and a 5%
+derate. It takes 17 to 24 minutes of wall time and 30 to 42 CPU minutes.
+
+- The first run on the logic as it stood failed setup by 8.53 ns at the slow corner (ss, 1.60 V, 100 C):
+  ``Nc*Nf`` into ``line_swap_o``, the half-period sum, the sequencer's time-out compare ahead of every branch
+  (-4.3 ns), the recalibration interval count and the read-back. We moved the load arithmetic to shift and
+  add over several cycles, registered the time-out compare as a mask test, registered the majority decision
+  and the search outcomes, and registered the read-back mux's inputs. No multicycle path is stated.
+- With those steps the slow corner still read -0.47 and then -0.28 ns, on adders. The flow maps every add
+  to a ripple of the kit's adder cells, 0.3 to 0.76 ns a bit at the slow corner. The wide sums are now a
+  prefix adder whose levels survive synthesis (``rtl/bobsled_adder.sv``), or are split over three cycles
+  (``rtl/bobsled_split_adder.sv``). The load arithmetic was checked against ``calib.half_period`` for every
+  ``Nc`` from 3 to 31 and every ``Nf2`` and ``Nr2``. The logic of commit 8136f9c then met +0.167 ns at the
+  slow corner and +0.099 ns of hold at the fast corner, with no route violation.
+- One route ended with 14 spacing violations on the third metal, where I/O pins met the via stacks of the
+  last fourth-metal stripe at the core edge. ``CORE_MARGIN`` of 4 um cleared them.
+- The driver's idle went to the slice select on the cycle that the data stopped, while the data still had a
+  capture flop and the latch tree to pass (7.57 to 8.00 ns from the launch edge to the pads). We measured the
+  latency on the ``idle`` bench's deck at tt, ss and ff and delayed the driver's idle by one cycle, with an AND
+  of two adjacent stages so that it covers only whole idle bytes. The first value of two cut the first word
+  after the exit by 0.73 to 0.86 ns at every corner.
+- The idle request first crossed to ``ck250`` through one flop, which moved the start and end of sending by
+  one byte, so a word was cut in half at the entry and at the exit. Two stages keep the crossing on a word
+  boundary, and ``idle_latency`` now fails on the one-stage version.
+- Entering idle happens in two steps at the pads, because the slices that idle low turn through the
+  predriver's weak branch. The pads settle 0.9 to 1.6 ns after the select, with up to 288 mV of differential
+  left meanwhile at ss. This is the driver's, and goes with its idle repair.
+- The typed ``tt``, ``ss`` and ``ff`` sets of the logic bench hold older line figures (fine step 0.93 ps at
+  tt, against 1.43 ps measured today). They still serve as test inputs. The training timing takes its
+  parameter sets from the ``model`` bench's own runs.
+
 Training in the benches
 -----------------------
 

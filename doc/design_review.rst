@@ -259,3 +259,100 @@ revised after it was read once more. The numbers follow on from the plan's own l
        240 CPU minutes.
      - The README's CPU table and the CI time: about 370 CPU minutes, and 57 minutes in the whole CI run of
        commit 39bd93d, over the budget, listed as ``ci_cpu`` in ``signoff/pending``.
+
+Review of the trained lane
+--------------------------
+
+The lane as trained by its own logic, with the slice drawn and extracted, was read again with runs on copies
+at one corner at a time, and the plan was revised for what it found. The rows below are the logic's share,
+with the order of the remaining work. Findings 28 to 37 and 40 belong to the half-period trim, the driver,
+the model package and the proofs' cost, and their rows come with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - ``Nc`` comes from the walk in the normal PD position alone. When the offset is larger than the gap
+       between ``Nc`` coarse steps and one period, the swapped rest search ends at its lowest code and the
+       average keeps the offset: 7.1 to 7.7 ps of half-period error over ±15 ps of PD offset and ±5% line
+       speed at every corner.
+     - high
+     - When either rest search ends at its lowest code, both are redone one coarse code lower, in the logic
+       (``rtl/bobsled_dl_cal.sv``) and in the model (``bobsled/calib.py``) alike.
+     - Row ``model_half_period_sweep`` (2.5 ps) and ``model_half_period_sweep_failures`` (0) from the
+       ``model`` bench, which sweeps PD offset and line speed on its corner's measured line: 1.25 ps at tt on the line of a ``signoff sim`` run of
+       the ``model`` bench (tree of commit 15d851a), and 0.80, 1.19 and 0.83 ps on the typed tt, ss and ff sets,
+       against 7.14, 7.15 and 7.69 ps without the redo.
+       ``logic`` bench cases ``boundary_*`` on both sides of the boundary at three corners' line figures,
+       each holding the logic's codes to the model's and the loaded half-period error to 2.5 ps. The fault
+       ``logic_boundary_rule`` (the redo removed from the RTL) is caught by them: 7 of 43 cases fail with it (the three ``*_above`` cases, ``bringup_ss``,
+       ``pd_offset_walk``, ``recal_success`` and ``recal_idle_exit``; logic bench on a patched copy of commit
+       8136f9c).
+       ``tests/test_calib.py`` and ``tests/test_model_bench.py`` hold the rule's arithmetic by hand-worked
+       answers.
+   * - 24
+     - The stock flow on the logic failed setup by 8.4 ns at the slow corner: the ``Nc*Nf`` multiply and
+       compare of the load in one cycle, the 20-bit time-out compare ahead of every branch, the binary
+       searches and the read-back.
+     - high
+     - The half-period load is shift-and-add over several cycles, the time-out compare and the majority
+       decision are registered, and the read-back mux feeds a register. No multicycle path is used.
+     - Rows ``flow_drc``, ``flow_slack_slow`` and ``flow_slack_fast`` from the ``flow`` bench
+       (``flow/run.sh``): 0 violations, worst slack +0.167 ns at the slow corner
+       (setup) and +0.099 ns at the fast corner (hold), 5,234 cells after synthesis, on the RTL of commit
+       8136f9c. The first trial on the older logic read -8.53 ns.
+   * - 25
+     - ``idle`` reached the slice select while the data still had a capture flop and the latch tree to pass,
+       so entering idle cut the last word and leaving it sent the pipeline's bits first.
+     - medium
+     - The driver's idle is asserted only when the bytes launched one and two cycles earlier were both
+       quiet (``IDLE_DELAY`` = 1), so it covers whole idle bytes at every corner.
+     - The ``idle`` bench (whole transistor deck from the clock receiver to the pads, streams recorded from
+       the RTL): the serializer's latency is 7.76, 8.00 and 7.57 ns at tt, ss and
+       ff, which leaves 0.81 to 0.89 ns at the entry and 3.1 to 3.3 ns at the exit with ``IDLE_DELAY`` = 1.
+       The undelayed idle cut one word at tt, and ``IDLE_DELAY`` = 2 cut the first word after the exit at every
+       corner (runs of the bench with the streams given by the rule, not yet from the final RTL). ``logic`` bench case ``idle_latency`` (the driver's idle against the rule every cycle, and every data
+       span whole words) and ``electrical_idle``.
+   * - 26
+     - After a failed recalibration the result registers read 0, and after an idle-exit abort they read
+       partial values with no flag, while the old codes stay in use.
+     - medium
+     - The search results are latched with the codes they produced. An aborted recalibration sets its own
+       flag in ``CAL_STATUS``, which also holds the fields reserved for the half-period trim.
+     - ``logic`` bench cases ``recal_failure`` (the result registers keep the old figures)
+       and ``recal_idle_exit`` (the abort flag is set, the results are kept, and the flag clears on a
+       training request and on a later recalibration that applies its codes).
+   * - 27
+     - Overrides of the line, trim and preset codes took effect while data flowed, and two time-outs could
+       never fire at their reset values.
+     - high
+     - Overrides and preset changes reach the outputs only while the driver idles with no data in the
+       serializer. Each time-out's reset value sits at least twice above its step's longest run at any
+       corner's figures. The circuit's share (a latch for the line codes on a fixed phase of ``ck``, a slice
+       select that breaks before it makes) comes with the half-period trim and the driver.
+     - ``logic`` bench cases ``codes_wait_for_idle`` (an override and a preset written
+       while data flows move nothing until idle), ``override_readback`` and ``timeout_margin`` (each step at
+       most half its limit over the tt, ss, ff and boundary sets: reset 65 of 256 cycles, impedance 101 of 256,
+       delay line 888 of 2048, taps 33 of 128), with ``timeout_reset``, ``timeout_impedance``,
+       ``timeout_delay_line`` and ``timeout_taps`` each firing.
+   * - 38
+     - A register map and training timing written before the trim would miss its codes and flags, and
+       ``err[3:0]`` was already full.
+     - medium
+     - The order of work is the logic and flow, the proofs' cost, the half-period trim, then the model
+       package, driver and datasheet. ``CAL_STATUS`` and two addresses are reserved for the trim.
+     - ``doc/register_map.rst`` (generated from ``rtl/regmap.toml``, ``tests/test_regmap.py``) shows the
+       reserved fields and addresses.
+   * - 39
+     - Running the sequencer on one cycle in four would push bring-up past 10 µs.
+     - medium
+     - The settling and sample counters stay at full rate; only the arithmetic, the time-out compare and the
+       read-back became registered steps.
+     - Bring-up from the logic on the model at each corner's block figures: 3.28, 3.90 and 3.52 µs at tt, ss and ff
+       (``doc/training_timing.rst``), against a budget of 4 µs before the trim and the stretch row's 10 µs.

@@ -98,12 +98,39 @@ The other benches, from the same run unless the row names another.
 | Post edge lead at the pads over presets 1 to 4, ss | 6.5 to -0.5 ps | ±10 ps at ss (project row) | extracted, the same run |
 | Model impedance at the logic's codes, tt / ss / ff | 49.4 and 50.2 / 50.2 and 50.1 / 50.6 and 49.7 Ω | 45 to 55 Ω (project rows) | extracted, `model` bench |
 | Model even/odd after the logic's calibration, tt / ss / ff | 0.94 / 1.97 / 0.81 ps | 10 ps (project row) | extracted, `model` bench |
-| Logic bench cases, failures, unknown outputs after reset | 34, 0, 0 | 10 or more, 0, 0 | `logic` bench |
+| Logic bench cases, failures, unknown outputs after reset | 43, 0, 0 | 10 or more, 0, 0 | `logic` bench, RTL of commit 81f8bd2, run here (not CI) |
 | Delay-line span at ff | 1728 ps | 1200 ps or more | schematic, `dline` bench |
 | Largest fine step at ss | 2.17 ps | 4 ps | schematic, the same run |
 | Fine range over the corners | 2.46 to 2.51 coarse steps | 1.25 or more (project row; the specification asks 1) | schematic, the same run |
 | Channel loss at 1 GHz | 7.00 dB | 7.0 dB | `python3 -m benches.channel_spice --check` |
 | Channel near end behind an ideal 50 Ω source at the lane's step | 3.6 mVpp, 0.5 ps | 5 mVpp, 2 ps | the same check |
+
+### Logic
+
+The training logic (`rtl/`) goes through the kit's stock OpenROAD flow on sky130hd by `flow/run.sh` (the
+`flow` bench). The figures below come from one run of that script on the RTL of commit 8136f9c on this
+machine, outside CI. The register map is `doc/register_map.rst`, generated with the RTL's package from
+`rtl/regmap.toml`, and the training timing is `doc/training_timing.rst`.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Violations after detailed routing | 0 | 0 |
+| Worst slack at the slow corner (ss, 1.60 V, 100 C), routed, extracted, 5% derate | +0.167 ns (setup) | 0 or more |
+| Worst slack at the fast corner (ff, 1.95 V, -40 C), the same | +0.099 ns (hold) | 0 or more |
+| Cells after synthesis, after routing (tap cells in, fillers out) | 5,234, 6,142 | |
+| Area, utilisation | 53,594 µm², 43.8% | |
+| Power at the slow corner, the flow's default switching activity | 18.2 mW | |
+| CPU and wall time of the flow | about 30 CPU minutes, 17.6 minutes | |
+
+| Figure (logic on the model, each corner's block figures) | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Bring-up, reset release to ready | 3.28 µs | 3.90 µs | 3.52 µs | 10 µs (stretch), 4 µs budgeted before the half-period trim |
+| Rest searches run (4 where the boundary rule redoes them) | 2 | 4 | 2 | |
+
+The model's calibration, swept over ±15 ps of PD offset and ±5% of line speed on a corner's measured line,
+keeps the half-period error within 1.25 ps at tt (a `signoff sim` run of the `model` bench on the tree of
+commit 15d851a) and within 0.80, 1.19 and 0.83 ps on the typed tt, ss and ff sets of the logic bench. The
+`model` bench holds it at every corner (project row `model_half_period_sweep`, 2.5 ps).
 
 ![Far-end eye at tt, first run of 128 bits, lane bench with the slice extracted, whole CI run of commit 39bd93d](doc/plots/eye_tt.png)
 
@@ -131,7 +158,7 @@ in `signoff/pending`.
 | `pad_esd` | `circuits/pad_esd.sp` | ESD diodes and pad metal, 200 fF per pad |
 | `zcal_pu_unit`, `zcal_pd_unit`, `zcal_half_pu`, `zcal_half_pd` | `circuits/zcal_*.sp` | replica legs with the slice's own resistors and switches, and the half-step legs |
 | `zcal_leg_drv`, `zcal_ladder`, `zcal_select`, `zcal_comp`, `zcal_ctrl` | `circuits/zcal_*.sp` | replica gate drivers, the VDD/3 ladder of kit resistors, the matched input selector, the untrimmed StrongARM comparator and the replica enable decoder |
-| logic | `rtl/*.sv` | sequencer with time-outs, impedance and delay-line searches, PRBS7 and PRBS15, 16:8 serializer, registers, periodic recalibration in idle |
+| logic | `rtl/*.sv`, `rtl/regmap.toml`, `flow/` | sequencer with time-outs, impedance and delay-line searches, PRBS7 and PRBS15, 16:8 serializer, registers, periodic recalibration in idle, electrical idle after the serializer's latency; the register map's source and the flow script |
 | model | `bobsled/` | channel, driver, calibration blocks and the bit-by-bit lane; `python3 -m bobsled --params FILE` |
 
 The parents (`clk_div`, `clk_rebuild`, `dl_line`, `dl_setpath`, `ser_tree`, `drv_side`, `driver`, `zcal`,
@@ -143,7 +170,8 @@ model, which installs with numpy alone (`pip install .`).
 ## Running
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Magic and Netgen (which the
-sign-off command calls for the drawn slice), Python 3 (the virtual environment that `make` builds takes numpy,
+sign-off command calls for the drawn slice), the stock OpenROAD flow under `$FLOW_HOME` with Yosys and
+OpenROAD (for `flow/run.sh`), Python 3 (the virtual environment that `make` builds takes numpy,
 pytest, matplotlib, cocotb and gdstk from `requirements.txt`), and the sign-off command `signoff`. It judges
 two configurations: `signoff/slice.toml` holds the drawn slice to DRC, LVS and its impedance row at the
 corners of `signoff/slice.limits.toml`, and `signoff/lane.toml` runs the lane's benches at the corners of
@@ -154,9 +182,10 @@ corners of `signoff/slice.limits.toml`, and `signoff/lane.toml` runs the lane's 
 The test command is `make test`. It runs the unit tests (`pytest`), prints `signoff/pending`, builds the
 slice's GDS from `layout/drv_slice.py` (`make layout`), and runs `signoff run` whole on both configurations.
 The CPU of each bench in the spec phase of the whole CI run of commit 39bd93d is below (the fault runs are
-estimated from the same figures). The whole of CI comes to about 370 CPU minutes, over the 240 that a 2-core
-machine would need to finish inside two hours, and most of it is the lane and the mismatch samples. On this
-8-core machine that run took 57 minutes.
+estimated from the same figures). The whole of CI came to about 370 CPU minutes in that run, over the 240 that a
+2-core machine would need to finish inside two hours, and most of it is the lane and the mismatch samples. On
+this 8-core machine that run took 57 minutes. The `flow` bench, added since, costs 30 to 42 CPU minutes more
+(runs of `flow/run.sh` here), which brings the estimate to about 410 CPU minutes.
 
 | Bench | CPU a run | Runs in CI | CPU minutes in CI |
 |---|---|---|---|
@@ -166,9 +195,11 @@ machine would need to finish inside two hours, and most of it is the lane and th
 | `model` | 239 to 297 s | 3, and 3 again for its fault | 13, and about 13 |
 | `dline`, `deemph`, `clock_corner`, `rl`, `logic` | 24 to 355 s | 11, and 1 again for the logic fault | about 24 |
 | `slice`, with the slice's DRC, LVS, extraction and layout fault | under 2 s a run | 3 | under 1 |
+| `flow`, the logic through the stock flow (runs here, not CI) | 1800 to 2500 s | 1 | 30 to 42 |
 
-While designing, `signoff sim signoff/lane.toml BENCH --corner tt` runs one bench at one corner (`skew` is a
-bench that no row reads, so it runs only that way). `make tables` regenerates the device tables and
+While designing, `signoff sim signoff/lane.toml BENCH --corner tt` runs one bench at one corner (`skew` and
+`idle` are benches that no row reads, so they run only that way; `idle` carries words through an idle entry
+and exit on transistors, 12 to 17 CPU minutes a corner). `make tables` regenerates the device tables and
 `make plots` the plots in `doc/plots/`.
 
 Design notes, the failures met and their fixes are in `doc/design_notes.rst`, and the review of the plan and
