@@ -144,20 +144,6 @@ def window(words, cycles, before=WORDS_BEFORE, after=WORDS_AFTER):
 
 
 # DECK
-def launched_source(name, node, levels, word_edges, vdd, launch):
-    """One logic output as the kit flop launches it on the rising edges of ck250 (see lane.data_sources)."""
-    points = [f"0 {levels[0] * vdd}"]
-    for cycle in range(1, len(levels)):
-        if levels[cycle] == levels[cycle - 1]:
-            continue
-        rising = bool(levels[cycle])
-        start = word_edges[cycle] + launch["rise_delay" if rising else "fall_delay"]
-        edge = launch["rise_edge" if rising else "fall_edge"]
-        points.append(f"{start - edge / 2:.5e} {levels[cycle - 1] * vdd}")
-        points.append(f"{start + edge / 2:.5e} {levels[cycle] * vdd}")
-    return f"v{name} {node}_src 0 pwl({' '.join(points)})\nr{name} {node}_src {node} {lane.LAUNCH_OHM}\n"
-
-
 def deck(header, netlist, vdd, codes, word_edges, stop, streams, launch):
     vectors = " ".join(expression for _, expression in PROBES)
     return (
@@ -173,7 +159,7 @@ def deck(header, netlist, vdd, codes, word_edges, stop, streams, launch):
         + lane.code_sources(codes, vdd)
         + "\n* LOGIC OUTPUTS, LAUNCHED AS THE KIT FLOP LAUNCHES THEM ON CK250\n"
         + lane.data_sources(word_edges, vdd, streams["main"], streams["post"], launch)
-        + launched_source("idle", "idle", streams["idle"], word_edges, vdd, launch)
+        + lane.launched_source("idle", "idle", streams["idle"], word_edges, vdd, launch)
         + "\n* LANE AND FAR-END LOAD AT THE PADS\n"
         + f"xlane {lane.LANE_PINS} vdd_lane 0 lane\n"
         + "cword word_clk 0 20f\n"

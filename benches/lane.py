@@ -60,28 +60,26 @@ def kit_flop(run_dir):
     return path.resolve()
 
 
-def data_sources(word_edges, vdd, main, post, launch):
-    """Main and post words at the capture flops' inputs, as the logic's flops launch them.
+def launched_source(name, node, levels, word_edges, vdd, launch):
+    """One logic output as the kit flop launches it: level n leaves on rising edge n of ck250, after the
+    flop's clock-to-output time of its direction and with its edge, through LAUNCH_OHM."""
+    points = [f"0 {levels[0] * vdd}"]
+    for cycle in range(1, len(levels)):
+        if levels[cycle] == levels[cycle - 1]:
+            continue
+        rising = bool(levels[cycle])
+        start = word_edges[cycle] + launch["rise_delay" if rising else "fall_delay"]
+        edge = launch["rise_edge" if rising else "fall_edge"]
+        points.append(f"{start - edge / 2:.5e} {levels[cycle - 1] * vdd}")
+        points.append(f"{start + edge / 2:.5e} {levels[cycle] * vdd}")
+    return f"v{name} {node}_src 0 pwl({' '.join(points)})\nr{name} {node}_src {node} {LAUNCH_OHM}\n"
 
-    Word n leaves on the rising edge n of ck250, after the kit flop's clock-to-output time of its
-    direction and with its edge, both taken from the kit flop in the clock run.
-    """
-    lines = []
-    for bit in range(8):
-        for name, stream in (("main", main[:, bit]), ("post", post[:, bit])):
-            node = f"{name[0]}d{bit}"
-            points = [f"0 {stream[0] * vdd}"]
-            for word in range(1, len(stream)):
-                if stream[word] == stream[word - 1]:
-                    continue
-                rising = bool(stream[word])
-                start = word_edges[word] + launch["rise_delay" if rising else "fall_delay"]
-                edge = launch["rise_edge" if rising else "fall_edge"]
-                points.append(f"{start - edge / 2:.5e} {stream[word - 1] * vdd}")
-                points.append(f"{start + edge / 2:.5e} {stream[word] * vdd}")
-            lines.append(f"v{name}{bit} {node}_src 0 pwl({' '.join(points)})\n")
-            lines.append(f"r{name}{bit} {node}_src {node} {LAUNCH_OHM}\n")
-    return "".join(lines)
+
+def data_sources(word_edges, vdd, main, post, launch):
+    """Main and post words at the capture flops' inputs, as the logic's flops launch them, with the
+    clock-to-output times and edges of the kit flop in the clock run."""
+    return "".join(launched_source(f"{name}{bit}", f"{name[0]}d{bit}", stream[:, bit], word_edges, vdd, launch)
+                   for bit in range(8) for name, stream in (("main", main), ("post", post)))
 
 
 def code_sources(codes, vdd):
