@@ -317,7 +317,9 @@ the model package and the proofs' cost, and their rows come with those parts.
        the RTL): the serializer's latency is 7.76, 8.00 and 7.57 ns at tt, ss and
        ff, which leaves 0.81 to 0.89 ns at the entry and 3.1 to 3.3 ns at the exit with ``IDLE_DELAY`` = 1.
        The undelayed idle cut one word at tt, and ``IDLE_DELAY`` = 2 cut the first word after the exit at every
-       corner (runs of the bench with the streams given by the rule, not yet from the final RTL). ``logic`` bench case ``idle_latency`` (the driver's idle against the rule every cycle, and every data
+       corner (runs of the bench with the streams given by the rule). Driven from the RTL of commit b69809d at tt
+       (``signoff sim``, 1144 CPU s): 0 words cut or split, 0.84 ns of margin at the entry and 3.20 ns at
+       the exit, 0.008 mV of differential in idle. ``logic`` bench case ``idle_latency`` (the driver's idle against the rule every cycle, and every data
        span whole words) and ``electrical_idle``.
    * - 26
      - After a failed recalibration the result registers read 0, and after an idle-exit abort they read
