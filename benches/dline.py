@@ -1,5 +1,6 @@
 """Delay line, set path and bang-bang phase detector: block measurements and the dline bench."""
 
+import dataclasses
 import re
 import resource
 import sys
@@ -62,6 +63,11 @@ STEP_WINDOW = 4  # fine steps either side of each expected transition in the sho
 # switched from bit 5) leaves a step code 47 to 87 ps off it, and then only the walk can stand for the bank.
 STEP_MISFIT = 0.5e-12
 
+# HALF UNIT
+# (fine code, fh) per edge: the half unit and bit 0 at code 0 and at code 64, inside the trim's range
+HALF_WALK = ((0, 0), (0, 1), (1, 0), (64, 0), (64, 1), (65, 0))
+HALF_CODES = (0, 64)
+
 GUARD = 60e-12  # a read whose data edge is this close to the sampling edge is not judged
 MAX_STEP = 5e-12  # 20 ps steps move a coarse step by 2 ps
 OPTIONS = "klu bypass=1"
@@ -110,14 +116,18 @@ class LineMeasurement:
     coarse_power_uw: tuple  # live line at each coarse code, fine 0
     fine_power_uw: tuple  # power the fine bank adds at each fine code
     set_power_uw: float
+    half_ps: float = 0.0  # added by fh at fine code 64
+    half_ratio: float = 0.5  # half unit over bit 0, the one of HALF_CODES farthest from 0.5
 
     def delays(self, period_ps=PERIOD * 1e12):
         """The same figures as the calibration arithmetic takes them, the PD windows as wide as the line's pulse."""
         fine = np.asarray(self.fine_ps) - self.fine_ps[0]
+        half = {"half_ps": self.half_ps} if "half_ps" in {field.name for field in dataclasses.fields(calib.LineDelays)} \
+            else {}
         return calib.LineDelays(
             coarse_ps=self.coarse_ps, fine_ps=tuple(self.coarse_ps[0] + fine), set_ps=self.set_ps,
             set_switched_ps=self.set_switched_ps, period_ps=period_ps, high_ps=self.line_high_ps,
-            offset_normal_ps=self.offset_normal_ps, offset_swapped_ps=self.offset_swapped_ps)
+            offset_normal_ps=self.offset_normal_ps, offset_swapped_ps=self.offset_swapped_ps, **half)
 
 
 # DECK PIECES
@@ -202,7 +212,7 @@ def coarse_deck(header, netlist, vdd, has_pulse_gen, data="coarse.txt"):
     edges = coarse_edges()
     body = _supplies(vdd) + _driver("clk", _clock(vdd), "ck", vdd, OTHER_CK_LOAD)
     selects = " ".join(f"c{line}" for line in range(COARSE_LINES))
-    body.append(f"xline ck line_out {selects} 0 0 0 0 0 0 0 vdd_line 0 dl_line")
+    body.append(f"xline ck line_out {selects} 0 0 0 0 0 0 0 0 vdd_line 0 dl_line")
     body.append("xset ck set_out sw vdd_set 0 dl_setpath")
     body += _loads("line_out", "line", has_pulse_gen) + _loads("set_out", "set", has_pulse_gen)
     body.append("xpd line_out set_out 0 q vdd 0 pd_bb")
@@ -216,17 +226,21 @@ def coarse_deck(header, netlist, vdd, has_pulse_gen, data="coarse.txt"):
     return _deck("delay line coarse walk", header, netlist, body, stop, COARSE_COLUMNS, data)
 
 
-def fine_deck(header, netlist, vdd, has_pulse_gen, codes, swapped, data="fine.txt"):
+def fine_deck(header, netlist, vdd, has_pulse_gen, codes, swapped, data="fine.txt", halves=None):
     """Zero-code path of the line through a list of fine codes, against the set path with its cell in.
 
-    The PD stays in one position; the first code also runs through the warm-up edges.
+    The PD stays in one position; the first code also runs through the warm-up edges. `halves` gives fh
+    for each code (0 where it is not given).
     """
+    halves = [0] * len(codes) if halves is None else list(halves)
+    if len(halves) != len(codes) or any(half not in (0, 1) for half in halves):
+        raise MeasurementError("fh needs a level of 0 or 1 for each fine code")
     load = OTHER_CK_LOAD + (COARSE_CODES - 2) * COARSE_CELL_INPUT
     body = _supplies(vdd) + _driver("clk", _clock(vdd), "ck", vdd, load)
     bits = " ".join(f"f{bit}" for bit in range(FINE_BITS))
     body += ["xcell0 ck ret1 0 vdd_line coarse_out vdd_line 0 dl_coarse_cell",
              "xcell1 ck 0 0 0 ret1 vdd_line 0 dl_coarse_cell",
-             f"xfine coarse_out fine_out {bits} vdd_line 0 dl_fine_bank",
+             f"xfine coarse_out fine_out {bits} fh vdd_line 0 dl_fine_bank",
              "xout fine_out line_out vdd_line 0 dl_out_buf",
              "xset ck set_out sw vdd_set 0 dl_setpath", f"vsw sw 0 {vdd}", f"vswap swap 0 {vdd * swapped}"]
     body += _loads("line_out", "line", has_pulse_gen) + _loads("set_out", "set", has_pulse_gen)
@@ -236,6 +250,9 @@ def fine_deck(header, netlist, vdd, has_pulse_gen, codes, swapped, data="fine.tx
     for bit in range(FINE_BITS):
         steps = [(_phase_time(edge, FINE_PHASE), fine_levels(code)[bit]) for edge, code in enumerate(walk)]
         body.append(_pwl(f"f{bit}", f"f{bit}", vdd, steps, fine_levels(walk[0])[bit]))
+    halves = [halves[0]] * WARMUP + halves
+    body.append(_pwl("fh", "fh", vdd, [(_phase_time(edge, FINE_PHASE), half) for edge, half in enumerate(halves)],
+                     halves[0]))
     stop = _edge_time(len(walk)) + READ_AFTER
     return _deck("delay line fine walk", header, netlist, body, stop, FINE_COLUMNS, data)
 
@@ -450,6 +467,25 @@ def read_pd(path, vdd):
     return dict(normal=found[0], swapped=found[1])
 
 
+def half_figures(delay_ps):
+    """The half unit from the delays of HALF_WALK (ps): h(n) = d(n, fh=1) - d(n) and r(n) = h(n) / (d(n+1) - d(n))
+    at each of HALF_CODES. Returns h at the last of them and the r farthest from 0.5."""
+    delay_ps = np.asarray(delay_ps, dtype=float)
+    if delay_ps.shape != (len(HALF_WALK),) or not np.all(np.isfinite(delay_ps)):
+        raise MeasurementError(f"the half unit needs a finite delay at each of the {len(HALF_WALK)} edges of its walk")
+    steps, ratios = [], []
+    for code in HALF_CODES:
+        base = delay_ps[HALF_WALK.index((code, 0))]
+        half = delay_ps[HALF_WALK.index((code, 1))] - base
+        bit = delay_ps[HALF_WALK.index((code + 1, 0))] - base
+        if bit <= 0:
+            raise MeasurementError(f"bit 0 does not lengthen the line at fine code {code}")
+        steps.append(half)
+        ratios.append(half / bit)
+    worst = max(ratios, key=lambda ratio: abs(ratio - 0.5))
+    return dict(half_ps=float(steps[-1]), half_ratio=float(worst))
+
+
 def pd_offset(relative_ps, ones):
     """D at which a read turns from 1 (below) to 0 (above): midpoint of the last 1 and the first 0."""
     relative_ps = np.asarray(relative_ps, dtype=float)
@@ -496,16 +532,18 @@ def measure_line(header, netlist, workdir, vdd, jobs=2, fine_walk=True):
     header = small_header(header, netlist, workdir, vdd, has_pulse_gen)
     walked = list(range(FINE_CODES)) if fine_walk else list(STEP_CODES)
 
-    def deck(codes, swapped, name):
-        return pool.submit(spice.run, fine_deck(header, netlist, vdd, has_pulse_gen, codes, swapped, f"{name}.txt"),
-                           workdir, name)
+    def deck(codes, swapped, name, halves=None):
+        return pool.submit(spice.run, fine_deck(header, netlist, vdd, has_pulse_gen, codes, swapped, f"{name}.txt",
+                                                halves), workdir, name)
 
+    half_codes = [code for code, _ in HALF_WALK]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         first = [pool.submit(spice.run, coarse_deck(header, netlist, vdd, has_pulse_gen), workdir, "coarse"),
-                 deck(walked, 0, "fine")]
+                 deck(walked, 0, "fine"), deck(half_codes, 0, "half", [half for _, half in HALF_WALK])]
         for run in first:
             run.result()
         coarse = read_coarse(workdir / "coarse.txt", vdd)
+        half = half_figures(read_walk(workdir / "half.txt", vdd, half_codes, 0)["delay_ps"])
         if fine_walk:
             fine = read_fine(workdir / "fine.txt", vdd, walked, 0)
             delay, power, relative = fine["delay_ps"], fine["power_uw"], fine["relative_ps"]
@@ -539,7 +577,7 @@ def measure_line(header, netlist, workdir, vdd, jobs=2, fine_walk=True):
         normal_errors=sum(x[0] for x in normal), normal_reads=sum(x[1] for x in normal),
         swapped_errors=sum(x[0] for x in swapped_reads), swapped_reads=sum(x[1] for x in swapped_reads),
         coarse_power_uw=coarse["coarse_power_uw"], fine_power_uw=tuple(float(x) for x in power - power[0]),
-        set_power_uw=coarse["set_power_uw"])
+        set_power_uw=coarse["set_power_uw"], half_ps=half["half_ps"], half_ratio=half["half_ratio"])
 
 
 def figures(result):
@@ -564,6 +602,8 @@ def figures(result):
         "pd_swapped_reads": result.swapped_reads,
         "pd_offset_normal_ps": result.offset_normal_ps,
         "pd_offset_swapped_ps": result.offset_swapped_ps,
+        "dl_half_step_ps": result.half_ps,
+        "dl_half_ratio": result.half_ratio,
     }
     cal = calib.calibrate(result.delays())
     out["cal_span_error"] = int(cal.span_error)

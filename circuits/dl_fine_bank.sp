@@ -1,4 +1,4 @@
-.subckt dl_fine_bank in out f0 f1 f2 f3 f4 f5 f6 vdd vss
+.subckt dl_fine_bank in out f0 f1 f2 f3 f4 f5 f6 fh vdd vss
 
 * Four identical stages each drive one node that falls on the rising edge through the line. A unit
 * load is a pfet switch and an nMOS gate: the pfet passes that fall fully down to the receiver's
@@ -7,6 +7,13 @@
 * one node never carries more than 32 units and settles inside the 450 ps high time.
 * The pfet switches are 0.84 um: at 0.42 um they stopped passing the node's fall near their threshold at
 * ss, 1.71 V and -40 C, and the bank covered 1.07 coarse steps where the load of half a period needs 1.25.
+* Bit 0 moves the line by 1.44 ps at tt, 2.0 at ss and 1.08 at ff, and no step of the code is larger
+* than 1.53, 2.19 and 1.16 ps.
+*
+* The half unit (fh) sits beside bit 0 on node0. Its 0.42 um switch carries no nMOS gate, only the
+* junctions of its inner node, whose size is set by its precharge device. The kit has no smaller gate,
+* and a full unit on a node with a stronger driver would not track bit 0 over corners. Its step is 0.42
+* to 0.54 of bit 0's at tt, ss and ff, at codes 0 and 64.
 
 * BIT DRIVERS
 * one minimum inverter per unit load, so each switch gate is held equally hard against the node swing
@@ -24,6 +31,8 @@ xbit5p fb5 f5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xbit5n fb5 f5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
 xbit6p fb6 f6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64
 xbit6n fb6 f6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64
+xbithp fbh fh vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbithn fbh fh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * INPUT
 xin0p in_b in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -35,10 +44,12 @@ xin1n drive0 in_b vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348
 * A switched-out unit is held at vdd, the level of its node between edges, so a code written
 * then shares no charge with the node.
 xdrv0p node0 drive0 vdd vdd sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38  $ back at vdd well before the next edge
-xdrv0n node0 drive0 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98  $ sets the step: 0.93 ps at tt, 1.25 at ss
+xdrv0n node0 drive0 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98  $ sets the step
 xsw0_0 node0 fb0 load0_0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcap0_0 vss load0_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpre0_0 load0_0 f0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw0_h node0 fbh load0_h vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ beside bit 0, so both see one edge
+xpre0_h load0_h fh vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  $ its drain sets the load
 xsw0_2 node0 fb2 load0_2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcap0_2 vss load0_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpre0_2 load0_2 f2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

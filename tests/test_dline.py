@@ -220,6 +220,7 @@ class FakeDecks:
         self.set_ps = 655.0
         self.runs = []
         self.codes = {}
+        self.halves = {}
         monkeypatch.setattr(dline, "small_header", lambda header, *args: header)
         monkeypatch.setattr(dline.spice, "run", lambda deck, workdir, name: self.runs.append(name))
         monkeypatch.setattr(dline, "coarse_deck", lambda *args: "coarse")
@@ -241,12 +242,13 @@ class FakeDecks:
     def offset(swapped):
         return 2.0 if swapped else -1.0
 
-    def fine_deck(self, header, netlist, vdd, has_pulse_gen, codes, swapped, data):
+    def fine_deck(self, header, netlist, vdd, has_pulse_gen, codes, swapped, data, halves=None):
         self.codes[data] = list(codes)
+        self.halves[data] = [0] * len(codes) if halves is None else list(halves)
         return data
 
     def read(self, path, vdd, codes, swapped):
-        delay = self.delay(codes)
+        delay = self.delay(codes) + 0.6 * np.array(self.halves[Path(path).name])
         return dict(delay_ps=delay, relative_ps=delay - self.set_ps, reads=(0, len(codes)),
                     power_uw=10.0 + 0.1 * delay)
 
@@ -260,7 +262,7 @@ def cells(tmp_path):
 def test_short_form_walks_the_step_codes_and_two_windows(tmp_path, monkeypatch):
     decks = FakeDecks(monkeypatch)
     found = dline.measure_line(*cells(tmp_path), tmp_path, 1.8, jobs=1, fine_walk=False)
-    assert decks.runs == ["coarse", "fine", "pd", "normal", "swapped"]
+    assert decks.runs == ["coarse", "fine", "half", "pd", "normal", "swapped"]
     assert decks.codes["fine.txt"] == list(dline.STEP_CODES)
     relative = decks.delay(np.arange(128)) - 655.0
     width = dline.STEP_WINDOW * (relative[-1] - relative[0]) / 127
@@ -277,9 +279,72 @@ def test_short_form_walks_the_step_codes_and_two_windows(tmp_path, monkeypatch):
 def test_full_walk_reads_every_code(tmp_path, monkeypatch):
     decks = FakeDecks(monkeypatch)
     found = dline.measure_line(*cells(tmp_path), tmp_path, 1.8, jobs=1)
-    assert decks.runs == ["coarse", "fine", "pd", "swapped"]
+    assert decks.runs == ["coarse", "fine", "half", "pd", "swapped"]
     assert decks.codes["fine.txt"] == list(range(128))
+    assert decks.halves["fine.txt"] == [0] * 128
     assert found.offset_normal_ps == -1.0
+
+
+def test_measure_line_reads_the_half_unit(tmp_path, monkeypatch):
+    decks = FakeDecks(monkeypatch)
+    found = dline.measure_line(*cells(tmp_path), tmp_path, 1.8, jobs=1, fine_walk=False)
+    assert list(zip(decks.codes["half.txt"], decks.halves["half.txt"])) == list(dline.HALF_WALK)
+    assert found.half_ps == pytest.approx(0.6)
+    bit0 = decks.delay(1) - decks.delay(0)
+    bit64 = decks.delay(65) - decks.delay(64)
+    assert found.half_ratio == pytest.approx(max(0.6 / bit0, 0.6 / bit64, key=lambda ratio: abs(ratio - 0.5)))
+    assert found.delays().half_ps == pytest.approx(0.6)
+    printed = dline.figures(found)
+    assert printed["dl_half_step_ps"] == pytest.approx(0.6)
+    assert printed["dl_half_ratio"] == pytest.approx(found.half_ratio)
+
+
+def half_walk(steps):
+    """Delays of HALF_WALK from {(code, fh): delay} with 500 ps at code 0."""
+    return [steps[item] for item in dline.HALF_WALK]
+
+
+def test_half_figures_known_answer():
+    delays = half_walk({(0, 0): 500.0, (0, 1): 500.7, (1, 0): 501.4, (64, 0): 590.0, (64, 1): 590.6, (65, 0): 591.5})
+    found = dline.half_figures(delays)
+    assert found["half_ps"] == pytest.approx(0.6)
+    assert found["half_ratio"] == pytest.approx(0.6 / 1.5)
+
+
+@pytest.mark.parametrize("low, high", [(0.2, 0.55), (0.55, 0.2), (0.8, 0.45), (0.45, 0.8)])
+def test_half_ratio_takes_the_code_farthest_from_one_half(low, high):
+    delays = half_walk({(0, 0): 500.0, (0, 1): 500.0 + low, (1, 0): 501.0,
+                        (64, 0): 590.0, (64, 1): 590.0 + high, (65, 0): 591.0})
+    worst = max(low, high, key=lambda ratio: abs(ratio - 0.5))
+    assert dline.half_figures(delays)["half_ratio"] == pytest.approx(worst)
+    assert dline.half_figures(delays)["half_ps"] == pytest.approx(high)
+
+
+def test_half_ratio_keeps_the_sign_of_a_half_unit_that_shortens_the_line():
+    delays = half_walk({(0, 0): 500.0, (0, 1): 499.5, (1, 0): 501.0, (64, 0): 590.0, (64, 1): 590.5, (65, 0): 591.0})
+    assert dline.half_figures(delays)["half_ratio"] == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("delays", [
+    [500.0, 500.7, 501.4, 590.0, 590.6],
+    [500.0, 500.7, 501.4, 590.0, float("nan"), 591.5],
+    [500.0, 500.7, 500.0, 590.0, 590.6, 591.5],
+    [500.0, 500.7, 501.4, 590.0, 590.6, 589.0],
+])
+def test_half_figures_refuse_a_garbled_walk(delays):
+    with pytest.raises(dline.MeasurementError):
+        dline.half_figures(delays)
+
+
+def test_fine_deck_drives_fh_from_its_own_source():
+    text = dline.fine_deck("h.spice", "c.spice", 1.8, False, [0, 0], 0, halves=[0, 1])
+    assert " fh vdd_line 0 dl_fine_bank" in text
+    source = next(line for line in text.splitlines() if line.startswith("vfh "))
+    assert source.count("1.8") == 1
+    with pytest.raises(dline.MeasurementError):
+        dline.fine_deck("h.spice", "c.spice", 1.8, False, [0, 0], 0, halves=[0, 2])
+    with pytest.raises(dline.MeasurementError):
+        dline.fine_deck("h.spice", "c.spice", 1.8, False, [0, 0], 0, halves=[1])
 
 
 def test_short_form_refuses_a_bank_that_is_not_binary(tmp_path, monkeypatch):

@@ -1,4 +1,4 @@
-.subckt dl_line in out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30 f0 f1 f2 f3 f4 f5 f6 vdd vss
+.subckt dl_line in out c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30 f0 f1 f2 f3 f4 f5 f6 fh vdd vss
 
 * COARSE CHAIN
 * thermometer select, c(k)=1 passes the edge back from cell k+1; the last cell always turns
@@ -36,6 +36,6 @@ xcell30 in ret31 c30 c29 ret30 vdd vss dl_coarse_cell
 xcell31 in vss vss c30 ret31 vdd vss dl_coarse_cell
 
 * FINE BANK AND OUTPUT
-xfine coarse_out fine_out f0 f1 f2 f3 f4 f5 f6 vdd vss dl_fine_bank
+xfine coarse_out fine_out f0 f1 f2 f3 f4 f5 f6 fh vdd vss dl_fine_bank
 xout fine_out out vdd vss dl_out_buf
 .ends dl_line
