@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bobsled import calib, lane, measure
+from bobsled import calib, dcd, lane, measure, trim
 from bobsled import driver as model_driver
 from bobsled.prbs import prbs7
 from benches import driver, spice
@@ -24,6 +24,7 @@ EDGE_LOAD = driver.PAD_LOAD + lane.PAD_CAPACITANCE
 EDGE_LIMITS = (2e-12, 250e-12)  # s, search range of the fitted ramp
 FIT_ROUNDS = 4
 PARAMETER_FILE = "model_parameters.json"
+LINE_FILE = "model_line.json"
 SWEEP_OFFSETS_PS = np.linspace(-15.0, 15.0, 121)  # PD offset, +o normal and -o swapped
 SWEEP_SCALES = np.linspace(0.95, 1.05, 41)  # line speed, every line and set-path delay
 
@@ -33,6 +34,10 @@ class FitError(ValueError):
 
 
 class SweepError(ValueError):
+    pass
+
+
+class TrimMismatch(ValueError):
     pass
 
 
@@ -238,6 +243,52 @@ def edge_error(half_error_ps, chain_even_odd_ps):
     return 1e-12 * (half_error_ps + 0.5 * chain_even_odd_ps)
 
 
+def line_delays(measured):
+    """calib.LineDelays of a dline measurement, with the half unit's delay where the measurement has one."""
+    delays = measured.delays()
+    half_ps = getattr(measured, "half_ps", 0.0)
+    if delays.half_ps == 0 and half_ps:
+        delays = replace(delays, half_ps=float(half_ps))
+    return delays
+
+
+def loaded_fine(trained):
+    """The fine code f0 that the logic loaded before its trim, f0 = f - floor(t / 2), from the live code."""
+    fine0 = trained.fine - trained.trim // 2
+    try:
+        live = trim.applied(fine0, trained.trim)
+    except trim.TrimError as error:
+        raise TrimMismatch(f"the logic's trim {trained.trim} does not undo to a load: {error}") from None
+    if live != (trained.fine, trained.half_unit):
+        raise TrimMismatch(f"the logic's live code {trained.fine}/{trained.half_unit} is not trim {trained.trim} "
+                           f"on a load, so its line was clamped")
+    return fine0
+
+
+def trimmed_figures(delays, trained, fine0, chain_ps, detector):
+    """Even/odd E (ps) at the logic's trimmed code and at its load, with the trim rule run on the model.
+
+    E = trim.even_odd_ps at (c, f, fh) of the logic after and at (c, f0, 0) before. The rule's own trim
+    (trim.report from the same load) is printed beside the logic's for comparison.
+    """
+    found, reference = trim.report(delays, trained.coarse, fine0, chain_ps, detector)
+    after = trim.even_odd_ps(delays, trained.coarse, trained.fine, trained.half_unit, chain_ps)
+    return {
+        "model_even_odd_ps": abs(after),
+        "model_even_odd_signed_ps": after,
+        "model_even_odd_before_ps": reference["model_even_odd_before_ps"],
+        "model_trim_code": found.t,
+        "model_trim_fine_code": found.fine,
+        "model_trim_half": found.half,
+        "model_trim_stuck": reference["model_trim_stuck"],
+        "model_trim_out_of_range": reference["model_trim_out_of_range"],
+        "model_trim_flags": reference["model_trim_flags"],
+        "model_trim_even_odd_ps": reference["model_even_odd_ps"],
+        "model_trim_logic_difference": trained.trim - found.t,
+        "model_half_unit_ps": delays.half_ps,
+    }
+
+
 def compare(eye, height_mv, width_ui):
     """Agreement of the model's eye with the transistor lane's, in % of the transistor figure."""
     if not (height_mv > 0 and width_ui > 0):
@@ -342,7 +393,7 @@ def run(header, netlist, run_dir, vdd, corner):
     block_start = children_cpu()
 
     # block runs at this corner
-    delays = dline.measure_line(header, netlist, run_dir / "dline", vdd, fine_walk=False).delays()
+    delays = line_delays(dline.measure_line(header, netlist, run_dir / "dline", vdd, fine_walk=False))
     sweep = driver.impedance_sweep(driver.small_header(header, netlist, run_dir / "sweep"), netlist, run_dir / "sweep",
                                    vdd)
     params, figures = block_parameters(header, netlist, run_dir, vdd, corner, sweep)
@@ -354,14 +405,21 @@ def run(header, netlist, run_dir, vdd, corner):
 
     # the logic's bring-up on the model
     training_start = children_cpu()
+    detector = dcd.DETECTORS[corner]
+    chain_ps = figures["chain_even_odd_ps"]
     trained = train.train(run_dir / "training", delays, sweep, vdd,
-                          f"model bench at corner {corner}: dline block run and the driver's impedance sweep")
+                          f"model bench at corner {corner}: dline block run and the driver's impedance sweep",
+                          detector=detector, chain_ps=chain_ps, corner=corner)
     figures.update(trained.report(delays))
     training_cpu = children_cpu() - training_start
 
-    # the model at the logic's codes
+    # the model at the logic's trimmed codes, beside the trim rule's own answer from the logic's load
     model_start = clock.process_time()
-    even_odd = edge_error(figures["dl_half_error_ps"], figures["chain_even_odd_ps"])
+    fine0 = loaded_fine(trained)
+    figures.update(trimmed_figures(delays, trained, fine0, chain_ps, detector))
+    trim.save_line(run_dir / LINE_FILE, corner, delays, trained.coarse, fine0, chain_ps,
+                   f"model bench at corner {corner}: dline block run, the logic's load and the chain run")
+    even_odd = lane.clock_edge_error(delays, trained.coarse, trained.fine, trained.half_unit, chain_ps)
     eye = lane.far_end_eye(prbs7(BITS), params, trained.pull_up, trained.pull_down, trained.preset_slices,
                            even_odd)
     model_cpu = clock.process_time() - model_start
@@ -370,7 +428,6 @@ def run(header, netlist, run_dir, vdd, corner):
     figures.update(
         model_zpu_ohm=pull_up,
         model_zpd_ohm=pull_down,
-        model_even_odd_ps=2e12 * abs(even_odd),
         model_deemph_db=model_driver.deemphasis_db(params, trained.pull_up, trained.pull_down,
                                                    trained.preset_slices),
         model_eye_height_mv=eye["height_mv"],

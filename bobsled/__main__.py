@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from bobsled import driver, lane, measure, preset
+from bobsled import dcd, driver, lane, measure, preset, trim
 from bobsled.prbs import prbs7
 
 PLOT_UIS = 2
@@ -41,6 +41,18 @@ def plot_eye(path, wave, corner, pull_up_code, pull_down_code, post_slices):
     return True
 
 
+def trimmed_clock(path, corner):
+    """Edge error (s) of the clock trimmed on a line file's figures by this corner's detector, and the
+    trim's figures."""
+    line_corner, delays, coarse, fine, chain_ps = trim.load_line(path)
+    if line_corner != corner:
+        raise trim.TrimError(f"the line file holds corner {line_corner!r}, the parameters {corner!r}")
+    if corner not in dcd.DETECTORS:
+        raise trim.TrimError(f"no detector figures for corner {corner!r}")
+    found, figures = trim.report(delays, coarse, fine, chain_ps, dcd.DETECTORS[corner])
+    return lane.clock_edge_error(delays, coarse, found.fine, found.half, chain_ps), figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bobsled",
                                      description="far-end eye of the bobsled-lane model on the specification's channel")
@@ -50,7 +62,9 @@ def main(argv=None):
     parser.add_argument("--codes", type=int, nargs=2, metavar=("PULL_UP", "PULL_DOWN"),
                         help="trim codes; default the codes nearest 50 ohm")
     parser.add_argument("--bits", type=int, default=256, help="PRBS7 bits, repeated")
-    parser.add_argument("--even-odd-ps", type=float, default=0.0, help="edge error of the rebuilt clock (ps)")
+    clock = parser.add_mutually_exclusive_group()
+    clock.add_argument("--even-odd-ps", type=float, default=0.0, help="edge error of the rebuilt clock (ps)")
+    clock.add_argument("--line", help="line file (JSON) written by the model bench: the clock is trimmed on it")
     parser.add_argument("--plot", help="eye plot file; default model_eye_CORNER.png")
     args = parser.parse_args(argv)
 
@@ -68,6 +82,9 @@ def main(argv=None):
             post_slices = driver.check_post_slices(args.preset)
         bits = prbs7(args.bits)
         even_odd = args.even_odd_ps * 1e-12
+        trimmed = {}
+        if args.line:
+            even_odd, trimmed = trimmed_clock(args.line, params.corner)
         wave = lane.simulate(bits, params, pull_up_code, pull_down_code, post_slices, even_odd)
         result = lane.eye_of(wave, bits)
     except (ValueError, RuntimeError) as error:
@@ -86,6 +103,7 @@ def main(argv=None):
         "model_eye_width_ui": result["width_ui"],
         "model_bit_errors": result["errors"],
         "model_bits_checked": result["bits"],
+        **trimmed,
     }
     print(f"# model, corner {params.corner}, {args.bits} PRBS7 bits repeated")
     for name, value in figures.items():

@@ -27,19 +27,23 @@ class LineDelays:
     high_ps: float
     offset_normal_ps: float = 0.0
     offset_swapped_ps: float = 0.0
+    half_ps: float = 0.0  # added by the half-weight unit (fh) at any code
 
     def __post_init__(self):
         coarse = _series(self.coarse_ps, COARSE_CODES, "coarse_ps")
         fine = _series(self.fine_ps, FINE_CODES, "fine_ps")
         if np.any(np.diff(coarse) <= 0):
             raise CalibrationError("coarse_ps must rise with the code")
-        for name in ("set_ps", "set_switched_ps", "period_ps", "high_ps", "offset_normal_ps", "offset_swapped_ps"):
+        for name in ("set_ps", "set_switched_ps", "period_ps", "high_ps", "offset_normal_ps", "offset_swapped_ps",
+                     "half_ps"):
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)) \
                     or not math.isfinite(value):
                 raise CalibrationError(f"{name} must be a finite number, not {value!r}")
         if self.period_ps <= 0 or not 0 < self.high_ps < self.period_ps:
             raise CalibrationError("the high time must lie inside a positive period")
+        if self.half_ps < 0:
+            raise CalibrationError("the half unit cannot take delay away")
         if self.set_switched_ps <= self.set_ps:
             raise CalibrationError("switching in the set path's cell must add delay")
         object.__setattr__(self, "coarse_ps", tuple(coarse))
@@ -79,14 +83,19 @@ class Calibration:
 
 # PD READ MODEL
 
-def line_ps(delays, coarse, fine):
-    """Line delay at a code; the fine bank adds the same increment at every coarse code."""
-    return delays.coarse_ps[coarse] + delays.fine_ps[fine] - delays.fine_ps[0]
+def line_ps(delays, coarse, fine, half=0):
+    """Line delay at a code in ps; the fine bank and the half unit add the same increment at every coarse code.
+
+    t = t_coarse[c] + t_fine[f] - t_fine[0] + fh * t_half
+    """
+    if half not in (0, 1):
+        raise CalibrationError(f"the half unit is 0 or 1, not {half!r}")
+    return delays.coarse_ps[coarse] + delays.fine_ps[fine] - delays.fine_ps[0] + half * delays.half_ps
 
 
-def relative_ps(delays, coarse, fine, switched=False):
+def relative_ps(delays, coarse, fine, switched=False, half=0):
     """D: line delay less set-path delay."""
-    return line_ps(delays, coarse, fine) - (delays.set_switched_ps if switched else delays.set_ps)
+    return line_ps(delays, coarse, fine, half) - (delays.set_switched_ps if switched else delays.set_ps)
 
 
 def read(delays, coarse, fine, swapped=False, switched=False):
@@ -144,9 +153,13 @@ def fine_search(delays):
 
 
 def half_period(nc, nf, nr):
-    """H in fine steps, to the nearest step, and its load as (coarse, fine)."""
+    """H in fine steps, to the nearest step, and its load as (coarse, fine).
+
+    c = floor((H - 3 Nf / 4) / Nf) and f0 = H - c Nf to the nearest step, so f0 lies in [3 Nf / 4, 7 Nf / 4)
+    and the trim has room either way.
+    """
     half = math.floor((nc * nf + nr) / 2 + 0.5)
-    coarse = math.floor((half - nf / 4) / nf)
+    coarse = math.floor((half - 3 * nf / 4) / nf)
     fine = math.floor(half - coarse * nf + 0.5)
     return half, coarse, fine
 

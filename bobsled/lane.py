@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from bobsled import channel, measure
+from bobsled import channel, measure, trim
 from bobsled.driver import SLICES, ParameterError, check_code, check_post_slices, slice_conductances
 
 UI = 500e-12
@@ -65,6 +65,15 @@ def boundaries(count, ui=UI, even_odd=0.0):
     """
     index = np.arange(count)
     return index * ui + even_odd * (index % 2)
+
+
+def clock_edge_error(delays, coarse, fine, half, chain_ps):
+    """Edge error e (s) of the rebuilt clock at a line code, as `even_odd` takes it.
+
+    e = 1e-12 E / 2, with E = 2 (t_line(c, f, fh) - t_set - T / 2) + c_chain in ps (trim.even_odd_ps), so
+    the trimmed lane takes the trim's fine code and half unit.
+    """
+    return 0.5e-12 * trim.even_odd_ps(delays, coarse, fine, half, chain_ps)
 
 
 # SLICE STATES

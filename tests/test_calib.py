@@ -20,7 +20,8 @@ def test_ideal_line_gives_known_codes():
     cal = calib.calibrate(linear())
     assert not cal.span_error
     assert (cal.nc, cal.nr, cal.nf, cal.half) == (13, 20.0, 60.0, 400)
-    assert (cal.coarse, cal.fine) == (6, 40)
+    # H = 400 loads as 5 coarse steps and 100 fine, not 6 and 40, so the trim has room either way
+    assert (cal.coarse, cal.fine) == (5, 100)
     assert cal.error_ps == pytest.approx(0.0)
 
 
@@ -33,7 +34,7 @@ def test_searches_end_on_midpoints_each_side_of_the_edge():
 @pytest.mark.parametrize("normal, swapped", [(-5.0, 5.0), (5.0, -5.0)])
 def test_offsets_of_either_sign_cancel(normal, swapped):
     cal = calib.calibrate(linear(normal=normal, swapped=swapped))
-    assert (cal.nr, cal.nf, cal.half, cal.coarse, cal.fine) == (20.0, 60.0, 400, 6, 40)
+    assert (cal.nr, cal.nf, cal.half, cal.coarse, cal.fine) == (20.0, 60.0, 400, 5, 100)
     assert cal.nf_normal - cal.nf_swapped == pytest.approx(2 * normal / 1.25 - 1)
 
 
@@ -84,12 +85,50 @@ def test_few_coarse_cells_in_a_period_is_a_span_error():
     assert cal.span_error and cal.nc == 3
 
 
-def test_loaded_fine_code_sits_between_a_quarter_and_five_quarters_of_nf():
+def test_loaded_fine_code_sits_between_three_and_seven_quarters_of_nf():
     for step in (60.0, 75.0, 90.0, 100.0):
         cal = calib.calibrate(linear(step=step, lsb=step / 60))
         assert not cal.span_error
-        assert cal.nf / 4 <= cal.fine < 5 * cal.nf / 4
+        assert 3 * cal.nf / 4 <= cal.fine < 7 * cal.nf / 4
         assert abs(cal.error_ps) <= step / 60
+
+
+@pytest.mark.parametrize("half, load", [
+    (400, (5, 100)),  # 400 - 45 = 355 is 5.92 Nf
+    (405, (6, 45)),  # 360 is exactly 6 Nf, so the lowest fine code is 3 Nf / 4
+    (404, (5, 104)),  # 104 is the highest below 7 Nf / 4 = 105
+])
+def test_load_rule_at_and_beside_its_edges(half, load):
+    # Nc = 13 and Nf = 60 give H = (780 + Nr) / 2, so Nr = 2 H - 780
+    assert calib.half_period(13, 60.0, 2 * half - 780) == (half, *load)
+
+
+def test_load_rule_with_a_half_step_nf():
+    # Nf = 50.5: 3 Nf / 4 = 37.875, and H = 391 gives c = floor(353.125 / 50.5) = 6, f0 = 391 - 303 = 88
+    half, coarse, fine = calib.half_period(7, 50.5, 428.5)
+    assert (half, coarse, fine) == (391, 6, 88)
+    assert 3 * 50.5 / 4 <= fine < 7 * 50.5 / 4
+
+
+# HALF UNIT
+
+def test_half_unit_adds_its_delay_at_any_code():
+    delays = dataclasses.replace(linear(), half_ps=0.6)
+    assert calib.line_ps(delays, 5, 100) == pytest.approx(400 + 375 + 125)
+    assert calib.line_ps(delays, 5, 100, 1) - calib.line_ps(delays, 5, 100) == pytest.approx(0.6)
+    assert calib.line_ps(delays, 0, 0, 1) - calib.line_ps(delays, 0, 0) == pytest.approx(0.6)
+    assert calib.relative_ps(delays, 5, 100, half=1) == pytest.approx(500.6)
+    assert calib.line_ps(linear(), 5, 100, 1) == calib.line_ps(linear(), 5, 100)
+
+
+@pytest.mark.parametrize("half", [2, -1, 0.5, None])
+def test_half_unit_is_a_bit(half):
+    with pytest.raises(calib.CalibrationError):
+        calib.line_ps(linear(), 5, 100, half)
+
+
+def test_half_unit_leaves_the_search_alone():
+    assert calib.calibrate(dataclasses.replace(linear(), half_ps=0.7)) == calib.calibrate(linear())
 
 
 @pytest.mark.parametrize("change", [
@@ -103,6 +142,9 @@ def test_loaded_fine_code_sits_between_a_quarter_and_five_quarters_of_nf():
     dict(set_switched_ps=400.0),
     dict(offset_normal_ps=float("inf")),
     dict(set_ps=None),
+    dict(half_ps=-0.1),
+    dict(half_ps=float("nan")),
+    dict(half_ps="0.6"),
 ])
 def test_garbled_input_raises(change):
     good = linear()

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bobsled import channel, driver, lane, measure
+from bobsled import calib, channel, driver, lane, measure
 from bobsled.prbs import prbs7
 
 UI = lane.UI
@@ -154,3 +154,24 @@ def test_bad_setup_fails():
         lane.simulate(prbs7(128), matched(), 7, 7, 5)
     with pytest.raises(driver.ParameterError):
         lane.eye_of(lane.simulate(prbs7(128), matched(), 7, 7, 0), prbs7(64))
+
+
+# CLOCK AT A LINE CODE
+def line(half_ps=0.6):
+    return calib.LineDelays(coarse_ps=tuple(400.0 + 75.0 * np.arange(calib.COARSE_CODES)),
+                            fine_ps=tuple(400.0 + 1.25 * np.arange(calib.FINE_CODES)), set_ps=400.0,
+                            set_switched_ps=475.0, period_ps=1000.0, high_ps=450.0, half_ps=half_ps)
+
+
+def test_clock_edge_error_is_half_the_even_odd_of_the_code():
+    # coarse 5, fine 100 and the half unit: 900.6 ps of line, h = 0.6 ps, E = 2 h + 3 = 4.2 ps
+    assert lane.clock_edge_error(line(), 5, 100, 1, 3.0) == pytest.approx(2.1e-12)
+    assert lane.clock_edge_error(line(), 5, 100, 0, 3.0) == pytest.approx(1.5e-12)
+    assert lane.clock_edge_error(line(), 5, 99, 0, -3.0) == pytest.approx(-2.75e-12)
+
+
+def test_clock_edge_error_moves_the_odd_boundaries_by_its_sign():
+    error = lane.clock_edge_error(line(), 5, 104, 0, 0.0)  # 5 ps late reset, odd boundaries 5 ps late
+    assert error == pytest.approx(5e-12)
+    starts = lane.boundaries(4, even_odd=error)
+    assert np.diff(starts) == pytest.approx([UI + 5e-12, UI - 5e-12, UI + 5e-12])
