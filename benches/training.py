@@ -12,15 +12,16 @@ CORNERS = ("tt", "ss", "ff")
 PLOT = ROOT / "doc" / "plots" / "training_trace.png"
 
 # SEQUENCER STATES OF A BRING-UP, IN ORDER
-BRINGUP_ORDER = ("S_RESET", "S_IMPEDANCE", "S_DELAY_LINE", "S_TAPS", "S_READY")
+BRINGUP_ORDER = ("S_RESET", "S_IMPEDANCE", "S_DELAY_LINE", "S_TRIM", "S_TAPS", "S_READY")
 RECAL_FIRST = ("S_IMPEDANCE", "S_DELAY_LINE")
-READY, DELAY_LINE = "S_READY", "S_DELAY_LINE"
+READY, DELAY_LINE, TRIM = "S_READY", "S_DELAY_LINE", "S_TRIM"
 
 # DELAY-LINE SEARCH MODES, BY THE WORD IN THEIR NAME
 MODE_ORDER = ("WALK", "REST", "FINE")
 
-SIGNALS = ("state", "dl_mode", "dl_state", "zq_state", "coarse", "fine", "sw", "pd_swap", "pd_en", "ready",
-           "err", "tpu", "tpd", "zq_en", "zq_sel", "zq_pu", "zq_pd", "pd_q", "zq_cmp")
+SIGNALS = ("state", "dl_mode", "dl_state", "zq_state", "trim_state", "coarse", "fine", "half", "sw", "pd_swap",
+           "pd_en", "dcd_en", "dcd_swap", "ready", "err", "tpu", "tpd", "zq_en", "zq_sel", "zq_pu", "zq_pd", "pd_q",
+           "zq_cmp", "dcd_q")
 
 ROWS = (
     ("reset", "Reset (bias wait)"),
@@ -29,6 +30,7 @@ ROWS = (
     ("rest", "Rest searches"),
     ("fine", "Fine searches"),
     ("load", "Half-period load"),
+    ("trim", "Half-period trim"),
     ("taps", "Taps and ready"),
     ("bringup", "Bring-up"),
     ("recal", "Periodic recalibration"),
@@ -86,7 +88,7 @@ def load_trace(path):
 def check_trace(trace, where="trace"):
     if not isinstance(trace, dict):
         raise TraceError(f"{where} must hold one object")
-    for key in ("set", "cycle_ps", "released_ps", "marks", "signals", "pd_reads"):
+    for key in ("set", "cycle_ps", "released_ps", "marks", "signals", "pd_reads", "trim_reads"):
         if key not in trace:
             raise TraceError(f"{where} has no {key}")
     for key in ("recal_ps", "abort_ps", "exit_ps"):
@@ -95,7 +97,7 @@ def check_trace(trace, where="trace"):
     missing = [name for name in SIGNALS if name not in trace["signals"]]
     if missing:
         raise TraceError(f"{where} lacks signals {missing}")
-    for name, series in list(trace["signals"].items()) + [("pd_reads", trace["pd_reads"])]:
+    for name, series in list(trace["signals"].items()) + [(key, trace[key]) for key in ("pd_reads", "trim_reads")]:
         if not isinstance(series, list) or not series:
             raise TraceError(f"{where}: {name} is empty")
         last = None
@@ -183,7 +185,7 @@ def delay_line_steps(trace, start, end):
 
 
 def bringup_steps(trace):
-    """Bring-up steps, ps, each from its state's entry to the next state's.
+    """Bring-up steps, ps, each from its state's entry to the next state's, and the reads of the searches.
 
     reset starts at the release and taps ends at the rise of ready, so the steps add up to
     bringup = t_ready - t_release.
@@ -200,10 +202,12 @@ def bringup_steps(trace):
     if value_at(signals["err"], ready) != 0:
         raise TraceError(f"{trace['set']}: the bring-up ends with an error flag")
     entered = {name: when for when, name in reversed(states)}
-    line = delay_line_steps(trace, entered[DELAY_LINE], entered["S_TAPS"])
+    line = delay_line_steps(trace, entered[DELAY_LINE], entered[TRIM])
     steps = dict(reset=entered["S_IMPEDANCE"] - released, impedance=entered[DELAY_LINE] - entered["S_IMPEDANCE"],
-                 **line, taps=ready - entered["S_TAPS"], bringup=ready - released)
+                 **line, trim=entered["S_TAPS"] - entered[TRIM], taps=ready - entered["S_TAPS"],
+                 bringup=ready - released)
     steps["pd_reads"] = sum(1 for when, _ in trace["pd_reads"] if released <= when < ready)
+    steps["trim_reads"] = sum(1 for when, _ in trace["trim_reads"] if released <= when < ready)
     steps["ready_ps"] = ready
     return steps
 
@@ -234,7 +238,9 @@ def step_times(trace):
     if not steps["ready_ps"] < marks["recal_ps"] < marks["abort_ps"] < marks["exit_ps"]:
         raise TraceError(f"{trace['set']}: the marks are out of order")
 
-    start, end, _ = recal_window(trace, marks["recal_ps"], "recalibration")
+    start, end, order = recal_window(trace, marks["recal_ps"], "recalibration")
+    if TRIM not in order:
+        raise TraceError(f"{trace['set']}: the recalibration runs no trim ({order})")
     if end > marks["abort_ps"]:
         raise TraceError(f"{trace['set']}: the recalibration runs into the aborted one")
     if value_at(trace["signals"]["err"], end) != 0:
@@ -262,6 +268,8 @@ def table(results):
         lines.append(f"{label:34s}" + "".join(f"{results[corner][key] / 1000:8.0f}" for corner in corners))
     lines.append(f"{'Rest searches run':34s}" + "".join(f"{results[c]['rest_searches']:8d}" for c in corners))
     lines.append(f"{'PD reads in the bring-up':34s}" + "".join(f"{results[c]['pd_reads']:8d}" for c in corners))
+    lines.append(f"{'Trim decisions in the bring-up':34s}" +
+                 "".join(f"{results[c]['trim_reads']:8d}" for c in corners))
     return "\n".join(lines) + "\n"
 
 
@@ -300,18 +308,24 @@ def plot(trace, path):
     times, levels = series("pd_swap")
     line.step(times, [140 + 6 * level for level in levels], where="post", color="black", lw=0.8,
               label="PD swapped")
+    times, levels = series("dcd_en")
+    line.step(times, [150 + 6 * level for level in levels], where="post", color="tab:green", lw=0.8,
+              label="detector on")
     line.set_ylabel("line code")
     line.legend(loc="upper left", bbox_to_anchor=(0, 0.86), fontsize=7, ncol=2)
 
-    points = [(when, level) for when, level in trace["pd_reads"] if released <= when <= end]
-    reads.plot([(when - released) / 1e6 for when, _ in points], [level for _, level in points], "|", ms=4)
+    for key, label in (("pd_reads", "PD"), ("trim_reads", "detector")):
+        points = [(when, level) for when, level in trace[key] if released <= when <= end]
+        reads.plot([(when - released) / 1e6 for when, _ in points], [level for _, level in points], "|", ms=4,
+                   label=label)
     reads.set_ylim(-0.5, 1.5)
     reads.set_yticks([0, 1])
-    reads.set_ylabel("PD read")
+    reads.set_ylabel("read")
+    reads.legend(loc="center left", fontsize=7, ncol=2)
     reads.set_xlabel("time from reset release (us)")
 
     edge = 0
-    for key in ("reset", "impedance", "walk", "rest", "fine", "load", "taps"):
+    for key in ("reset", "impedance", "walk", "rest", "fine", "load", "trim", "taps"):
         for axis in (trim, line, reads):
             axis.axvline(edge / 1e6, color="lightgray", lw=0.6)
         if steps[key] > 0.05 * steps["bringup"]:

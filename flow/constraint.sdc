@@ -46,8 +46,8 @@ set_output_delay -clock ck250 -min -0.3 $serializer_outputs
 # settle cycles before the PD is sampled. They keep the serializer's 1.0 ns for the route across the
 # lane and the receiving block's input.
 set analog_outputs [get_ports {ready_o idle_o err_o[*] tpu_o[*] tpd_o[*] ps_o[*] zq_en_o zq_sel_o
-                               zq_pu_o[*] zq_pd_o[*] dl_coarse_o[*] dl_fine_o[*] dl_sw_o pd_swap_o
-                               pd_en_o}]
+                               zq_pu_o[*] zq_pd_o[*] dl_coarse_o[*] dl_fine_o[*] dl_half_o dl_sw_o
+                               pd_swap_o pd_en_o dcd_en_o dcd_sel_o dcd_swap_o}]
 set_output_delay -clock ck250 -max 1.0 $analog_outputs
 set_output_delay -clock ck250 -min 0.0 $analog_outputs
 
@@ -63,11 +63,11 @@ set_output_delay -clock word_clk -max 4.0 [get_ports {reg_rdata_o[*]}]
 set_output_delay -clock word_clk -min 0.0 [get_ports {reg_rdata_o[*]}]
 
 # ASYNCHRONOUS INPUTS
-# pd_q_i and zq_cmp_i are levels with no timing relation to ck250, and each enters a two-flop
+# pd_q_i, zq_cmp_i and dcd_q_i are levels with no timing relation to ck250, and each enters a two-flop
 # synchroniser. They get a nominal arrival on ck250 so that every input has one. The path into the
 # first stage is held to one ck250 period, clock latency aside, so the second stage keeps its
 # resolution time, and it has no hold check.
-set async_inputs [get_ports {pd_q_i zq_cmp_i}]
+set async_inputs [get_ports {pd_q_i zq_cmp_i dcd_q_i}]
 set_input_delay -clock ck250 0.0 $async_inputs
 set_max_delay 4.0 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs

@@ -9,6 +9,7 @@ module bobsled_dl_cal #(
   input  logic        pd_i,          // PD output, asynchronous
   output logic        busy_o,
   output logic        done_o,        // one cycle, with span_error_o and the results
+  output logic        finishing_o,   // the search reports its load at the next edge
   output logic        span_error_o,
   output logic [4:0]  coarse_o,
   output logic [6:0]  fine_o,
@@ -81,13 +82,13 @@ module bobsled_dl_cal #(
   logic [12:0] addend;           // Nf2 shifted to the bit of Nc under test
   logic [4:0]  multiplier;       // bits of Nc not yet used
   logic [4:0]  coarse_start;     // floor(Nc/2) - 1, never above the coarse code
-  logic [14:0] offset;           // Nf2 + 4*coarse_start*Nf2
+  logic [14:0] offset;           // 3*Nf2 + 4*coarse_start*Nf2
   logic [14:0] offset_addend;    // 4*Nf2 shifted to the bit of coarse_start under test
   logic [3:0]  offset_bits;      // bits of coarse_start not yet used
   logic        multiply_left;    // multiplier or offset_bits not yet zero, a cycle late
   logic        coarse_full;      // coarse_o is 31, a cycle late
-  logic [8:0]  nf2_plus_four;
-  logic [14:0] remainder;        // 8H - Nf2 - 4*coarse*Nf2
+  logic [9:0]  nf2_plus_four;    // 3*Nf2 + 4
+  logic [14:0] remainder;        // 8H - 3*Nf2 - 4*coarse*Nf2
 
   // MAJORITY OF EIGHT
   // The eighth sample is counted into flops, and the next cycle acts on them, to keep the PD
@@ -188,16 +189,20 @@ module bobsled_dl_cal #(
 
   // LOAD ARITHMETIC
   // H = floor((Nc*Nf + Nr)/2 + 1/2) = floor((Nc*Nf2 + Nr2 + 2)/4)
-  // coarse = floor((8H - Nf2) / (4*Nf2)), found by subtracting 4*Nf2 from R = 8H - Nf2 - 4*c0*Nf2
-  // with c0 = floor(Nc/2) - 1, which is never above it since 8H - Nf2 >= (2*Nc - 1)*Nf2
-  // fine = floor((2H - coarse*Nf2 + 1)/2) = floor((R + Nf2 + 4)/8), since 2H - coarse*Nf2 = (R + Nf2)/4
+  // coarse = floor((H - 3Nf/4)/Nf) = floor((8H - 3*Nf2) / (4*Nf2)), found by subtracting 4*Nf2 from
+  // R = 8H - 3*Nf2 - 4*c0*Nf2 with c0 = floor(Nc/2) - 1, which is never above it since
+  // 8H - 3*Nf2 >= (2*Nc - 3)*Nf2
+  // fine = floor((2H - coarse*Nf2 + 1)/2) = floor((R + 3*Nf2 + 4)/8), since 2H - coarse*Nf2 = (R + 3*Nf2)/4,
+  // which puts fine in [3Nf/4, 7Nf/4) and leaves the trim room either way
   // The wide sums take three cycles each (bobsled_split_adder) and the narrow ones one.
   logic [7:0]  rest_sum;         // Nr2 = rest normal + rest swapped + 1
   logic [7:0]  fine_sum;         // Nf2 = fine normal + fine swapped + 1
   logic [7:0]  rest_sum_q;       // the two sums a cycle late
   logic [7:0]  fine_sum_q;
   logic [8:0]  product_start;    // Nr2 + 2
-  logic [8:0]  nf2_four;         // Nf2 + 4
+  logic [9:0]  nf2_three;        // 3*Nf2, from nf2_o
+  logic [9:0]  nf2_three_q;      // a cycle late
+  logic [9:0]  nf2_three_four;   // 3*Nf2 + 4, from nf2_three_q
   logic [12:0] product_next;     // product + addend
   logic [14:0] offset_next;      // offset + offset_addend
   logic [14:0] first_remainder;  // 8H - offset
@@ -216,11 +221,13 @@ module bobsled_dl_cal #(
 
   always_ff @(posedge clk_i or negedge rst_ni) begin : sum_flops
     if (!rst_ni) begin
-      rest_sum_q <= 8'd0;
-      fine_sum_q <= 8'd0;
+      rest_sum_q  <= 8'd0;
+      fine_sum_q  <= 8'd0;
+      nf2_three_q <= 10'd0;
     end else begin
-      rest_sum_q <= rest_sum;
-      fine_sum_q <= fine_sum;
+      rest_sum_q  <= rest_sum;
+      fine_sum_q  <= fine_sum;
+      nf2_three_q <= nf2_three;
     end
   end
 
@@ -228,8 +235,12 @@ module bobsled_dl_cal #(
     .a_i(nr2_o), .b_i(8'd2), .carry_i(1'b0), .sum_o(product_start[7:0]), .carry_o(product_start[8])
   );
 
-  bobsled_adder #(.WIDTH(8)) u_nf2_four (
-    .a_i(nf2_o), .b_i(8'd4), .carry_i(1'b0), .sum_o(nf2_four[7:0]), .carry_o(nf2_four[8])
+  bobsled_adder #(.WIDTH(10)) u_nf2_three (
+    .a_i({2'd0, nf2_o}), .b_i({1'b0, nf2_o, 1'b0}), .carry_i(1'b0), .sum_o(nf2_three), .carry_o()
+  );
+
+  bobsled_adder #(.WIDTH(10)) u_nf2_three_four (
+    .a_i(nf2_three_q), .b_i(10'd4), .carry_i(1'b0), .sum_o(nf2_three_four), .carry_o()
   );
 
   bobsled_split_adder #(.WIDTH(13), .LOW(7)) u_product (
@@ -253,7 +264,7 @@ module bobsled_dl_cal #(
   );
 
   bobsled_split_adder #(.WIDTH(15), .LOW(8)) u_fine_total (
-    .clk_i(clk_i), .rst_ni(rst_ni), .a_i(remainder), .b_i({6'd0, nf2_plus_four}), .carry_i(1'b0),
+    .clk_i(clk_i), .rst_ni(rst_ni), .a_i(remainder), .b_i({5'd0, nf2_plus_four}), .carry_i(1'b0),
     .sum_o(fine_total), .carry_o()
   );
 
@@ -266,6 +277,7 @@ module bobsled_dl_cal #(
   assign line_sw_o   = searching && (mode == M_FINE_NORMAL || mode == M_FINE_SWAPPED);
   assign line_swap_o = searching && (mode == M_REST_SWAPPED || mode == M_FINE_SWAPPED);
   assign step_o      = searching ? mode : (state == S_IDLE ? 3'd0 : 3'd6);
+  assign finishing_o = state == S_FINE && phase == 2'd2 && fine_total[14:10] == 5'd0;
 
   task automatic apply(input logic [4:0] coarse, input logic [6:0] fine);
     line_coarse_o <= coarse;
@@ -316,7 +328,7 @@ module bobsled_dl_cal #(
       offset        <= 15'd0;
       offset_addend <= 15'd0;
       offset_bits   <= 4'd0;
-      nf2_plus_four <= 9'd0;
+      nf2_plus_four <= 10'd0;
       remainder     <= 15'd0;
       busy_o        <= 1'b0;
       done_o        <= 1'b0;
@@ -421,26 +433,27 @@ module bobsled_dl_cal #(
         end
 
         // LOAD ARITHMETIC
-        // Each wide sum and its carry come from flops in the third cycle of their state. The
-        // load takes 27 to 30 cycles at the corners' figures and at most 110.
+        // Each wide sum and its carry come from flops in the third cycle of their state. 3*Nf2 and
+        // 3*Nf2 + 4 are registered in the last two cycles of S_SUMS. The load takes 29 to 32 cycles
+        // at the corners' figures and at most 112.
         S_SUMS: begin
           phase <= phase + 2'd1;
           if (phase == 2'd1) begin
             nr2_o        <= rest_sum_q;
             nf2_o        <= fine_sum_q;
             coarse_start <= {1'b0, nc_o[4:1]} - 5'd1;
-            state        <= S_START;
           end
+          if (phase == 2'd3) state <= S_START;
         end
 
         S_START: begin
           product       <= {4'd0, product_start};
           addend        <= {5'd0, nf2_o};
           multiplier    <= nc_o;
-          offset        <= {7'd0, nf2_o};
+          offset        <= {5'd0, nf2_three_q};
           offset_addend <= {5'd0, nf2_o, 2'd0};
           offset_bits   <= coarse_start[3:0];
-          nf2_plus_four <= nf2_four;
+          nf2_plus_four <= nf2_three_four;
           phase         <= 2'd0;
           state         <= S_MULTIPLY;
         end

@@ -9,6 +9,9 @@ module bobsled_logic
   // new code about 5.8 ns after the output flop moves it. With four cycles the first sample is
   // captured 12 ns after that, three being the least that still works.
   parameter int SETTLE_CYCLES = 4,
+  // Duty detector settle for the half-period trim, counted from the outputs to the synchroniser
+  parameter int TRIM_START_CYCLES  = 64,  // after the enable and each pattern change
+  parameter int TRIM_SETTLE_CYCLES = 44,  // after each code change
   // Serializer latency from main_o to the driver, in whole ck250 cycles (capture flop and latch tree)
   parameter int IDLE_DELAY    = 1
 ) (
@@ -49,8 +52,15 @@ module bobsled_logic
   output logic [30:0] dl_coarse_o,  // thermometer, select k is 1 while the code is above k
   output logic [6:0]  dl_fine_o,
   output logic        dl_sw_o,
+  output logic        dl_half_o,    // half-weight fine unit
   output logic        pd_swap_o,
-  output logic        pd_en_o
+  output logic        pd_en_o,
+
+  // duty detector
+  input  logic        dcd_q_i,
+  output logic        dcd_en_o,
+  output logic        dcd_sel_o,    // 0 reads main_p and main_n, 1 ck1g and ck1g_b
+  output logic        dcd_swap_o
 );
 
   // RESETS
@@ -82,6 +92,7 @@ module bobsled_logic
   logic [2:0]  preset;
   logic [15:0] recal_interval;
   logic [15:0] timeout_setting;
+  logic [3:0]  trim_timeout;
   logic        tpu_override, tpd_override, coarse_override, fine_override;
   logic [3:0]  tpu_value, tpd_value;
   logic [4:0]  coarse_value;
@@ -94,7 +105,8 @@ module bobsled_logic
     S_TAPS       = 4'd3,
     S_READY      = 4'd4,
     S_SETTLE     = 4'd5,
-    S_STOPPED    = 4'd6     // 7 is kept for the half-period trim
+    S_STOPPED    = 4'd6,
+    S_TRIM       = 4'd7
   } state_t;
 
   state_t     state;
@@ -104,6 +116,10 @@ module bobsled_logic
   logic [3:0] tpd_trained;
   logic [4:0] coarse_trained;
   logic [6:0] fine_trained;
+  logic       half_trained;
+  logic [7:0] trim_trained;     // t of the trained line codes
+  logic       stuck_trained;    // trim flags of the trained line codes
+  logic       range_trained;
   logic [3:0] tpu_pending;      // recalibration result held until the line also passes
   logic [3:0] tpd_pending;
   logic [4:0]  nc_used;         // search results of the trained line codes
@@ -133,7 +149,7 @@ module bobsled_logic
   logic        zq_start, zq_abort, zq_busy, zq_done, zq_error;
   logic [1:0]  zq_step;
   logic [3:0]  zq_pu_found, zq_pd_found;
-  logic        dl_start, dl_abort, dl_busy, dl_done, dl_span_error;
+  logic        dl_start, dl_abort, dl_busy, dl_done, dl_finishing, dl_span_error;
   logic [4:0]  dl_coarse_found;
   logic [6:0]  dl_fine_found;
   logic [4:0]  dl_nc;
@@ -141,6 +157,13 @@ module bobsled_logic
   logic [10:0] dl_half;
   logic        dl_redo;
   logic [2:0]  dl_step;
+  logic        trim_start, trim_abort, trim_busy, trim_ending, trim_stuck, trim_range;
+  logic [7:0]  trim_found;
+  logic [2:0]  trim_search;
+  logic [6:0]  trim_fine;
+  logic        trim_half;
+  logic        trim_live;
+  logic        trim_en, trim_swap, trim_pattern;
   logic [4:0]  search_coarse;
   logic [6:0]  search_fine;
   logic        search_sw, search_swap;
@@ -173,6 +196,7 @@ module bobsled_logic
     .pd_i         (pd_q_i),
     .busy_o       (dl_busy),
     .done_o       (dl_done),
+    .finishing_o  (dl_finishing),
     .span_error_o (dl_span_error),
     .coarse_o     (dl_coarse_found),
     .fine_o       (dl_fine_found),
@@ -188,6 +212,31 @@ module bobsled_logic
     .line_swap_o  (search_swap)
   );
 
+  bobsled_trim #(
+    .START_CYCLES (TRIM_START_CYCLES),
+    .SETTLE_CYCLES(TRIM_SETTLE_CYCLES)
+  ) u_trim (
+    .clk_i     (ck250_i),
+    .rst_ni    (rst_n),
+    .start_i   (trim_start),
+    .abort_i   (trim_abort),
+    .fine0_i   (dl_fine_found),
+    .dcd_q_i   (dcd_q_i),
+    .busy_o    (trim_busy),
+    .ending_o  (trim_ending),
+    .done_o    (),
+    .stuck_o   (trim_stuck),
+    .range_o   (trim_range),
+    .trim_o    (trim_found),
+    .search_o  (trim_search),
+    .fine_o    (trim_fine),
+    .half_o    (trim_half),
+    .live_o    (trim_live),
+    .dcd_en_o  (trim_en),
+    .dcd_swap_o(trim_swap),
+    .pattern_o (trim_pattern)
+  );
+
   // SEQUENCER
   logic        send;          // data goes out this cycle
   logic        word_seen;
@@ -198,8 +247,14 @@ module bobsled_logic
   logic        exit_pending;  // idle left during a recalibration search, a cycle late
   logic        past_reset;    // state is not S_RESET, set with it
   logic        loading;       // state is S_TAPS or S_SETTLE, set with it
+  logic        in_impedance;  // state is S_IMPEDANCE, set with it
+  logic        in_delay_line; // state is S_DELAY_LINE, set with it
+  logic        in_trim;       // state is S_TRIM, set with it
   logic        in_ready;      // state is S_READY, set with it
+  logic        trim_leave;    // the trim ended in S_TRIM a cycle ago, so its done is up now
+  logic        line_handoff;  // the line holds the search's load or the trim's code, see CODES ON THE OUTPUTS
   logic        load_free;     // no search holds the line and no code waits to be taken
+  logic        searches_busy; // a search or the trim was busy in the last cycle
   logic [19:0] step_mask;     // bits of step_count at or above the step's time-out
   logic [7:0]  wait_count;
   logic [7:0]  prescale;      // 256 cycles per interval unit
@@ -209,7 +264,7 @@ module bobsled_logic
   logic        load_done;     // wait_count == LOAD_CYCLES - 1, registered a cycle ahead
 
   assign send = in_ready && !idle_request;
-  assign load_free = !zq_busy && !dl_busy && !line_found;
+  assign load_free = !searches_busy && !line_found;
 
   // COUNTERS
   logic [19:0] step_next;
@@ -253,14 +308,19 @@ module bobsled_logic
 
   assign limit_exponent = state == S_RESET      ? timeout_setting[3:0] :
                           state == S_IMPEDANCE  ? timeout_setting[7:4] :
-                          state == S_DELAY_LINE ? timeout_setting[11:8] : timeout_setting[15:12];
-  assign timed_step = (state == S_RESET || state == S_IMPEDANCE || state == S_DELAY_LINE || state == S_TAPS);
+                          state == S_DELAY_LINE ? timeout_setting[11:8] :
+                          state == S_TRIM       ? trim_timeout : timeout_setting[15:12];
+  assign timed_step = (state == S_RESET || state == S_IMPEDANCE || state == S_DELAY_LINE || state == S_TRIM ||
+                       state == S_TAPS);
 
   task automatic enter(input state_t next);
     state        <= next;
     past_reset   <= next != S_RESET;
     loading      <= next == S_TAPS || next == S_SETTLE;
-    in_ready     <= next == S_READY;
+    in_impedance  <= next == S_IMPEDANCE;
+    in_delay_line <= next == S_DELAY_LINE;
+    in_trim       <= next == S_TRIM;
+    in_ready      <= next == S_READY;
     entered      <= 1'b1;
     timed_out    <= 1'b0;
     exit_pending <= 1'b0;
@@ -274,13 +334,22 @@ module bobsled_logic
       state          <= S_RESET;
       past_reset     <= 1'b0;
       loading        <= 1'b0;
+      in_impedance   <= 1'b0;
+      in_delay_line  <= 1'b0;
+      in_trim        <= 1'b0;
       in_ready       <= 1'b0;
+      trim_leave     <= 1'b0;
+      line_handoff   <= 1'b0;
       recal          <= 1'b0;
       err            <= 4'd0;
       tpu_trained    <= TPU_TRAINED_RESET;     // mid-range until the first search
       tpd_trained    <= TPD_TRAINED_RESET;
       coarse_trained <= COARSE_TRAINED_RESET;  // unused until the first calibration
       fine_trained   <= FINE_TRAINED_RESET;
+      half_trained   <= TRIM_HALF_RESET;
+      trim_trained   <= TRIM_TRIM_RESET;
+      stuck_trained  <= CAL_STATUS_TRIM_STUCK_RESET;
+      range_trained  <= CAL_STATUS_TRIM_RANGE_RESET;
       tpu_pending    <= 4'd0;
       tpd_pending    <= 4'd0;
       nc_used        <= NC_RESET[4:0];
@@ -289,6 +358,7 @@ module bobsled_logic
       half_used      <= HALF_RESET[10:0];
       redo_used      <= 1'b0;
       line_found     <= 1'b0;
+      searches_busy  <= 1'b0;
       trims_found    <= 1'b0;
       recal_aborted  <= 1'b0;
       train_seen     <= 1'b0;
@@ -308,14 +378,26 @@ module bobsled_logic
       zq_abort       <= 1'b0;
       dl_start       <= 1'b0;
       dl_abort       <= 1'b0;
+      trim_start     <= 1'b0;
+      trim_abort     <= 1'b0;
     end else begin
       zq_start <= 1'b0;
       zq_abort <= 1'b0;
       dl_start <= 1'b0;
       dl_abort <= 1'b0;
+      trim_start <= 1'b0;
+      trim_abort <= 1'b0;
       entered       <= 1'b0;
+      trim_leave    <= in_trim && trim_ending;
+      // The hand-off covers the cycle that the search reports in, the trim and the cycle that takes
+      // the codes. The branches below keep it through the trim.
+      line_handoff  <= dl_finishing;
+      // The busy flags are taken a cycle late, which only starts a load wait one cycle later after an
+      // abort, to keep their fan-in off the wait counter.
+      searches_busy <= zq_busy || dl_busy || trim_busy;
       train_pending <= train_toggle != train_seen;
-      exit_pending  <= recal && !idle_request && (state == S_IMPEDANCE || state == S_DELAY_LINE) && !entered;
+      exit_pending  <= recal && !idle_request && !entered &&
+                       (state == S_IMPEDANCE || state == S_DELAY_LINE || state == S_TRIM);
       step_mask     <= 20'hffff0 << limit_exponent;
       timed_out     <= timed_step && !entered && |(step_count & step_mask);
       bias_done     <= !entered && wait_count >= 8'(BIAS_CYCLES - 1);
@@ -334,8 +416,9 @@ module bobsled_logic
       end
 
       // CODES IN USE
-      // The codes and their search results are taken a cycle after a search reports, from one
-      // flop, so the sequencer's priority logic stays off their enables.
+      // The codes and their search results are taken a cycle after the trim reports, from one
+      // flop, so the sequencer's priority logic stays off their enables. The trim's results hold
+      // until the next trim starts, so they are still there.
       trims_found <= 1'b0;
       if (trims_found && recal) begin
         tpu_pending <= zq_pu_found;
@@ -348,7 +431,11 @@ module bobsled_logic
       line_found <= 1'b0;
       if (line_found) begin
         coarse_trained <= dl_coarse_found;
-        fine_trained   <= dl_fine_found;
+        fine_trained   <= trim_fine;
+        half_trained   <= trim_half;
+        trim_trained   <= trim_found;
+        stuck_trained  <= trim_stuck;
+        range_trained  <= trim_range;
         nc_used        <= dl_nc;
         nr2_used       <= dl_nr2;
         nf2_used       <= dl_nf2;
@@ -370,6 +457,7 @@ module bobsled_logic
         recal_aborted <= 1'b0;
         zq_abort      <= 1'b1;
         dl_abort      <= 1'b1;
+        trim_abort    <= 1'b1;
         enter(S_RESET);
       end else if (timed_out) begin
         // TIME-OUT
@@ -381,7 +469,8 @@ module bobsled_logic
           dl_start <= 1'b1;
           enter(S_DELAY_LINE);
         end else begin
-          dl_abort <= 1'b1;
+          dl_abort   <= 1'b1;
+          trim_abort <= 1'b1;
           if (recal) begin
             err[3] <= 1'b1;
             enter(S_SETTLE);
@@ -393,88 +482,86 @@ module bobsled_logic
         // IDLE EXIT DURING RECALIBRATION
         zq_abort      <= 1'b1;
         dl_abort      <= 1'b1;
+        trim_abort    <= 1'b1;
         recal_aborted <= 1'b1;
         enter(S_SETTLE);
-      end else begin
-        case (state)
-          S_RESET: begin
-            if (bias_done && word_seen) begin
-              zq_start <= 1'b1;
-              enter(S_IMPEDANCE);
-            end
-          end
-
-          S_IMPEDANCE: begin
-            if (zq_done) begin
-              if (zq_error) begin
-                err[0] <= 1'b1;
-                if (recal) begin
-                  err[3] <= 1'b1;
-                  enter(S_SETTLE);
-                end else begin
-                  dl_start <= 1'b1;
-                  enter(S_DELAY_LINE);
-                end
-              end else begin
-                trims_found <= 1'b1;
-                dl_start    <= 1'b1;
-                enter(S_DELAY_LINE);
-              end
-            end
-          end
-
-          S_DELAY_LINE: begin
-            if (dl_done) begin
-              if (dl_span_error) begin
-                err[1] <= 1'b1;
-                if (recal) begin
-                  err[3] <= 1'b1;
-                  enter(S_SETTLE);
-                end else begin
-                  enter(S_STOPPED);
-                end
-              end else begin
-                line_found <= 1'b1;
-                if (recal) begin
-                  enter(S_SETTLE);
-                end else begin
-                  enter(S_TAPS);
-                end
-              end
-            end
-          end
-
-          // The load wait starts once an aborted search has let go of the line, so the line
-          // always has LOAD_CYCLES with its final codes before ready.
-          S_TAPS, S_SETTLE: begin
-            if (load_done) begin
-              recal <= 1'b0;
-              enter(S_READY);
-            end
-          end
-
-          S_READY: begin
-            // PERIODIC RECALIBRATION
-            if (idle_request && recal_enable) begin
-              prescale <= prescale_next;
-              if (prescale == 8'hff) interval_count <= interval_next;
-              if (interval_due) begin
-                prescale       <= 8'd0;
-                interval_count <= 16'd0;
-                interval_due   <= 1'b0;
-                recal          <= 1'b1;
-                zq_start       <= 1'b1;
-                enter(S_IMPEDANCE);
-              end
+      end else if (!past_reset) begin
+        // STEPS
+        // The branches are picked by the flags set with the state, not by decoding it, to keep
+        // the decode off the next-state path. S_STOPPED has no branch.
+        if (bias_done && word_seen) begin
+          zq_start <= 1'b1;
+          enter(S_IMPEDANCE);
+        end
+      end else if (in_impedance) begin
+        if (zq_done) begin
+          if (zq_error) begin
+            err[0] <= 1'b1;
+            if (recal) begin
+              err[3] <= 1'b1;
+              enter(S_SETTLE);
             end else begin
-              prescale       <= 8'd0;
-              interval_count <= 16'd0;
-              interval_due   <= 1'b0;
+              dl_start <= 1'b1;
+              enter(S_DELAY_LINE);
             end
+          end else begin
+            trims_found <= 1'b1;
+            dl_start    <= 1'b1;
+            enter(S_DELAY_LINE);
           end
-
-          default: ;
-        endcase
+        end
+      end else if (in_delay_line) begin
+        if (dl_done) begin
+          if (dl_span_error) begin
+            err[1] <= 1'b1;
+            if (recal) begin
+              err[3] <= 1'b1;
+              enter(S_SETTLE);
+            end else begin
+              enter(S_STOPPED);
+            end
+          end else begin
+            trim_start   <= 1'b1;
+            line_handoff <= 1'b1;
+            enter(S_TRIM);
+          end
+        end
+      end else if (in_trim) begin
+        // A stuck or out-of-range trim leaves t at 0 and training goes on.
+        line_handoff <= 1'b1;
+        if (trim_leave) begin
+          line_found <= 1'b1;
+          if (recal) begin
+            enter(S_SETTLE);
+          end else begin
+            enter(S_TAPS);
+          end
+        end
+      end else if (loading) begin
+        // The load wait starts once an aborted search has let go of the line, so the line
+        // always has LOAD_CYCLES with its final codes before ready.
+        if (load_done) begin
+          recal <= 1'b0;
+          enter(S_READY);
+        end
+      end else if (in_ready) begin
+        // PERIODIC RECALIBRATION
+        if (idle_request && recal_enable) begin
+          prescale <= prescale_next;
+          if (prescale == 8'hff) interval_count <= interval_next;
+          if (interval_due) begin
+            prescale       <= 8'd0;
+            interval_count <= 16'd0;
+            interval_due   <= 1'b0;
+            recal          <= 1'b1;
+            zq_start       <= 1'b1;
+            enter(S_IMPEDANCE);
+          end
+        end else begin
+          prescale       <= 8'd0;
+          interval_count <= 16'd0;
+          interval_due   <= 1'b0;
+        end
       end
     end
   end
@@ -488,6 +575,8 @@ module bobsled_logic
     .word_i     (word_i),
     .send_i     (send),
     .source_i   (source),
+    .pattern_en_i(trim_busy),
+    .pattern_i  (trim_pattern),
     .word_seen_o(word_seen),
     .main_o     (main_o),
     .post_o     (post_o)
@@ -502,12 +591,14 @@ module bobsled_logic
   logic        codes_free;          // the outputs may take new codes
   logic        history_busy;        // a data flag in sent_history, kept in its own flop
   logic        code_pending;        // a written code waits for idle
-  logic [23:0] sources_q;           // the codes' sources a cycle late, tpu down to fine
+  logic [24:0] sources_q;           // the codes' sources a cycle late, tpu down to half
   logic [4:0]  code_differs;        // each code's output differs from its source, two cycles late
   logic [3:0]  tpu_next, tpd_next;
   logic [3:0]  ps_next;             // thermometer of the preset
   logic [4:0]  coarse_next;
+  logic [30:0] selects_next;        // thermometer of coarse_next
   logic [6:0]  fine_next;
+  logic        half_next;
   logic [4:0]  coarse_used;         // binary copy of dl_coarse_o
 
   assign codes_free  = !history_busy && !send;
@@ -518,8 +609,39 @@ module bobsled_logic
   assign tpd_o = tpd_flop ^ TPD_CODE_RESET;
   assign tpu_next    = tpu_override ? tpu_value : tpu_trained;
   assign tpd_next    = tpd_override ? tpd_value : tpd_trained;
-  assign coarse_next = dl_busy ? search_coarse : (coarse_override ? coarse_value : coarse_trained);
-  assign fine_next   = dl_busy ? search_fine : (fine_override ? fine_value : fine_trained);
+  // From the search's last cycle to the cycle that takes the trained codes, the line holds the search's
+  // load and then the trim's code, so it never falls back to the old codes in between. The hand-off
+  // select is one flop, and an override is applied last, because its flops on word_clk arrive
+  // latest. The coarse thermometer is decoded from each source's flops ahead of the selects, so the
+  // selects drive the output flops through the multiplexers alone.
+  logic       line_held;        // a search, the trim or the hand-off owns the line
+  logic [4:0] coarse_line;
+  logic [6:0] fine_line;
+
+  assign line_held    = dl_busy || line_handoff;
+  assign coarse_line  = dl_busy ? search_coarse : line_handoff ? dl_coarse_found : coarse_trained;
+  assign fine_line    = dl_busy ? search_fine : line_handoff ? (trim_live ? trim_fine : dl_fine_found) :
+                        fine_trained;
+  assign coarse_next  = (coarse_override && !line_held) ? coarse_value : coarse_line;
+
+  function automatic logic [30:0] thermometer(input logic [4:0] code);
+    for (int k = 0; k < 31; k++) thermometer[k] = code > 5'(k);
+  endfunction
+
+  // Kept as nets, so that synthesis does not share one decoder behind the multiplexers again.
+  (* keep *) logic [30:0] value_selects;
+  (* keep *) logic [30:0] search_selects;
+  (* keep *) logic [30:0] found_selects;
+  (* keep *) logic [30:0] trained_selects;
+
+  assign value_selects   = thermometer(coarse_value);
+  assign search_selects  = thermometer(search_coarse);
+  assign found_selects   = thermometer(dl_coarse_found);
+  assign trained_selects = thermometer(coarse_trained);
+  assign selects_next    = (coarse_override && !line_held) ? value_selects :
+                           dl_busy ? search_selects : line_handoff ? found_selects : trained_selects;
+  assign fine_next    = (fine_override && !line_held) ? fine_value : fine_line;
+  assign half_next    = !dl_busy && (line_handoff ? trim_live && trim_half : !fine_override && half_trained);
 
   always_comb begin : preset_slices
     for (int k = 0; k < 4; k++) ps_next[k] = preset > 3'(k);
@@ -540,6 +662,7 @@ module bobsled_logic
     .preset_o         (preset),
     .recal_interval_o (recal_interval),
     .timeout_o        (timeout_setting),
+    .trim_timeout_o   (trim_timeout),
     .tpu_override_o   (tpu_override),
     .tpu_value_o      (tpu_value),
     .tpd_override_o   (tpd_override),
@@ -551,7 +674,7 @@ module bobsled_logic
     .err_i            (err),
     .ready_i          (ready_o),
     .idle_i           (driver_idle),
-    .busy_i           (zq_busy || dl_busy),
+    .busy_i           (zq_busy || dl_busy || trim_busy),
     .state_i          (state),
     .recal_aborted_i  (recal_aborted),
     .code_pending_i   (code_pending),
@@ -559,10 +682,14 @@ module bobsled_logic
     .line_redo_i      (dl_redo),
     .redo_in_use_i    (redo_used),
     .zq_step_i        (zq_step),
+    .trim_search_i    (trim_search),
+    .trim_stuck_i     (stuck_trained),
+    .trim_range_i     (range_trained),
     .tpu_used_i       (tpu_o),
     .tpd_used_i       (tpd_o),
     .coarse_used_i    (coarse_used),
     .fine_used_i      (dl_fine_o),
+    .half_used_i      (dl_half_o),
     .tpu_trained_i    (tpu_trained),
     .tpd_trained_i    (tpd_trained),
     .coarse_trained_i (coarse_trained),
@@ -570,8 +697,12 @@ module bobsled_logic
     .nc_i             (nc_used),
     .nr2_i            (nr2_used),
     .nf2_i            (nf2_used),
-    .half_i           (half_used)
+    .half_i           (half_used),
+    .trim_i           (trim_trained)
   );
+
+  // The detector reads the final stage in training. Its ck1g input is kept for tracking in data.
+  assign dcd_sel_o = 1'b0;
 
   // DRIVER IDLE
   // sent[1] flags a data byte on main_o now, sent[k] the byte k - 1 cycles back and sent[0] the
@@ -613,9 +744,12 @@ module bobsled_logic
       dl_coarse_o   <= 31'd0;
       coarse_used   <= COARSE_CODE_RESET;
       dl_fine_o     <= FINE_CODE_RESET;
+      dl_half_o     <= TRIM_HALF_RESET;
       dl_sw_o       <= 1'b0;
       pd_swap_o     <= 1'b0;
       pd_en_o       <= 1'b0;
+      dcd_en_o      <= 1'b0;
+      dcd_swap_o    <= 1'b0;
       sources_q     <= '0;
       code_differs  <= 5'd0;
       code_pending  <= 1'b0;
@@ -626,9 +760,11 @@ module bobsled_logic
       dl_sw_o       <= dl_busy && search_sw;
       pd_swap_o     <= dl_busy && search_swap;
       pd_en_o       <= dl_busy;
-      sources_q     <= {tpu_next, tpd_next, ps_next, coarse_next, fine_next};
-      code_differs  <= {sources_q[23:20] != tpu_o, sources_q[19:16] != tpd_o, sources_q[15:12] != ps_o,
-                        sources_q[11:7] != coarse_used, sources_q[6:0] != dl_fine_o};
+      dcd_en_o      <= trim_en;
+      dcd_swap_o    <= trim_swap;
+      sources_q     <= {tpu_next, tpd_next, ps_next, coarse_next, fine_next, half_next};
+      code_differs  <= {sources_q[24:21] != tpu_o, sources_q[20:17] != tpd_o, sources_q[16:13] != ps_o,
+                        sources_q[12:8] != coarse_used, sources_q[7:0] != {dl_fine_o, dl_half_o}};
       code_pending  <= !codes_free && (|code_differs);
       if (codes_free) begin
         tpu_flop    <= tpu_next ^ TPU_CODE_RESET;
@@ -636,7 +772,8 @@ module bobsled_logic
         ps_o        <= ps_next;
         coarse_used <= coarse_next;
         dl_fine_o   <= fine_next;
-        for (int k = 0; k < 31; k++) dl_coarse_o[k] <= coarse_next > 5'(k);
+        dl_half_o   <= half_next;
+        dl_coarse_o <= selects_next;
       end
     end
   end

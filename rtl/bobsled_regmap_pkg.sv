@@ -77,9 +77,11 @@ package bobsled_regmap_pkg;
   localparam logic [0:0] CAL_STATUS_LINE_REDO_RESET = 1'h0;
   localparam logic [0:0] CAL_STATUS_REDO_IN_USE_RESET = 1'h0;
   localparam logic [1:0] CAL_STATUS_ZQ_STEP_RESET = 2'h0;
+  localparam logic [2:0] CAL_STATUS_TRIM_SEARCH_RESET = 3'h0;
   localparam logic [15:0] TRIM_RESET = 16'h0000;
   localparam logic [7:0] TRIM_TRIM_RESET = 8'h00;
-  localparam logic [15:0] TRIM_TIMEOUT_RESET = 16'h0000;
-  localparam logic [3:0] TRIM_TIMEOUT_TRIM_TIMEOUT_RESET = 4'h0;
+  localparam logic [0:0] TRIM_HALF_RESET = 1'h0;
+  localparam logic [15:0] TRIM_TIMEOUT_RESET = 16'h0008;
+  localparam logic [3:0] TRIM_TIMEOUT_TRIM_TIMEOUT_RESET = 4'h8;
 
 endpackage

@@ -17,6 +17,7 @@ module bobsled_regs
   output logic [2:0]  preset_o,
   output logic [15:0] recal_interval_o,    // in units of 256 ck250 cycles
   output logic [15:0] timeout_o,           // four exponents, limit = 16 << n cycles
+  output logic [3:0]  trim_timeout_o,      // exponent of the trim step
 
   // overrides
   output logic        tpu_override_o,
@@ -40,10 +41,14 @@ module bobsled_regs
   input  logic        line_redo_i,
   input  logic        redo_in_use_i,
   input  logic [1:0]  zq_step_i,
+  input  logic [2:0]  trim_search_i,
+  input  logic        trim_stuck_i,
+  input  logic        trim_range_i,
   input  logic [3:0]  tpu_used_i,          // codes on the outputs
   input  logic [3:0]  tpd_used_i,
   input  logic [4:0]  coarse_used_i,
   input  logic [6:0]  fine_used_i,
+  input  logic        half_used_i,
   input  logic [3:0]  tpu_trained_i,
   input  logic [3:0]  tpd_trained_i,
   input  logic [4:0]  coarse_trained_i,
@@ -51,7 +56,8 @@ module bobsled_regs
   input  logic [4:0]  nc_i,                // search results of the trained line codes
   input  logic [7:0]  nr2_i,
   input  logic [7:0]  nf2_i,
-  input  logic [10:0] half_i
+  input  logic [10:0] half_i,
+  input  logic [7:0]  trim_i               // trim t of the trained line codes
 );
 
   logic refused;  // the last write was refused
@@ -62,7 +68,7 @@ module bobsled_regs
   // bus pins a few gates from the flops.
   logic [7:0] value;
   logic       write_ctrl, write_tpu, write_tpd, write_coarse, write_fine, write_preset;
-  logic       write_interval, write_timeout;
+  logic       write_interval, write_timeout, write_trim_timeout;
   logic       in_range;
 
   assign value = reg_wdata_i[7:0];
@@ -75,6 +81,7 @@ module bobsled_regs
   assign write_preset   = reg_we_i && reg_addr_i == ADDR_PRESET && reg_wdata_i <= 16'd4;
   assign write_interval = reg_we_i && reg_addr_i == ADDR_INTERVAL && reg_wdata_i != 16'd0;
   assign write_timeout  = reg_we_i && reg_addr_i == ADDR_TIMEOUT;
+  assign write_trim_timeout = reg_we_i && reg_addr_i == ADDR_TRIM_TIMEOUT && reg_wdata_i[15:4] == 12'd0;
 
   assign in_range = reg_addr_i == ADDR_CTRL     ? reg_wdata_i[4:3] != 2'd3 :
                     reg_addr_i == ADDR_TPU      ? value[7:4] == 4'd0 :
@@ -82,7 +89,8 @@ module bobsled_regs
                     reg_addr_i == ADDR_COARSE   ? value[7:5] == 3'd0 :
                     reg_addr_i == ADDR_FINE     ? !value[7] :
                     reg_addr_i == ADDR_PRESET   ? reg_wdata_i <= 16'd4 :
-                    reg_addr_i == ADDR_INTERVAL ? reg_wdata_i != 16'd0 : 1'b1;
+                    reg_addr_i == ADDR_INTERVAL ? reg_wdata_i != 16'd0 :
+                    reg_addr_i == ADDR_TRIM_TIMEOUT ? reg_wdata_i[15:4] == 12'd0 : 1'b1;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin : writes
     if (!rst_ni) begin
@@ -93,6 +101,7 @@ module bobsled_regs
       preset_o          <= PRESET_PRESET_RESET;
       recal_interval_o  <= INTERVAL_RESET;
       timeout_o         <= TIMEOUT_RESET;
+      trim_timeout_o    <= TRIM_TIMEOUT_TRIM_TIMEOUT_RESET;
       tpu_override_o    <= TPU_OVERRIDE_RESET;
       tpu_value_o       <= 4'd0;
       tpd_override_o    <= TPD_OVERRIDE_RESET;
@@ -130,6 +139,7 @@ module bobsled_regs
       if (write_preset)   preset_o         <= reg_wdata_i[2:0];
       if (write_interval) recal_interval_o <= reg_wdata_i;
       if (write_timeout)  timeout_o        <= reg_wdata_i;
+      if (write_trim_timeout) trim_timeout_o <= reg_wdata_i[3:0];
     end
   end
 
@@ -139,7 +149,7 @@ module bobsled_regs
   logic [15:0] status_word;      // STATUS without refused
   logic [15:0] cal_status_word;
   logic [15:0] tpu_word, tpd_word, coarse_word, fine_word;
-  logic [15:0] nc_word, nr2_word, nf2_word, half_word;
+  logic [15:0] nc_word, nr2_word, nf2_word, half_word, trim_word;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin : read_inputs
     if (!rst_ni) begin
@@ -153,10 +163,11 @@ module bobsled_regs
       nr2_word        <= NR2_RESET;
       nf2_word        <= NF2_RESET;
       half_word       <= HALF_RESET;
+      trim_word       <= TRIM_RESET;
     end else begin
       status_word     <= {4'd0, state_i, 1'b0, busy_i, idle_i, ready_i, err_i};
-      cal_status_word <= {5'd0, zq_step_i, redo_in_use_i, line_redo_i, line_step_i, code_pending_i,
-                          2'd0, recal_aborted_i};
+      cal_status_word <= {2'd0, trim_search_i, zq_step_i, redo_in_use_i, line_redo_i, line_step_i,
+                          code_pending_i, trim_range_i, trim_stuck_i, recal_aborted_i};
       tpu_word        <= {1'b0, 3'd0, tpu_trained_i, 4'd0, tpu_used_i};
       tpd_word        <= {1'b0, 3'd0, tpd_trained_i, 4'd0, tpd_used_i};
       coarse_word     <= {1'b0, 2'd0, coarse_trained_i, 3'd0, coarse_used_i};
@@ -165,6 +176,7 @@ module bobsled_regs
       nr2_word        <= {8'd0, nr2_i};
       nf2_word        <= {8'd0, nf2_i};
       half_word       <= {5'd0, half_i};
+      trim_word       <= {7'd0, half_used_i, trim_i};
     end
   end
 
@@ -189,6 +201,8 @@ module bobsled_regs
       ADDR_HALF:       read_value = half_word;
       ADDR_INTERVAL:   read_value = recal_interval_o;
       ADDR_TIMEOUT:    read_value = timeout_o;
+      ADDR_TRIM:       read_value = trim_word;
+      ADDR_TRIM_TIMEOUT: read_value = {12'd0, trim_timeout_o};
       default:         read_value = 16'd0;
     endcase
   end

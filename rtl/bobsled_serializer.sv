@@ -7,6 +7,8 @@ module bobsled_serializer (
   input  logic [15:0] word_i,
   input  logic        send_i,       // data goes out
   input  logic [1:0]  source_i,     // 0 word, 1 PRBS7, 2 PRBS15
+  input  logic        pattern_en_i, // the half-period trim's pattern goes out instead of data
+  input  logic        pattern_i,    // 0 sends 1010 (even bits 1), 1 sends 0101
   output logic        word_seen_o,  // word_clk has been seen running
   output logic [7:0]  main_o,
   output logic [7:0]  post_o
@@ -68,8 +70,9 @@ module bobsled_serializer (
   logic [7:0] main_next;
   logic       last_bit;   // last main bit sent
 
-  // One quiet byte goes out while a new PRBS reseeds.
-  assign main_next = !send_i           ? 8'd0 :
+  // One quiet byte goes out while a new PRBS reseeds. Bit 0 goes out first and is an even bit.
+  assign main_next = pattern_en_i      ? (pattern_i ? 8'haa : 8'h55) :
+                     !send_i           ? 8'd0 :
                      source_i == 2'd0  ? (low_half ? word_q[7:0] : word_q[15:8]) :
                      !prbs_run         ? 8'd0 : prbs_bits;
 
@@ -83,7 +86,7 @@ module bobsled_serializer (
       source_q <= source_i;
       last_bit <= main_next[7];
       main_o   <= main_next;
-      post_o   <= send_i ? ~{main_next[6:0], last_bit} : 8'd0;
+      post_o   <= (send_i || pattern_en_i) ? ~{main_next[6:0], last_bit} : 8'd0;
     end
   end
 

@@ -1,12 +1,13 @@
 import dataclasses
 import json
+import math
 import re
 from pathlib import Path
 
 import pytest
 
 from benches.logic import cases, harness, model, params, run, sim
-from bobsled import calib
+from bobsled import calib, dcd, trim
 
 CASES = Path(__file__).parent / "cases" / "logic"
 
@@ -44,7 +45,10 @@ def _write(folder, name, data):
 @pytest.mark.parametrize("change", [
     {"colour": "red"}, {"line": {"period_ps": -1.0}}, {"replicas": {"stuck": "maybe"}},
     {"failures": {"pd_mode": "lazy"}}, {"failures": {"pd_flip_rate": 0.7}}, {"failures": {"speed": 1}},
-    {"line": {"coarse": 1}}, {"base": "absent"}])
+    {"line": {"coarse": 1}}, {"base": "absent"}, {"failures": {"dcd_mode": "lazy"}}, {"trim": {"gain": 2.0}},
+    {"trim": {"detector": "nokit"}}, {"trim": {"detector": {"gain_mv_per_ps": -1.0}}},
+    {"trim": {"detector": {"gain_mv_per_ps": 1.0, "colour": 2}}}, {"trim": {"chain_ps": "large"}},
+    {"line": {"half_ps": -0.5}}])
 def test_bad_set_is_refused(tmp_path, change):
     _write(tmp_path, "tt", json.loads((CASES / "tt.json").read_text()))
     _write(tmp_path, "bad", {"about": "test", "base": "tt", **change})
@@ -63,7 +67,89 @@ def test_missing_and_garbled_sets_are_refused(tmp_path):
         params.load("bare", tmp_path)
 
 
+def test_trim_sets_carry_their_detector_and_chain():
+    plus, minus, ss = params.load("trim_plus"), params.load("trim_minus"), params.load("ss")
+    assert (plus.chain_ps, minus.chain_ps, plus.delays.half_ps) == (16.0, -16.0, 0.46)
+    assert plus.detector == dcd.DETECTORS["tt"] and ss.detector == dcd.DETECTORS["ss"]
+    assert params.load("trim_dither").dcd_mode == "toggle" and plus.dcd_mode == "model"
+
+
 # MODELS
+
+def detector_set(**change):
+    base = params.load("trim_plus")
+    detector = dcd.Detector(gain_mv_per_ps=2.0, offset_mv=1.0, residual_ps=0.0, ripple_mv=0.0, tau_ns=4.0)
+    return dataclasses.replace(base, **{"detector": detector, "chain_ps": 0.0, **change})
+
+
+def settled(detector_model, coarse, fine, half, swap, word, cycles=40):
+    for _ in range(cycles):
+        q = detector_model.step(coarse, fine, half, 1, swap, 0, word)
+    return q
+
+
+def test_duty_detector_known_answer():
+    found = model.DutyDetector(detector_set())
+    delays = found.delays
+    # a code 3 ps of E above the null: 6 mV against a 1 mV offset
+    e_ps = trim.even_odd_ps(delays, 6, 66, 0, 0.0)
+    assert abs(e_ps) < 1.0
+    chain = 3.0 - e_ps
+    found = model.DutyDetector(detector_set(chain_ps=chain))
+    assert settled(found, 6, 66, 0, 0, 0x55) == 1  # pattern 0, swap 0: E above the offset
+    assert found.level_mv == pytest.approx(6.0, abs=1e-6)
+    assert settled(found, 6, 66, 0, 1, 0x55) == 0  # swap exchanges the comparator's inputs
+    assert settled(found, 6, 66, 0, 0, 0xAA) == 0  # pattern 1 reverses E
+    assert settled(found, 6, 66, 0, 1, 0xAA) == 1
+    assert found.level_mv == pytest.approx(-6.0, abs=1e-6)
+    found = model.DutyDetector(detector_set(chain_ps=-3.0 - e_ps))
+    assert settled(found, 6, 66, 0, 0, 0x55) == 0
+
+
+def test_duty_detector_settles_with_its_time_constant():
+    found = model.DutyDetector(detector_set(chain_ps=10.0))
+    target = dcd.level_mv(found.detector, found.even_odd_ps(6, 66, 0), 0.0, 0)
+    found.step(6, 66, 0, 1, 0, 0, 0x55)
+    assert found.level_mv == pytest.approx(target * (1 - math.exp(-1.0)), rel=1e-9)
+    found.step(6, 66, 0, 0, 0, 0, 0x55)
+    assert found.level_mv == 0.0, "the filter starts again from 0 mV at each enable"
+
+
+def test_duty_detector_faults_and_foreign_words():
+    for mode, level in (("stuck_high", 1), ("stuck_low", 0)):
+        found = model.DutyDetector(detector_set(dcd_mode=mode, chain_ps=-20.0 if level else 20.0))
+        assert {found.step(6, 66, 0, 1, swap, 0, 0x55) for swap in (0, 1) for _ in range(5)} == {level}
+    found = model.DutyDetector(detector_set(dcd_mode="toggle"))
+    assert [found.step(6, 66, 0, 1, 0, 0, 0x55) for _ in range(4)] == [1, 0, 1, 0]
+    found = model.DutyDetector(detector_set(chain_ps=20.0))
+    assert settled(found, 6, 66, 0, 0, 0x33) == 0 and found.foreign_words == 40 and found.level_mv == 0.0
+    assert found.step(6, 66, 0, 0, 0, 0, 0x55) == 0, "an off detector reads 0"
+    with pytest.raises(model.ModelError):
+        found.step(6, 66, 0, 1, 0, 1, 0x55)
+
+
+def test_best_trim_and_half_step():
+    delays = params.load("trim_plus").delays
+    e_zero = trim.even_odd_ps(delays, 6, 66, 0, 0.0)
+    step = trim.even_odd_ps(delays, 6, 66, 1, 0.0) - e_zero  # one half step, 2 x 0.46 ps
+    assert step == pytest.approx(0.92, abs=1e-9)
+    t, error = model.best_trim(delays, 6, 66, 10.0 - e_zero)
+    want = min(range(-32, 32), key=lambda k: abs(trim.even_odd_ps(delays, 6, *trim.applied(66, k), 10.0 - e_zero)))
+    assert t == want and t < 0 and error < step
+    t_low, _ = model.best_trim(delays, 6, 66, -10.0 - e_zero)
+    assert t_low > 0, "a negative E is trimmed longer"
+    assert model.best_trim(delays, 6, 66, 200.0)[0] == -32
+    assert model.half_step_ps(delays, 6, 66, 0, 0.0) >= step
+
+
+def test_signed_byte_and_trim_limit():
+    assert [harness.signed_byte(x) for x in (0, 31, 0xE0, 0xFF)] == [0, 31, -32, -1]
+    with pytest.raises(model.ModelError):
+        harness.signed_byte(256)
+    limits = harness.timeout_limits(harness.TIMEOUT_RESET)
+    assert limits["trim"] == 16 << 8 and limits["delay_line"] == 2048
+    assert harness.timeout_limits(harness.TIMEOUT_RESET, 0x3)["trim"] == 128
+
 
 def test_coarse_code_reads_a_thermometer():
     assert model.coarse_code(0) == 0

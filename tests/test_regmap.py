@@ -104,7 +104,39 @@ def test_the_lane_map_holds_its_known_values():
     assert lane.register("TIMEOUT").reset == 0x3744
     assert lane.register("TPU").reset == 0x0808 and lane.register("PRESET").reset == 0x0001
     reserved = {field.name for register in lane.registers for field in register.fields if field.access == "reserved"}
-    assert {"trim_stuck", "trim_range", "trim", "trim_timeout"} <= reserved
+    assert not reserved
+
+
+def field_of(lane, register, name):
+    return next(field for field in lane.register(register).fields if field.name == name)
+
+
+def test_the_trim_registers():
+    lane = regmap.read()
+    assert (lane.address("CAL_STATUS"), lane.address("TRIM"), lane.address("TRIM_TIMEOUT")) == (0x0D, 0x0E, 0x0F)
+    expected = {("CAL_STATUS", "trim_stuck"): (1, 1, "ro", 0), ("CAL_STATUS", "trim_range"): (2, 2, "ro", 0),
+                ("CAL_STATUS", "trim_search"): (13, 11, "ro", 0), ("TRIM", "trim"): (7, 0, "ro", 0),
+                ("TRIM", "half"): (8, 8, "ro", 0), ("TRIM_TIMEOUT", "trim_timeout"): (3, 0, "rw", 8)}
+    for (register, name), (msb, lsb, access, reset) in expected.items():
+        field = field_of(lane, register, name)
+        assert (field.msb, field.lsb, field.access, field.reset) == (msb, lsb, access, reset), f"{register}.{name}"
+    assert lane.register("TRIM_TIMEOUT").reset == 0x0008
+    assert "7 half-period trim" in field_of(lane, "STATUS", "state").meaning
+
+
+def test_the_package_holds_the_trim_registers():
+    text = regmap.package_text(regmap.read())
+    for line in ("localparam logic [5:0] ADDR_TRIM = 6'h0e;", "localparam logic [5:0] ADDR_TRIM_TIMEOUT = 6'h0f;",
+                 "localparam logic [3:0] TRIM_TIMEOUT_TRIM_TIMEOUT_RESET = 4'h8;",
+                 "localparam logic [2:0] CAL_STATUS_TRIM_SEARCH_RESET = 3'h0;",
+                 "localparam logic [0:0] TRIM_HALF_RESET = 1'h0;"):
+        assert line in text
+
+
+def test_trim_timeout_reset_covers_the_step_twice():
+    # 16 << n cycles against the 1415 cycles of the trim step at the reset settling counts, with no ties
+    limit = 16 << field_of(regmap.read(), "TRIM_TIMEOUT", "trim_timeout").reset
+    assert limit >= 2 * 1415
 
 
 def test_rtl_and_harness_take_the_map_from_one_source():

@@ -6,13 +6,14 @@ import pytest
 from benches import training
 from benches.training import TraceError
 
-RTL_STATES = ("S_RESET", "S_IMPEDANCE", "S_DELAY_LINE", "S_TAPS", "S_READY")
+RTL_STATES = ("S_RESET", "S_IMPEDANCE", "S_DELAY_LINE", "S_TRIM", "S_TAPS", "S_READY")
 
 # MADE-UP TRACE
 # Times in ps, chosen so that every step has its own length.
-STATES = [[2000, "S_RESET"], [10000, "S_IMPEDANCE"], [50000, "S_DELAY_LINE"], [200000, "S_TAPS"],
-          [230000, "S_READY"],
-          [300000, "S_IMPEDANCE"], [340000, "S_DELAY_LINE"], [480000, "S_SETTLE"], [510000, "S_READY"],
+STATES = [[2000, "S_RESET"], [10000, "S_IMPEDANCE"], [50000, "S_DELAY_LINE"], [200000, "S_TRIM"],
+          [216000, "S_TAPS"], [230000, "S_READY"],
+          [300000, "S_IMPEDANCE"], [340000, "S_DELAY_LINE"], [460000, "S_TRIM"], [480000, "S_SETTLE"],
+          [510000, "S_READY"],
           [600000, "S_IMPEDANCE"], [640000, "S_DELAY_LINE"], [700000, "S_SETTLE"], [730000, "S_READY"]]
 MODES = [[2000, "M_WALK"], [90000, "M_REST_NORMAL"], [110000, "M_REST_SWAPPED"], [130000, "M_FINE_NORMAL"],
          [160000, "M_FINE_SWAPPED"],
@@ -20,17 +21,18 @@ MODES = [[2000, "M_WALK"], [90000, "M_REST_NORMAL"], [110000, "M_REST_SWAPPED"],
          [440000, "M_FINE_SWAPPED"],
          [644000, "M_WALK"], [680000, "M_REST_NORMAL"]]
 READY = [[2000, 0], [234000, 1], [304000, 0], [514000, 1], [604000, 0], [734000, 1]]
-READS = [[60000, 0], [95000, 1], [140000, 1], [190000, 0], [400000, 1], [470000, 0], [690000, 1]]
+READS = [[60000, 0], [95000, 1], [140000, 1], [190000, 0], [400000, 1], [450000, 0], [690000, 1]]
+TRIM_READS = [[205000, 1], [210000, 0], [470000, 1]]
 MARKS = dict(recal_ps=290000, abort_ps=590000, exit_ps=690000, end_ps=800000)
-KNOWN = dict(reset=8000, impedance=40000, walk=40000, rest=40000, fine=60000, load=10000, taps=34000,
-             bringup=232000, recal=214000, abort=44000, rest_searches=2, pd_reads=4)
+KNOWN = dict(reset=8000, impedance=40000, walk=40000, rest=40000, fine=60000, load=10000, trim=16000, taps=18000,
+             bringup=232000, recal=214000, abort=44000, rest_searches=2, pd_reads=4, trim_reads=2)
 
 
 def made_trace():
     signals = {name: [[2000, 0]] for name in training.SIGNALS}
     signals.update(state=copy.deepcopy(STATES), dl_mode=copy.deepcopy(MODES), ready=copy.deepcopy(READY))
     return dict(set="made", cycle_ps=4000, released_ps=2000, marks=dict(MARKS), signals=signals,
-                pd_reads=copy.deepcopy(READS))
+                pd_reads=copy.deepcopy(READS), trim_reads=copy.deepcopy(TRIM_READS))
 
 
 def replace_state(trace, time_ps, name):
@@ -48,7 +50,7 @@ def test_step_times_known_answer():
 
 def test_bringup_steps_add_up():
     steps = training.step_times(made_trace())
-    parts = ("reset", "impedance", "walk", "rest", "fine", "load", "taps")
+    parts = ("reset", "impedance", "walk", "rest", "fine", "load", "trim", "taps")
     assert sum(steps[key] for key in parts) == steps["bringup"]
 
 
@@ -90,8 +92,10 @@ def test_fine_searches_end_at_the_last_pd_read():
 
 @pytest.mark.parametrize("change", [
     lambda t: replace_state(replace_state(t, 10000, "S_DELAY_LINE"), 50000, "S_IMPEDANCE"),
-    lambda t: t["signals"]["state"].pop(3),
+    lambda t: t["signals"]["state"].pop(4),
     lambda t: t["signals"]["state"].pop(1),
+    lambda t: t["signals"]["state"].pop(3),
+    lambda t: replace_state(replace_state(t, 200000, "S_TAPS"), 216000, "S_TRIM"),
     lambda t: replace_state(t, 200000, "S_STOPPED"),
     lambda t: t["signals"]["dl_mode"].__setitem__(1, [90000, "M_FINE_NORMAL"]),
     lambda t: t["signals"]["dl_mode"].__delitem__(slice(3, 5)),
@@ -99,7 +103,8 @@ def test_fine_searches_end_at_the_last_pd_read():
     lambda t: t["pd_reads"].pop(3) and t["pd_reads"].pop(2),
     lambda t: t["signals"].__setitem__("ready", [[2000, 0]]),
     lambda t: t["signals"].__setitem__("err", [[2000, 0], [60000, 1]]),
-], ids=["swapped", "no-taps", "no-impedance", "unknown-state", "fine-before-rest", "no-fine", "unknown-mode",
+], ids=["swapped", "no-taps", "no-impedance", "no-trim", "trim-after-taps", "unknown-state", "fine-before-rest",
+        "no-fine", "unknown-mode",
         "no-fine-reads", "never-ready", "bringup-error"])
 def test_wrong_or_missing_bringup_steps_fail(change):
     trace = made_trace()
@@ -114,8 +119,9 @@ def test_wrong_or_missing_bringup_steps_fail(change):
     lambda t: replace_state(t, 340000, "S_SETTLE"),
     lambda t: t["signals"]["ready"].pop(),
     lambda t: t["signals"].__setitem__("err", [[2000, 0], [480000, 8]]),
+    lambda t: replace_state(t, 460000, "S_DELAY_LINE"),
 ], ids=["exit-in-impedance", "marks-out-of-order", "recal-skips-delay-line", "no-ready-after-abort",
-        "recal-failed"])
+        "recal-failed", "recal-skips-trim"])
 def test_recalibration_faults_fail(change):
     trace = made_trace()
     change(trace)
@@ -140,6 +146,7 @@ def test_trace_round_trip(tmp_path):
     '{"set": "made", "cycle_ps": 4000',
     "[1, 2]",
     json.dumps({key: value for key, value in made_trace().items() if key != "pd_reads"}),
+    json.dumps({key: value for key, value in made_trace().items() if key != "trim_reads"}),
 ])
 def test_garbled_trace_file_fails(tmp_path, text):
     with pytest.raises(TraceError):
@@ -202,7 +209,9 @@ def test_table_in_ns():
     text = training.table({"tt": KNOWN, "ss": dict(KNOWN, bringup=464000)})
     bringup = next(line for line in text.splitlines() if line.startswith("Bring-up"))
     assert bringup.split()[-2:] == ["232", "464"]
-    assert len(text.splitlines()) == len(training.ROWS) + 3
+    assert len(text.splitlines()) == len(training.ROWS) + 4
+    trim = next(line for line in text.splitlines() if line.startswith("Half-period trim"))
+    assert trim.split()[-2:] == ["16", "16"]
 
 
 def test_plot_size(tmp_path):

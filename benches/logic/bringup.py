@@ -23,10 +23,13 @@ async def bringup(dut):
 
     # codes on the outputs and the search results in the registers
     codes = bench.codes()
+    codes["half_unit"] = codes.pop("half")
     codes.update(sw=h.value(bench.dut.dl_sw_o), preset_slices=bin(h.value(bench.dut.ps_o)).count("1"),
                  ps=h.value(bench.dut.ps_o))
     for name, address in (("nc", h.NC), ("nr2", h.NR2), ("nf2", h.NF2), ("half", h.HALF)):
         codes[name] = await bench.read(address)
+    trim = await bench.trim_status()
+    codes.update(trim=trim["trim"], trim_stuck=trim["stuck"], trim_range=trim["range"])
     status = await bench.status()
     codes.update(state=status["state"], err=status["err"],
                  bringup_us=(ready_ps - bench.released_ps) / 1e6)

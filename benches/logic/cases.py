@@ -7,6 +7,8 @@ CASES = [
     "boundary_tt_below", "boundary_tt_above", "boundary_ss_below", "boundary_ss_above",
     "boundary_ff_below", "boundary_ff_above",
     "line_sweep",
+    "trim_plus", "trim_minus", "trim_stuck_high", "trim_stuck_low", "trim_range", "trim_dither", "trim_restart",
+    "trim_in_recal",
     "line_short", "nc_below_4", "setpath_far_late",
     "zq_open", "zq_short", "comparator_stuck_high", "comparator_stuck_low",
     "comparator_offset_plus", "comparator_offset_minus",

@@ -43,12 +43,16 @@ SOURCE_WORD, SOURCE_PRBS7, SOURCE_PRBS15 = (code << _field("CTRL", "source").lsb
 OVERRIDE = 1 << _field("TPU", "override").lsb
 TIMEOUT_RESET = REGMAP.register("TIMEOUT").reset
 TIMEOUT_STEPS = ("reset_step", "impedance", "delay_line", "taps")
+TRIM_TIMEOUT_RESET = REGMAP.register("TRIM_TIMEOUT").reset
 
 # SEQUENCER STATES
-S_RESET, S_IMPEDANCE, S_DELAY_LINE, S_TAPS, S_READY, S_SETTLE, S_STOPPED = range(7)
+S_RESET, S_IMPEDANCE, S_DELAY_LINE, S_TAPS, S_READY, S_SETTLE, S_STOPPED, S_TRIM = range(8)
 
 # SEARCH STATE OF bobsled_dl_cal WHILE IT TAKES PD SAMPLES
 DL_SAMPLE = 2
+
+# STATES OF bobsled_trim WHILE IT TAKES DETECTOR SAMPLES AND DECIDES
+TRIM_SAMPLE, TRIM_DECIDE = 2, 3
 
 # RESET VALUES AND TIMING OF THE RTL
 TRIM_RESET = _field("TPU", "trained").reset
@@ -57,10 +61,19 @@ LOAD_CYCLES = 32
 CYCLE_PS = 4000
 
 
-def timeout_limits(setting):
+def timeout_limits(setting, trim_setting=TRIM_TIMEOUT_RESET):
     """Time-out of each step in cycles, 16 << n for the exponent n of its field."""
     exponents = fields("TIMEOUT", setting)
-    return {step: 16 << exponents[step] for step in TIMEOUT_STEPS}
+    limits = {step: 16 << exponents[step] for step in TIMEOUT_STEPS}
+    limits["trim"] = 16 << fields("TRIM_TIMEOUT", trim_setting)["trim_timeout"]
+    return limits
+
+
+def signed_byte(value):
+    """Two's complement byte as a signed number."""
+    if not 0 <= value < 256:
+        raise model.ModelError(f"{value} is not a byte")
+    return value - 256 if value & 0x80 else value
 
 
 # CHECKS OVER RECORDED CYCLES
@@ -130,8 +143,13 @@ class Bench:
         self.dut = dut.u_dut
         self.parameters = parameters
         self.pd = model.PhaseDetector(parameters)
+        self.detector = model.DutyDetector(parameters)
         self.comparator = model.ReplicaComparator(parameters.replicas)
         self.history = model.LineHistory()
+        self.detector_seen = []  # (time, detector state, cycles since it changed, since the pattern or enable)
+        self.stale_trim_samples = 0
+        self.trim_reads = []  # (search 1 to 4, t, majority q) of every decision that is not a tie
+        self.trim_runs = []  # the reads of each trim, split at each start
         self.data_while_not_ready = 0
         self.stale_samples = 0
         self.replica_state = None
@@ -146,6 +164,7 @@ class Bench:
         """Swap the analog models in the middle of a test (drift, a fault appearing)."""
         self.parameters = parameters
         self.pd = model.PhaseDetector(parameters)
+        self.detector = model.DutyDetector(parameters)
         self.comparator = model.ReplicaComparator(parameters.replicas)
 
     async def start(self, release=True):
@@ -157,8 +176,10 @@ class Bench:
         tb.reg_we.value = 0
         tb.zq_cmp.value = 0
         tb.pd_q.value = 0
+        tb.dcd_q.value = 0
         tb.rst_n.value = 0
-        loops = (self._pd_loop, self._replica_loop, self._comparator_loop, self._guard_loop, self._stale_loop)
+        loops = (self._pd_loop, self._replica_loop, self._comparator_loop, self._guard_loop, self._stale_loop,
+                 self._detector_loop, self._trim_loop)
         self.tasks = [cocotb.start_soon(loop()) for loop in loops]
         if not release:
             return
@@ -194,6 +215,63 @@ class Bench:
                 self.driven = self.driven[-8:] + [(now_ps(), seen)]
             except (model.ModelError, ValueError) as error:
                 self.model_errors.append(str(error))
+
+    def detector_state(self):
+        """(coarse, fine, half, enabled, swap, select, main word) as the detector sees them."""
+        d = self.dut
+        return (model.coarse_code(value(d.dl_coarse_o)), value(d.dl_fine_o), value(d.dl_half_o),
+                value(d.dcd_en_o), value(d.dcd_swap_o), value(d.dcd_sel_o), value(d.main_o))
+
+    async def _detector_loop(self):
+        # The filter steps once a cycle on the outputs that moved at the rising edge before, so the
+        # settling after a change counts the falling edges since it. The chopper follows the filter, so
+        # a swap alone needs no settling.
+        since_change = since_start = 0
+        previous = None
+        while True:
+            await FallingEdge(self.tb.ck250)
+            if value(self.tb.rst_n) == 0:
+                self.tb.dcd_q.value = 0
+                previous = None
+                continue
+            try:
+                state = self.detector_state()
+                filtered = (state[:4] + state[5:], state[3::3])  # all but swap; enable and word
+                if previous is None or filtered[1] != previous[1]:
+                    since_change = since_start = 1
+                elif filtered[0] != previous[0]:
+                    since_change, since_start = 1, since_start + 1
+                else:
+                    since_change, since_start = since_change + 1, since_start + 1
+                previous = filtered
+                self.tb.dcd_q.value = self.detector.step(*state)
+                self.detector_seen = self.detector_seen[-8:] + [(now_ps(), state, since_change, since_start)]
+            except (model.ModelError, ValueError) as error:
+                self.model_errors.append(str(error))
+
+    async def _trim_loop(self):
+        # A sample used at a rising edge left dcd_q two edges earlier, through the synchroniser, and
+        # must have seen the line code for TRIM_SETTLE_CYCLES and the pattern for TRIM_START_CYCLES.
+        # Each decision that is not a tie is kept with the t it judged.
+        trim = self.dut.u_trim
+        settle, start = int(self.dut.TRIM_SETTLE_CYCLES.value), int(self.dut.TRIM_START_CYCLES.value)
+        while True:
+            await RisingEdge(self.tb.ck250)
+            if not value(self.tb.rst_n):
+                continue
+            state = value(trim.state)
+            if value(trim.start_i) and not value(trim.abort_i):
+                self.trim_runs.append([])
+            if state == TRIM_SAMPLE:
+                captured = now_ps() - 2 * CYCLE_PS
+                seen = [entry for entry in self.detector_seen if entry[0] <= captured]
+                if not seen or seen[-1][1] != self.detector_state() or seen[-1][2] < settle or seen[-1][3] < start:
+                    self.stale_trim_samples += 1
+            elif state == TRIM_DECIDE and not value(trim.tied):
+                read = (value(trim.search) + 1, signed_byte(value(trim.trial_t)), value(trim.majority))
+                self.trim_reads.append(read)
+                if self.trim_runs:
+                    self.trim_runs[-1].append(read)
 
     def replica_controls(self):
         d = self.dut
@@ -236,10 +314,13 @@ class Bench:
             self.tb.zq_cmp.value = decision
 
     async def _guard_loop(self):
+        # Before ready, main_o carries only the trim's pattern words, and only while the detector is on.
         d = self.dut
         while True:
             await FallingEdge(self.tb.ck250)
-            if value(self.tb.rst_n) and not value(d.ready_o) and (value(d.main_o) or value(d.post_o)):
+            if not value(self.tb.rst_n) or value(d.ready_o) or not (value(d.main_o) or value(d.post_o)):
+                continue
+            if not (value(d.dcd_en_o) and value(d.main_o) in model.PATTERN_WORDS):
                 self.data_while_not_ready += 1
 
     async def _stale_loop(self):
@@ -257,6 +338,8 @@ class Bench:
     def check_clean(self):
         assert not self.model_errors, f"model errors: {self.model_errors[:3]}"
         assert self.stale_samples == 0, f"{self.stale_samples} PD samples taken before the line settled"
+        assert self.stale_trim_samples == 0, \
+            f"{self.stale_trim_samples} detector samples taken before the detector settled"
         assert self.data_while_not_ready == 0, f"data sent while ready was low in {self.data_while_not_ready} cycles"
 
     # REGISTER BUS
@@ -283,6 +366,14 @@ class Bench:
 
     async def cal_status(self):
         return fields("CAL_STATUS", await self.read(CAL_STATUS))
+
+    async def trim_status(self):
+        """TRIM and the trim flags of CAL_STATUS, t signed."""
+        found = fields("TRIM", await self.read(TRIM))
+        found["trim"] = signed_byte(found["trim"])
+        flags = await self.cal_status()
+        found.update(stuck=flags["trim_stuck"], range=flags["trim_range"])
+        return found
 
     # WAITING
     async def cycles(self, count):
@@ -332,10 +423,10 @@ class Bench:
     def code_outputs(self):
         d = self.dut
         return dict(tpu=value(d.tpu_o), tpd=value(d.tpd_o), ps=value(d.ps_o),
-                    coarse=model.coarse_code(value(d.dl_coarse_o)), fine=value(d.dl_fine_o))
+                    coarse=model.coarse_code(value(d.dl_coarse_o)), fine=value(d.dl_fine_o), half=value(d.dl_half_o))
 
     # CODES ON THE OUTPUTS
     def codes(self):
         d = self.dut
         return dict(tpu=value(d.tpu_o), tpd=value(d.tpd_o), coarse=model.coarse_code(value(d.dl_coarse_o)),
-                    fine=value(d.dl_fine_o), err=value(d.err_o), ready=value(d.ready_o))
+                    fine=value(d.dl_fine_o), half=value(d.dl_half_o), err=value(d.err_o), ready=value(d.ready_o))

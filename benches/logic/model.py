@@ -1,8 +1,8 @@
-"""Comparator and PD models that answer the logic in simulation, from the bobsled calibration models."""
+"""Comparator, PD and duty detector models that answer the logic in simulation, from the bobsled models."""
 
 import random
 
-from bobsled import calib, zq
+from bobsled import calib, dcd, trim, zq
 
 # PD LATENCY
 # From the output flop that moves a line code to the PD's q: the line at code 31 keeps old edges for
@@ -75,6 +75,74 @@ class PhaseDetector:
         if self.mode == "noisy" and self.random.random() < self.flip_rate:
             value ^= 1
         return value
+
+
+# PATTERN WORDS OF THE TRIM ON main_o, BIT 0 FIRST AND EVEN
+PATTERN_WORDS = {0x55: 0, 0xAA: 1}
+
+
+class DutyDetector:
+    """Duty detector on the final stage, stepped once a ck250 cycle.
+
+    The filter starts at 0 mV when the detector is enabled and moves toward the settled level of the
+    line code and pattern that it sees, V <- V_target + (V - V_target) exp(-4 ns / tau), and the comparator
+    decides on it (dcd.level_mv, dcd.settle_mv, dcd.decide). Off, or with a word on main_o that is not a
+    trim pattern, the target is 0 mV.
+    """
+
+    def __init__(self, parameters):
+        self.delays = parameters.delays
+        self.detector = parameters.detector
+        self.chain_ps = parameters.chain_ps
+        self.pair_ps = parameters.pair_ps
+        self.mode = parameters.dcd_mode
+        self.level_mv = 0.0
+        self.toggle = 0
+        self.foreign_words = 0
+
+    def even_odd_ps(self, coarse, fine, half):
+        return trim.even_odd_ps(self.delays, coarse, fine, half, self.chain_ps)
+
+    def step(self, coarse, fine, half, enabled, swap, select, word):
+        """One cycle of the filter and the comparator's decision q."""
+        if not enabled:
+            self.level_mv = 0.0
+            return 0
+        if select:
+            raise ModelError("the detector reads ck1g in training")
+        pattern = PATTERN_WORDS.get(word)
+        if pattern is None:
+            self.foreign_words += 1
+            target = 0.0
+        else:
+            target = dcd.level_mv(self.detector, self.even_odd_ps(coarse, fine, half), self.pair_ps, pattern)
+        self.level_mv = dcd.settle_mv(self.detector, self.level_mv, target, 1)
+        if self.mode == "stuck_high":
+            return 1
+        if self.mode == "stuck_low":
+            return 0
+        if self.mode == "toggle":
+            self.toggle ^= 1
+            return self.toggle
+        return dcd.decide(self.detector, self.level_mv, swap)
+
+
+def best_trim(delays, coarse, fine0, chain_ps):
+    """The trim t in -32..31 whose even/odd UI difference is closest to zero, and that difference in ps."""
+    found = []
+    for t in range(trim.TRIM_LOW, trim.TRIM_HIGH + 1):
+        fine, half = trim.applied(fine0, t)
+        found.append((abs(trim.even_odd_ps(delays, coarse, fine, half, chain_ps)), t))
+    error, t = min(found)
+    return t, error
+
+
+def half_step_ps(delays, coarse, fine0, t, chain_ps):
+    """Largest change of the even/odd UI difference for one half step either side of trim t (ps)."""
+    here = trim.even_odd_ps(delays, coarse, *trim.applied(fine0, t), chain_ps)
+    steps = [abs(trim.even_odd_ps(delays, coarse, *trim.applied(fine0, near), chain_ps) - here)
+             for near in (t - 1, t + 1) if trim.TRIM_LOW <= near <= trim.TRIM_HIGH]
+    return max(steps)
 
 
 class ReplicaComparator:

@@ -12,6 +12,7 @@ module tb_logic;
   logic        zq_cmp = 1'b0;
   logic        zq_clk = 1'b0;
   logic        pd_q = 1'b0;
+  logic        dcd_q = 1'b0;
 
   // CLOCKS
   // word_clk rises with every other rising edge of ck250, as the divider chain makes it.
@@ -52,8 +53,13 @@ module tb_logic;
     .dl_coarse_o(),
     .dl_fine_o  (),
     .dl_sw_o    (),
+    .dl_half_o  (),
     .pd_swap_o  (),
-    .pd_en_o    ()
+    .pd_en_o    (),
+    .dcd_q_i    (dcd_q),
+    .dcd_en_o   (),
+    .dcd_sel_o  (),
+    .dcd_swap_o ()
   );
 
 endmodule

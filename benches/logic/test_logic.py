@@ -9,8 +9,8 @@ import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from benches.logic import harness as h
-from benches.logic import params
-from bobsled import calib, prbs, zq
+from benches.logic import model, params
+from bobsled import calib, prbs, trim, zq
 
 # Half a fine step of rounding at ss and the PD offset left after swapping, with room
 HALF_ERROR_LIMIT_PS = 2.5
@@ -32,10 +32,57 @@ def check_zq(bench, result, kept=(h.TRIM_RESET, h.TRIM_RESET), failed=False):
     assert (codes["tpu"], codes["tpd"]) == want, f"trim codes {codes['tpu']}/{codes['tpd']}, model {want}"
 
 
+def rules_trim(bench, cal):
+    """bobsled.trim.search over the reads that the logic's last trim made, on f0 of calib.calibrate."""
+    assert bench.trim_runs and bench.trim_runs[-1], "no trim ran"
+    reads = {}
+    for search, t, q in bench.trim_runs[-1]:
+        pattern, swap = trim.SEARCHES[search - 1]
+        reads[(pattern, swap, t)] = q
+
+    def read_q(t, pattern, swap):
+        if (pattern, swap, t) not in reads:
+            raise AssertionError(f"the logic never read t = {t} in search ({pattern}, {swap}), which the rules read")
+        return reads[(pattern, swap, t)]
+
+    found = trim.search(read_q, cal.fine)
+    assert len(reads) == 4 * trim.TRIM_BITS, f"the logic made {len(reads)} reads, the rules {4 * trim.TRIM_BITS}"
+    return found
+
+
 def check_line(bench, cal):
     codes = bench.codes()
-    assert (codes["coarse"], codes["fine"]) == (cal.coarse, cal.fine), \
-        f"line code {codes['coarse']}/{codes['fine']}, calib.calibrate {cal.coarse}/{cal.fine}"
+    want = rules_trim(bench, cal)
+    assert (codes["coarse"], codes["fine"], codes["half"]) == (cal.coarse, want.fine, want.half), \
+        f"line code {codes['coarse']}/{codes['fine']}/{codes['half']}, calib.calibrate {cal.coarse}/{cal.fine} " \
+        f"trimmed by bobsled.trim to {cal.coarse}/{want.fine}/{want.half}"
+
+
+async def check_trim(bench, cal, stuck=False, out_of_range=False):
+    """The logic's trim against the rules on its own reads, its registers, and the UI difference it leaves."""
+    want = rules_trim(bench, cal)
+    found = await bench.trim_status()
+    codes = bench.codes()
+    assert (found["trim"], found["stuck"], found["range"]) == (want.t, int(want.stuck), int(want.out_of_range)), \
+        f"TRIM {found}, bobsled.trim t {want.t} u {want.u} stuck {want.stuck} out of range {want.out_of_range}"
+    assert (bool(want.stuck), bool(want.out_of_range)) == (stuck, out_of_range), \
+        f"the rules give stuck {want.stuck} and out of range {want.out_of_range} here"
+    assert found["half"] == codes["half"] == want.half
+    parameters = bench.parameters
+    delays, chain = parameters.delays, parameters.chain_ps
+    before = trim.even_odd_ps(delays, cal.coarse, cal.fine, 0, chain)
+    left = trim.even_odd_ps(delays, codes["coarse"], codes["fine"], codes["half"], chain)
+    best_t, best = model.best_trim(delays, cal.coarse, cal.fine, chain)
+    step = model.half_step_ps(delays, cal.coarse, cal.fine, best_t, chain)
+    bench.dut._log.info(f"{parameters.name}: even/odd {before:+.2f} ps untrimmed, {left:+.2f} ps at t = {want.t} "
+                        f"(u {want.u}), best {best:.2f} ps at t = {best_t}, half step {step:.2f} ps")
+    if not (stuck or out_of_range):
+        assert abs(left) <= best + step + 1e-9, \
+            f"even/odd {left:+.2f} ps left at t = {want.t}, more than a half step ({step:.2f} ps) from the " \
+            f"best {best:.2f} ps at t = {best_t}"
+    else:
+        assert want.t == 0 and (codes["fine"], codes["half"]) == (cal.fine, 0), "a flagged trim must leave t = 0"
+    return want, before, left
 
 
 async def check_results(bench, cal):
@@ -52,6 +99,7 @@ async def trained(bench, err=0, zq_failed=False):
     check_zq(bench, result, failed=zq_failed)
     check_line(bench, cal)
     await check_results(bench, cal)
+    await check_trim(bench, cal)
     status = await bench.status()
     assert status["err"] == err, f"err {status['err']:04b}, expected {err:04b}"
     assert status["state"] == h.S_READY and status["ready"] == 1
@@ -198,9 +246,12 @@ async def boundary_ff_above(dut):
 @cocotb.test()
 async def line_sweep(dut):
     # The tt line scaled in time from 0.70 to 1.45 (coarse steps of 51 to 106 ps), with PD offsets
-    # of -6 to +6 ps, so the load arithmetic meets many Nc, Nr and H.
+    # of -6 to +6 ps, so the load arithmetic meets many Nc, Nr and H. The tt bank's Nf of 78.5 lets f0
+    # reach 7 Nf/4 = 137, past code 127, so some scales (1.20 and 1.45) cannot be loaded, and there the
+    # logic must stop on dl_span_err with the model's H.
     tt = params.load("tt")
     misses = []
+    unloadable = []
     for index in range(16):
         scale = 0.70 + 0.05 * index
         offset = (-6.0, -3.0, 0.0, 3.0, 6.0)[index % 5]
@@ -213,15 +264,134 @@ async def line_sweep(dut):
         await Timer(20, "ns")
         bench = h.Bench(dut, dataclasses.replace(tt, name=f"tt x {scale:.2f}", delays=delays))
         await bench.start()
-        await bench.wait_ready(20)
         cal = calib.calibrate(delays)
+        if cal.span_error:
+            unloadable.append(f"x{scale:.2f}")
+            await bench.wait_for(lambda: h.value(bench.dut.err_o) & 2, 20, "dl_span_err")
+            await bench.cycles(4)
+            if (bench.codes()["err"], h.value(bench.dut.u_dl_cal.half_o)) != (0b0010, cal.half):
+                misses.append(f"x{scale:.2f}: err {bench.codes()['err']:04b} and H {h.value(bench.dut.u_dl_cal.half_o)} "
+                              f"against dl_span_err and H {cal.half}")
+            bench.check_clean()
+            bench.stop()
+            continue
+        await bench.wait_ready(20)
         codes = bench.codes()
-        if (codes["coarse"], codes["fine"], codes["err"]) != (cal.coarse, cal.fine, 0):
-            misses.append(f"x{scale:.2f}: {codes['coarse']}/{codes['fine']} against {cal.coarse}/{cal.fine}")
+        want = rules_trim(bench, cal)
+        if (codes["coarse"], codes["fine"], codes["half"], codes["err"]) != (cal.coarse, want.fine, want.half, 0):
+            misses.append(f"x{scale:.2f}: {codes['coarse']}/{codes['fine']}/{codes['half']} against "
+                          f"{cal.coarse}/{want.fine}/{want.half}")
         await check_results(bench, cal)
         bench.check_clean()
         bench.stop()
+    dut._log.info(f"line sweep: {', '.join(unloadable) or 'no'} scales cannot be loaded")
     assert not misses, "; ".join(misses)
+
+
+# HALF-PERIOD TRIM
+
+async def trim_case(dut, name, stuck=False, out_of_range=False):
+    bench = await launch(dut, name)
+    await bench.wait_ready(20)
+    dut._log.info(f"{name}: ready {(h.now_ps() - bench.released_ps) / 1e6:.2f} us after reset")
+    cal, result = expected(bench.parameters)
+    assert not cal.span_error, "this case expects a line that calibrates"
+    check_zq(bench, result)
+    check_line(bench, cal)
+    await check_results(bench, cal)
+    found = await check_trim(bench, cal, stuck=stuck, out_of_range=out_of_range)
+    status = await bench.status()
+    assert status["err"] == 0 and status["state"] == h.S_READY, f"status {status}: the trim's flags are not errors"
+    assert h.value(bench.dut.dcd_en_o) == 0, "the detector must be off after the trim"
+    bench.check_clean()
+    return found
+
+
+@cocotb.test()
+async def trim_plus(dut):
+    want, before, left = await trim_case(dut, "trim_plus")
+    assert before > 10 and want.t < 0, f"even/odd {before:+.2f} ps before the trim must be trimmed shorter"
+
+
+@cocotb.test()
+async def trim_minus(dut):
+    want, before, left = await trim_case(dut, "trim_minus")
+    assert before < -10 and want.t > 0, f"even/odd {before:+.2f} ps before the trim must be trimmed longer"
+
+
+@cocotb.test()
+async def trim_stuck_high(dut):
+    want, *_ = await trim_case(dut, "trim_stuck_high", stuck=True)
+    assert want.u == (0, 63, 63, 0), f"searches ended at {want.u}"
+
+
+@cocotb.test()
+async def trim_stuck_low(dut):
+    want, *_ = await trim_case(dut, "trim_stuck_low", stuck=True)
+    assert want.u == (63, 0, 0, 63), f"searches ended at {want.u}"
+
+
+@cocotb.test()
+async def trim_range(dut):
+    want, before, left = await trim_case(dut, "trim_range", out_of_range=True)
+    assert want.u == (0, 0, 0, 0), f"searches ended at {want.u}"
+
+
+@cocotb.test()
+async def trim_dither(dut):
+    bench = await launch(dut, "trim_dither")
+    started = await bench.wait_level(bench.dut.dcd_en_o, 1, 10)
+    limit = h.timeout_limits(h.TIMEOUT_RESET)["trim"]
+    await bench.wait_for(lambda: h.value(bench.dut.err_o) & 4, 20, "time-out")
+    cycles = (h.now_ps() - started) / h.CYCLE_PS
+    assert limit - 8 <= cycles <= limit + 8, f"trim step timed out after {cycles:.0f} cycles, limit {limit}"
+    await bench.cycles(50)
+    d = bench.dut
+    assert h.value(d.ready_o) == 0 and h.value(d.dcd_en_o) == 0 and h.value(d.main_o) == 0
+    codes = bench.codes()
+    assert (codes["coarse"], codes["fine"], codes["half"]) == (h.COARSE_RESET, h.FINE_RESET, 0), \
+        "a trim that timed out must leave the line at its old codes"
+    status = await bench.status()
+    assert status["err"] == 0b0100 and status["state"] == h.S_STOPPED, f"status {status}"
+    assert not bench.trim_runs[-1], "a tie was taken as a decision"
+    bench.check_clean()
+
+
+@cocotb.test()
+async def trim_restart(dut):
+    # A training request in the middle of the trim stops it, and the new training trims again in full.
+    bench = await launch(dut, "trim_minus")
+    await bench.wait_for(lambda: h.value(bench.dut.state) == h.S_TRIM, 10, "the trim")
+    await bench.cycles(300)
+    await bench.write(h.CTRL, h.TRAIN)
+    await bench.wait_level(bench.dut.dcd_en_o, 0, 0.1)
+    assert len(bench.trim_runs) == 1 and 0 < len(bench.trim_runs[0]) < 4 * trim.TRIM_BITS
+    await bench.wait_ready(20)
+    assert len(bench.trim_runs) == 2, f"{len(bench.trim_runs)} trims ran"
+    await trained(bench)
+
+
+@cocotb.test()
+async def trim_in_recal(dut):
+    bench = await launch(dut, "trim_plus")
+    await bench.wait_ready(20)
+    await trained(bench)
+    first = await bench.trim_status()
+    drifted = params.load("trim_minus")
+    bench.use(drifted)
+    await start_recal(bench)
+    await bench.wait_for(lambda: h.value(bench.dut.state) == h.S_TRIM, 10, "the trim of the recalibration")
+    assert h.value(bench.dut.idle_o) == 1, "the trim of a recalibration runs in idle"
+    await bench.wait_ready(20)
+    await bench.write(h.CTRL, h.IDLE)
+    cal, result = expected(drifted)
+    check_line(bench, cal)
+    await check_results(bench, cal)
+    want, before, left = await check_trim(bench, cal)
+    assert want.t > 0 > first["trim"], f"trim {first['trim']} before the drift and {want.t} after"
+    status = await bench.status()
+    assert status["err"] == 0 and status["state"] == h.S_READY
+    bench.check_clean()
 
 
 # LINE THAT CANNOT SPAN
@@ -373,9 +543,10 @@ async def timeout_margin(dut):
     # Each step of the bring-ups at tt, ss and ff, and of those that take the boundary redo, must
     # take at most half of its time-out at reset.
     limits = h.timeout_limits(h.TIMEOUT_RESET)
-    steps = dict(zip((h.S_RESET, h.S_IMPEDANCE, h.S_DELAY_LINE, h.S_TAPS), h.TIMEOUT_STEPS))
+    steps = dict(zip((h.S_RESET, h.S_IMPEDANCE, h.S_DELAY_LINE, h.S_TAPS, h.S_TRIM), h.TIMEOUT_STEPS + ("trim",)))
     misses = []
-    for corner in ("tt", "ss", "ff", "boundary_tt_above", "boundary_ss_above", "boundary_ff_above"):
+    for corner in ("tt", "ss", "ff", "boundary_tt_above", "boundary_ss_above", "boundary_ff_above", "trim_plus",
+                   "trim_minus"):
         dut.rst_n.value = 0
         await Timer(20, "ns")
         bench = h.Bench(dut, params.load(corner))
@@ -415,10 +586,22 @@ async def recal_success(dut):
     await trained(bench)
     drifted = params.load("ss")
     bench.use(drifted)
+    old_coarse = bench.codes()["coarse"]
     await start_recal(bench)
-    await bench.wait_ready(20)
-    await bench.write(h.CTRL, h.IDLE)
+
+    # From the end of the line search to ready, the line holds the new coarse code and never the old one.
+    await bench.wait_level(bench.dut.pd_en_o, 1, 5)
+    await bench.wait_level(bench.dut.pd_en_o, 0, 10)
+    seen = set()
+    while not h.value(bench.dut.ready_o):
+        await FallingEdge(dut.ck250)
+        seen.add(bench.codes()["coarse"])
+        assert h.now_ps() < bench.released_ps + 60e6, "ready did not return"
     cal, result = expected(drifted)
+    assert cal.coarse != old_coarse and seen == {cal.coarse}, \
+        f"coarse codes {sorted(seen)} between the search and ready, new {cal.coarse}, old {old_coarse}"
+
+    await bench.write(h.CTRL, h.IDLE)
     assert (result.pull_up, cal.coarse) != (7, 6), "the drifted set must move the codes"
     check_zq(bench, result)
     check_line(bench, cal)
@@ -552,9 +735,19 @@ async def override_readback(dut):
         assert await bench.read(h.PRESET) == preset
         await bench.cycles(2)
         assert h.value(bench.dut.ps_o) == (1 << preset) - 1, f"preset {preset} gives ps {h.value(bench.dut.ps_o):04b}"
-    for address in (h.TRIM, h.TRIM_TIMEOUT):
-        await bench.write(address, 0x00FF)
-        assert await bench.read(address) == 0, f"reserved address {address} must read 0"
+    assert await bench.read(h.TRIM_TIMEOUT) == h.TRIM_TIMEOUT_RESET
+    await bench.write(h.TRIM_TIMEOUT, 0x0009)
+    assert await bench.read(h.TRIM_TIMEOUT) == 0x0009
+    await bench.write(h.TRIM, 0x00FF)
+    trim_word = await bench.read(h.TRIM)
+    assert trim_word & 0xFF == h.value(bench.dut.trim_trained) and trim_word >> 8 == trained_codes["half"], \
+        f"TRIM reads {trim_word:#06x} after a write, which it must ignore"
+    await bench.write(h.FINE, h.OVERRIDE | 3)
+    half_read = (await bench.read(h.TRIM)) >> 8  # the override reaches the pins through the ck250 stages
+    assert h.value(bench.dut.dl_half_o) == 0 and half_read == 0, "a fine override drops the half unit"
+    await bench.write(h.FINE, 0)
+    await bench.cycles(2)
+    assert h.value(bench.dut.dl_half_o) == trained_codes["half"]
     assert (await bench.cal_status())["code_pending"] == 0
     bench.check_clean()
 
@@ -580,7 +773,8 @@ async def codes_wait_for_idle(dut):
     assert word >> 15 == 1 and word & 0xF == before["tpu"], f"TPU reads {word:#06x} before idle"
 
     await bench.write(h.CTRL, h.IDLE | h.SOURCE_PRBS7)
-    await bench.wait_for(lambda: bench.code_outputs() == forced, 1, "the written codes")
+    await bench.wait_for(lambda: all(bench.code_outputs()[key] == forced[key] for key in forced), 1,
+                         "the written codes")
     await bench.cycles(2)
     assert (await bench.cal_status())["code_pending"] == 0
     assert await bench.read(h.TPU) & 0xF == forced["tpu"]
@@ -606,7 +800,8 @@ async def register_out_of_range(dut):
     await bench.wait_ready(20)
     assert await bench.read(h.PRESET) == 1, "reset preset must be the model's choice"
     refused = ((h.TPU, h.OVERRIDE | 16), (h.TPD, h.OVERRIDE | 0xFF), (h.COARSE, h.OVERRIDE | 32),
-               (h.FINE, h.OVERRIDE | 128), (h.PRESET, 5), (h.PRESET, 0x8001), (h.CTRL, 24), (h.INTERVAL, 0))
+               (h.FINE, h.OVERRIDE | 128), (h.PRESET, 5), (h.PRESET, 0x8001), (h.CTRL, 24), (h.INTERVAL, 0),
+               (h.TRIM_TIMEOUT, 0x0010), (h.TRIM_TIMEOUT, 0x8003))
     for address, data in refused:
         before = await bench.read(address)
         await bench.write(address, data)

@@ -24,13 +24,15 @@ ENUMS = {
     "dl_mode": ("u_dl_cal.mode", "bobsled_dl_cal.sv", "mode_t"),
     "dl_state": ("u_dl_cal.state", "bobsled_dl_cal.sv", "state_t"),
     "zq_state": ("u_zq_cal.state", "bobsled_zq_cal.sv", "state_t"),
+    "trim_state": ("u_trim.state", "bobsled_trim.sv", "state_t"),
 }
 PORTS = {
     "fine": "dl_fine_o", "sw": "dl_sw_o", "pd_swap": "pd_swap_o", "pd_en": "pd_en_o", "ready": "ready_o",
     "err": "err_o", "tpu": "tpu_o", "tpd": "tpd_o", "zq_en": "zq_en_o", "zq_sel": "zq_sel_o", "zq_pu": "zq_pu_o",
-    "zq_pd": "zq_pd_o",
+    "zq_pd": "zq_pd_o", "half": "dl_half_o", "dcd_en": "dcd_en_o", "dcd_swap": "dcd_swap_o",
 }
 PD_SYNC = "u_dl_cal.pd_sync"
+TRIM_DECIDE = "S_DECIDE"  # trim state that acts on a majority, or on a tie by reading again
 
 
 def handle(root, path):
@@ -49,7 +51,7 @@ class Recorder:
         self.readers = {}
         for name, (path, source, type_name) in ENUMS.items():
             names = training.enum_names(training.RTL / source, type_name)
-            wanted = {"state": training.BRINGUP_ORDER, "dl_state": (SAMPLE,)}.get(name, ())
+            wanted = {"state": training.BRINGUP_ORDER, "dl_state": (SAMPLE,), "trim_state": (TRIM_DECIDE,)}.get(name, ())
             missing = set(wanted) - set(names.values())
             assert not missing, f"{source} no longer names {sorted(missing)} in {type_name}"
             self.readers[name] = self._enum(handle(dut, path), names, name)
@@ -58,8 +60,10 @@ class Recorder:
             self.readers[name] = partial(h.value, handle(dut, port))
         self.pd_sync = handle(dut, PD_SYNC)
         self.now = {}
-        self.signals = {name: [] for name in list(self.readers) + ["pd_q", "zq_cmp"]}
+        self.signals = {name: [] for name in list(self.readers) + ["pd_q", "zq_cmp", "dcd_q"]}
+        self.trim = handle(dut, "u_trim")
         self.pd_reads = []
+        self.trim_reads = []
         self.errors = []
 
     @staticmethod
@@ -89,8 +93,12 @@ class Recorder:
                     self._note(name, edge, read())
                 # pd_q moves on this falling edge, and a sample state takes pd_sync at the next rising edge.
                 self._note("pd_q", h.now_ps(), h.value(self.tb.pd_q))
+                self._note("dcd_q", h.now_ps(), h.value(self.tb.dcd_q))
                 if self.now["dl_state"] == SAMPLE:
                     self.pd_reads.append([edge + h.CYCLE_PS, h.value(self.pd_sync)])
+                # A decision acts at the next rising edge; a tie is not a decision.
+                if self.now["trim_state"] == TRIM_DECIDE and not h.value(self.trim.tied):
+                    self.trim_reads.append([edge + h.CYCLE_PS, h.value(self.trim.majority)])
             except model.ModelError as error:
                 self.errors.append(f"{edge} ps: {error}")
 
@@ -151,6 +159,7 @@ async def timing(dut):
 
     trace = dict(set=name, about=parameters.about, cycle_ps=h.CYCLE_PS, released_ps=bench.released_ps,
                  marks=dict(recal_ps=recal_ps, abort_ps=abort_ps, exit_ps=exit_ps, end_ps=h.now_ps()),
-                 status=status, signals=recorder.signals, pd_reads=recorder.pd_reads)
+                 status=status, signals=recorder.signals, pd_reads=recorder.pd_reads,
+                 trim_reads=recorder.trim_reads)
     training.check_trace(trace)
     Path(os.environ["TIMING_TRACE"]).write_text(json.dumps(trace, separators=(",", ":")))
