@@ -1,7 +1,9 @@
+import dataclasses
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -16,8 +18,9 @@ FIRST_RISE = 1e-9  # 50% point of the bench clock's first rising edge
 
 COARSE_LINES = 31
 FINE_BITS = 7
-LINE_PINS = " ".join([f"c{index}" for index in range(COARSE_LINES)] + [f"f{bit}" for bit in range(FINE_BITS)])
-ASSEMBLY = ["clk_div", "clk_rebuild", "dl_setpath", "dl_line", "ser_tree"]
+CODE_PINS = [f"c{index}" for index in range(COARSE_LINES)] + [f"f{bit}" for bit in range(FINE_BITS)] + ["fh", "sw"]
+LINE_PINS = " ".join(CODE_PINS[:-1])
+ASSEMBLY = ["dcd", "clk_div", "clk_rebuild", "dl_setpath", "dl_line", "ser_tree"]
 
 # LOAD ESTIMATES
 CK250_LOAD = 60e-15  # two ser_ckbuf inputs of the 8:4 stages and the logic's clock pin
@@ -25,19 +28,50 @@ WORD_CLK_LOAD = 20e-15
 PREDRIVER_LOAD = 75e-15  # twelve predriver inputs and their route on each final mux output
 DATA_OHMS = 200  # the 8:4 mux output that drives a 4:2 latch
 
+# CODE TIMING
+# Codes leave the logic's ck250 flops about 430 ps after a rising edge of ck and pass the code latch on
+# its own phase, so the bench writes them at that time for the next cycle.
+LAUNCH = 430e-12
+RECEIVER_LAG = 190e-12  # bench source edge to ck, 150 to 220 ps over the corners
+
 # LINE MEASUREMENT
-# Coarse codes above the walk's end are never read by the search, so the walk stops a few codes past the
-# period at the corner's nominal step and the rest are extended by the mean step.
-WALK_END = {"tt": 17, "ss": 14, "ff": 21}
-WALK_END_OTHER = 22
+# The walk simulates only the coarse codes that the search and the load can end on at each corner (0, the
+# load's coarse code c and its neighbours, Nc and its neighbours); the other codes are read only far from a
+# PD transition, so straight lines between the simulated codes serve for them. At ss the walk steps one code a
+# cycle: behind the code latch, a drop of three codes (8 to 5, 3 to 0) lost the next line edge.
+WALK_CODES = {"tt": (0, 5, 6, 7, 12, 13, 14, 15), "ss": tuple(range(12)), "ff": (0, 7, 8, 9, 16, 17, 18, 19)}
+WALK_CODES_OTHER = tuple(range(23))
+# The fine bits, the half unit and the chain's share are read around the corner's nominal calibrated code,
+# where the rebuilt clock and the final stage run as in data. Each chain cycle toggles one bit of the code
+# before it, so each step between two cycles is one bit's weight and any disturbance of the edge by the
+# toggle itself scales every weight alike.
+CHAIN_CODE = {"tt": (6, 43), "ss": (4, 51), "ff": (8, 50)}
+CHAIN_CODE_OTHER = (6, 43)
 WARMUP = 3
-FLUSH = 2  # cycles at the last coarse code, so no edge is inside the line when it drops to code 0
-GAP = 1  # cycles at code 0 before the fine steps
-FINE_HOLD = 1
-COARSE_PHASE = 0.9  # coarse select lines and sw move while ck is low
-FINE_PHASE = 0.15
+FIRST_TOGGLES = ["fh", "f0", "f1"]  # final stage at 1010
+SECOND_TOGGLES = ["f2", "f3", "f4", "f5", "f6"]  # final stage at 0101, from the cycle of the pattern change
+CHAIN_BITS = 16  # cycles further than this many fine steps from the chain code stay out of the chain's share
+# A code passes the code latch after ck falls. Its coarse part serves the next ck edge, while its fine part
+# reaches the fine bank before the edge of its own cycle when that edge leaves the line about a period after
+# ck, as at the chain code. The run is written for that and also read the other way; only one of the two
+# readings may give a binary bank.
+FINE_LEADS = (1, 0)
+BIT_RATIO = (1.4, 2.8)  # bit weight over the next lower bit's, bits 1 to 6
+HALF_RATIO = (0.2, 0.9)  # half unit over bit 0
+# Scale that brings the bit weights onto the chain code's own delay, 1.04 to 1.15 at tt and ff. At ss the fine
+# lines reach the bank's last stage while the previous cycle's edge is still inside it, so a toggle every
+# cycle moves two edges, and one sample read 0.79.
+ANCHOR = (0.7, 1.3)
 CALIBRATION_DUTY = 0.55  # the duty of the even/odd windows, so the line is calibrated at the duty it then runs at
 LINE_END = 500e-12  # after the last code's cycle, as ck lags the source by up to 220 ps (ss)
+
+# PD OFFSETS
+# D across the expected transition, one a cycle in each position. A 2 ps grid reads each offset to 1 ps,
+# less than a fine step, and the trim corrects what is left.
+PD_SWEEP = np.arange(-18e-12, 18.5e-12, 2e-12)
+PD_WARMUP = 2
+PD_CLEAR = 200e-12  # D of the warm-up cycles, far from both transitions
+PD_READ_AFTER = 500e-12  # q is read this long after its sampling edge; clock to q is 300 ps at ss
 
 # REBUILT CLOCK RUNS
 SETTLE = 4e-9
@@ -81,6 +115,21 @@ class ClockError(RuntimeError):
     pass
 
 
+class Code(NamedTuple):
+    coarse: int
+    fine: int
+    half: int = 0
+    switched: int = 0
+
+
+def code_levels(code):
+    """Level of each latch input for one code, in the latch's bit order."""
+    coarse, fine, half, switched = code
+    levels = [int(coarse > index) for index in range(COARSE_LINES)]
+    levels += [(fine >> bit) & 1 for bit in range(FINE_BITS)]
+    return dict(zip(CODE_PINS, levels + [int(half), int(switched)]))
+
+
 # SOURCES
 def clock_source(duty, vdd):
     width = duty * PERIOD - EDGE
@@ -98,33 +147,26 @@ def step_source(name, node, vdd, changes, start_level):
 
 
 def code_steps(codes, phases):
-    """Per pin, the (time, level) changes for one (coarse, fine, sw) code per ck cycle, from cycle 0.
+    """Per latch input, the (time, level) changes for one code per ck cycle, from cycle 0.
 
-    Cycle n starts at the bench clock's rising edge n. Coarse lines and sw move at COARSE_PHASE of the cycle
-    before the one they serve and the fine bits at FINE_PHASE of their own, unless `phases` gives a cycle's
-    own phase for every pin (a reset).
+    Cycle n starts at the bench clock's rising edge n. Its code is written LAUNCH after the ck edge of
+    cycle n - 1, unless `phases` gives a phase of cycle n's own source period instead (a reset).
     """
-    pins = {f"c{index}": [] for index in range(COARSE_LINES)}
-    pins.update({f"f{bit}": [] for bit in range(FINE_BITS)})
-    pins["sw"] = []
-    for cycle, (coarse, fine, switched) in enumerate(codes):
-        start = FIRST_RISE + cycle * PERIOD
+    pins = {pin: [] for pin in CODE_PINS}
+    for cycle, code in enumerate(codes):
         if cycle in phases:
-            coarse_at = fine_at = start + phases[cycle] * PERIOD
+            at = FIRST_RISE + (cycle + phases[cycle]) * PERIOD
         else:
-            coarse_at = start - (1 - COARSE_PHASE) * PERIOD
-            fine_at = start + FINE_PHASE * PERIOD
-        for index in range(COARSE_LINES):
-            pins[f"c{index}"].append((coarse_at, int(coarse > index)))
-        for bit in range(FINE_BITS):
-            pins[f"f{bit}"].append((fine_at, (fine >> bit) & 1))
-        pins["sw"].append((coarse_at, int(switched)))
+            at = FIRST_RISE + (cycle - 1) * PERIOD + RECEIVER_LAG + LAUNCH
+        for pin, level in code_levels(Code(*code)).items():
+            pins[pin].append((at, level))
     return pins
 
 
 def code_sources(codes, vdd, phases=None):
     pins = code_steps(codes, phases or {})
-    return "".join(step_source(f"code_{pin}", pin, vdd, changes[1:], changes[0][1]) for pin, changes in pins.items())
+    return "".join(step_source(f"code_{pin}", f"{pin}_d", vdd, changes[1:], changes[0][1])
+                   for pin, changes in pins.items())
 
 
 def pattern_sources(vdd, switch_at):
@@ -139,6 +181,22 @@ def pattern_sources(vdd, switch_at):
         changes = [] if first == second else [(switch_at, second)]
         lines.append(step_source(f"main_{pin}", f"{node}_src", vdd, changes, first))
         lines.append(f"r{pin} {node}_src {node} {DATA_OHMS}\n")
+    return "".join(lines)
+
+
+def held_data(vdd, patterns):
+    """The final stage's even and odd inputs held per cycle: pattern 0 is 1010, pattern 1 is 0101.
+
+    The final stage retimes cycle k on the ck1g edge that follows its set path's edge, 0.9 to 1.15 periods
+    after cycle k's source edge over the corners, so a pattern change is written half a period into the
+    cycle that first holds it.
+    """
+    lines = []
+    for pin, level_of in (("even", lambda pattern: 1 - pattern), ("odd", lambda pattern: pattern)):
+        changes = [(FIRST_RISE + (cycle + 0.5) * PERIOD, level_of(pattern)) for cycle, pattern in enumerate(patterns)
+                   if cycle and pattern != patterns[cycle - 1]]
+        lines.append(step_source(f"main_{pin}", f"main_{pin}_src", vdd, changes, level_of(patterns[0])))
+        lines.append(f"r{pin} main_{pin}_src main_{pin} {DATA_OHMS}\n")
     return "".join(lines)
 
 
@@ -159,23 +217,49 @@ def duty_clock(duties, vdd):
 
 
 # NETLIST
-# Mismatch is drawn in instance order, so every deck of a sample begins with the same devices. The line
-# run holds only that common part and stands estimates in for the rest.
-COMMON = (
-    "\n* CLOCK RECEIVER, SET PATH, LIVE LINE, PD AND REBUILD\n"
+# Mismatch is drawn in instance order, so every deck of a sample begins with the same devices: the detector
+# and the PD, then the clock chain up to both final stages. Shorter decks hold only a leading part of this
+# order and stand estimates in for the rest.
+def detector():
+    """The duty detector disabled, its inputs and comparator clock held low, so it draws its mismatch and
+    nothing else.
+
+    With its inputs on the live nets, its filter nodes float while en is low and the operating point fell
+    to gmin stepping at ss, with errors. Tied low, it leaves those nets about 2 fF (DETECTOR_PIN) each, but
+    connected it moved the even/odd of tt sample 10 by 1.4 ps, which this deck does not hold.
+    """
+    return "\n* DUTY DETECTOR, DISABLED\nxdcd 0 0 0 0 0 0 0 0 dcd_q vdd 0 dcd\n"
+
+
+def phase_detector(swap="0"):
+    return f"\n* PD\nxpd line_out set_out {swap} pd_q vdd 0 pd_bb\n"
+
+
+CHAIN = (
+    "\n* CLOCK RECEIVER, SET PATH, CODE LATCH, LIVE LINE AND REBUILD\n"
     "xrx ckp ckn iref ck vdd 0 clk_rx\n"
     "xset ck set_out sw vdd 0 dl_setpath\n"
+    f"xcodes ck {' '.join(pin + '_d' for pin in CODE_PINS)} {' '.join(CODE_PINS)} vdd 0 dl_code_latch\n"
     f"xline ck line_out {LINE_PINS} vdd 0 dl_line\n"
-    "xpd line_out set_out 0 pd_q vdd 0 pd_bb\n"
     "xrebuild set_out line_out ck1g ck1g_b vdd 0 clk_rebuild\n"
 )
+FINALS = (
+    "\n* FINAL STAGES\n"
+    "xfinal main_even main_odd ck1g ck1g_b main_p main_n vdd 0 ser_final\n"
+    "xpost_final 0 vdd ck1g ck1g_b post_p post_n vdd 0 ser_final\n"
+    f"cmain_p main_p 0 {PREDRIVER_LOAD:.3e}\ncmain_n main_n 0 {PREDRIVER_LOAD:.3e}\n"
+    f"cpost_p post_p 0 {PREDRIVER_LOAD:.3e}\ncpost_n post_n 0 {PREDRIVER_LOAD:.3e}\n"
+)
+DETECTOR_PIN = 2e-15
+DETECTOR_LOAD = "".join(f"cdcd_{net} {net} 0 {DETECTOR_PIN:.3e}\n" for net in ("main_p", "main_n", "ck1g", "ck1g_b"))
+COMMON = detector() + phase_detector() + CHAIN + FINALS + DETECTOR_LOAD
 DIVIDERS = (
     "\n* DIVIDERS\n"
     "xdiv ck ck500 ck250 word_clk vdd 0 clk_div\n"
     f"cck250 ck250 0 {CK250_LOAD:.3e}\ncword word_clk 0 {WORD_CLK_LOAD:.3e}\n"
 )
 MAIN_TREE = (
-    "\n* MAIN 4:2 AND FINAL STAGE\n"
+    "\n* MAIN 4:2\n"
     "xbuf500 ck500 c500 c500b vdd 0 ser_ckbuf\n"
     "xy42e main_m84a c500 c500b y42e vdd 0 ser_latch\n"
     "xx42e main_m84c c500b c500 x42e vdd 0 ser_latch\n"
@@ -183,16 +267,9 @@ MAIN_TREE = (
     "xy42o main_m84b c500 c500b y42o vdd 0 ser_latch\n"
     "xx42o main_m84d c500b c500 x42o vdd 0 ser_latch\n"
     "xm42o x42o y42o c500 c500b main_odd vdd 0 ser_mux2\n"
-    "xfinal main_even main_odd ck1g ck1g_b main_p main_n vdd 0 ser_final\n"
-    f"cmain_p main_p 0 {PREDRIVER_LOAD:.3e}\ncmain_n main_n 0 {PREDRIVER_LOAD:.3e}\n"
 )
 # The post tree is the same circuit, so it stays as a clock load with its data held.
-POST_TREE = (
-    "\n* POST TREE AS A CLOCK LOAD\n"
-    "xpost_buf500 ck500 post_c500 post_c500b vdd 0 ser_ckbuf\n"
-    "xpost_final 0 vdd ck1g ck1g_b post_p post_n vdd 0 ser_final\n"
-    f"cpost_p post_p 0 {PREDRIVER_LOAD:.3e}\ncpost_n post_n 0 {PREDRIVER_LOAD:.3e}\n"
-)
+POST_TREE = "\n* POST TREE AS A CLOCK LOAD\nxpost_buf500 ck500 post_c500 post_c500b vdd 0 ser_ckbuf\n"
 CK_DIVIDER_PIN = 5e-15  # first inverter of div2
 CK500_PINS = 30e-15  # two ser_ckbuf inputs
 
@@ -201,7 +278,8 @@ def devices(part):
     if part == "line":
         return COMMON + f"cdiv ck 0 {CK_DIVIDER_PIN:.3e}\n"
     if part == "divider":
-        return COMMON + DIVIDERS + f"c500 ck500 0 {CK500_PINS:.3e}\n"
+        # no mismatch here, so the final stages, which cannot move ck250, stay out
+        return phase_detector() + CHAIN + DIVIDERS + f"c500 ck500 0 {CK500_PINS:.3e}\n"
     if part == "full":
         return COMMON + DIVIDERS + MAIN_TREE + POST_TREE
     raise ClockError(f"unknown deck part {part!r}")
@@ -212,16 +290,20 @@ def divider_start(vdd):
     return " ".join(f"v(xdiv.{stage}.q)={vdd} v(xdiv.{stage}.m)=0" for stage in ("xd500", "xd250", "xdword"))
 
 
-def deck(title, header, netlist, vdd, sources, part, stop, step, columns, data):
-    includes = [Path(header).resolve(), Path(netlist).resolve()]
-    includes += [ROOT / "circuits" / "assembly" / f"{name}.sp" for name in ASSEMBLY]
-    for path in includes:
+def includes(header, netlist):
+    paths = [Path(header).resolve(), Path(netlist).resolve()]
+    paths += [ROOT / "circuits" / "assembly" / f"{name}.sp" for name in ASSEMBLY]
+    for path in paths:
         if not path.is_file():
             raise SimulationError(f"{path} is missing")
+    return "".join(f".include {path}\n" for path in paths)
+
+
+def deck(title, header, netlist, vdd, sources, part, stop, step, columns, data):
     start = f".ic {divider_start(vdd)}\n" if part != "line" else ""
     return (
         f"* {title}\n"
-        + "".join(f".include {path}\n" for path in includes)
+        + includes(header, netlist)
         + f".options {OPTIONS}\n"
         + f"vsup vdd 0 {vdd}\n"
         + devices(part)
@@ -266,39 +348,153 @@ def same_mismatch(first, second):
             raise ClockError(f"runs of one sample differ at {name}: {a!r} against {b!r}")
 
 
-# LINE DELAYS OF THE SAMPLE
-def walk_end(corner):
-    return WALK_END.get(corner, WALK_END_OTHER)
+# PD OFFSETS OF THE SAMPLE
+PD_COLUMNS = ["v(line_out)", "v(set_out)", "v(pd_q)"]
+
+
+def pd_targets():
+    """D of each cycle of the PD run: warm-up, the normal sweep, warm-up after the swap, the swapped sweep."""
+    clear = [PD_CLEAR] * PD_WARMUP
+    return np.array(clear + list(PD_SWEEP) + clear + list(PD_SWEEP))
+
+
+def pd_swap_cycle():
+    return PD_WARMUP + PD_SWEEP.size
+
+
+def pd_deck(header, netlist, vdd):
+    """The sample's PD behind the line's output buffer on both inputs, with ideal edges stepped through D.
+
+    The detector and the PD lead the deck, as in every deck of the sample, so they draw the same mismatch;
+    the buffers and their drivers follow and draw other values, which does not matter because D is read at
+    the PD's own inputs.
+    """
+    rises = FIRST_RISE + PERIOD * np.arange(pd_targets().size)
+    high = CALIBRATION_DUTY * PERIOD
+    points = ["0 0"]
+    for rise in rises + pd_targets():
+        points.append(f"{rise - EDGE / 2:.6e} 0 {rise + EDGE / 2:.6e} {vdd}")
+        points.append(f"{rise + high - EDGE / 2:.6e} {vdd} {rise + high + EDGE / 2:.6e} 0")
+    clock = (f"pulse(0 {vdd} {FIRST_RISE - EDGE / 2:.4e} {EDGE:.4e} {EDGE:.4e} {high - EDGE:.4e} "
+             f"{PERIOD:.4e})")
+    # The swap moves inside the first swapped warm-up cycle, after the last normal read.
+    swap_at = FIRST_RISE + (pd_swap_cycle() + 0.5) * PERIOD
+    body = dline._driver("sck", clock, "set_in", vdd, 0) + dline._driver("lck", f"pwl({' '.join(points)})",
+                                                                         "line_in", vdd, 0)
+    body += ["xsetbuf set_in set_out vdd 0 dl_out_buf", "xlinebuf line_in line_out vdd 0 dl_out_buf"]
+    body += dline._loads("line_out", "line", True) + dline._loads("set_out", "set", True)
+    stop = rises[-1] + PERIOD + PD_READ_AFTER
+    return (
+        "* PD offsets of the sample\n"
+        + includes(header, netlist)
+        + f".options {OPTIONS}\nvsup vdd 0 {vdd}\n"
+        + detector()
+        + phase_detector("pd_swap")
+        + "\n* IDEAL EDGES\n" + "\n".join(body) + "\n"
+        + step_source("swap", "pd_swap", vdd, [(swap_at, 1)], 0)
+        + saved(PD_COLUMNS)
+        + f".tran 1p {stop:.4e} 0 {LINE_STEP:.1e}\n.control\nset numdgt=12\nrun\n"
+        + f"wrdata pd.txt {' '.join(PD_COLUMNS)}\n.endc\n.end\n"
+    )
+
+
+def pd_reads(wave, vdd):
+    """D in ps, the read (q high) and whether q sat near a rail, for each sweep cycle of both positions.
+
+    Normal, the PD samples on the set input's rising edge; swapped, on the line input's.
+    """
+    time, half = wave["time"], vdd / 2
+    count = pd_targets().size
+    set_rises = measure.edges(time, wave["v(set_out)"], half, 1)
+    line_rises = measure.edges(time, wave["v(line_out)"], half, 1)
+    if set_rises.size < count or line_rises.size != count:
+        raise ClockError(f"the PD run gave {set_rises.size} set and {line_rises.size} line edges for {count} cycles")
+    set_rises, line_rises = set_rises[:count], line_rises[:count]
+    if np.any(np.abs(line_rises - set_rises - pd_targets()) > 100e-12):
+        raise ClockError("the PD run's edges do not follow the planned D")
+    if time[-1] < max(set_rises[-1], line_rises[-1]) + PD_READ_AFTER:
+        raise ClockError("the PD run ends before its last read")
+    found = {}
+    for name, first, samples in (("normal", PD_WARMUP, set_rises), ("swapped", pd_swap_cycle() + PD_WARMUP,
+                                                                      line_rises)):
+        pick = slice(first, first + PD_SWEEP.size)
+        level = np.interp(samples[pick] + PD_READ_AFTER, time, wave["v(pd_q)"])
+        found[name] = ((line_rises - set_rises)[pick] * 1e12, level > half,
+                       (level > 0.8 * vdd) | (level < 0.2 * vdd))
+    return found
+
+
+def pd_offsets(wave, vdd):
+    """(normal, swapped) PD offsets in ps as the calibration arithmetic takes them: D where the normal read
+    turns from 1 to 0, and D where the inverted swapped read turns from 1 to 0."""
+    reads = pd_reads(wave, vdd)
+    offsets = []
+    for name, turned in (("normal", lambda ones: ones), ("swapped", lambda ones: ~ones)):
+        relative, ones, decided = reads[name]
+        if np.count_nonzero(decided) < PD_SWEEP.size // 2:
+            raise ClockError(f"the {name} PD reads are undecided in most cycles")
+        try:
+            offsets.append(dline.pd_offset(relative[decided], turned(ones[decided])))
+        except dline.MeasurementError as error:
+            raise ClockError(f"{name} PD position: {error}") from None
+    return tuple(offsets)
+
+
+# LINE DELAYS AND CHAIN SHARE OF THE SAMPLE
+def walk_codes(corner):
+    return WALK_CODES.get(corner, WALK_CODES_OTHER)
+
+
+def toggled(code, name):
+    """The code with one fine bit (f0 .. f6) or the half unit (fh) toggled."""
+    if name == "fh":
+        return code._replace(half=1 - code.half)
+    return code._replace(fine=code.fine ^ (1 << int(name[1:])))
+
+
+def written(planned):
+    """The codes to write per cycle so that each cycle runs its planned code, fine parts one cycle ahead."""
+    return [Code(code.coarse, *planned[max(cycle - 1, 0)][1:3], code.switched) for cycle, code in enumerate(planned)]
+
+
+def applied(codes, lead):
+    """The code each cycle runs when the fine part of a written code serves the cycle `lead` earlier."""
+    last = len(codes) - 1
+    return [Code(code.coarse, *codes[min(cycle + lead, last)][1:3], code.switched) for cycle, code in enumerate(codes)]
 
 
 def measure_codes(corner):
-    """The code sequence of the line run and where each part of it sits, in cycles."""
-    end = walk_end(corner)
-    codes = [(0, 0, 0)] * WARMUP + [(code, 0, 0) for code in range(1, end + 1)] + [(end, 0, 0)] * FLUSH
-    walk = (0, WARMUP + end)
-    codes += [(0, 0, 1)] * GAP
-    fine = len(codes)
-    for code in [0] + [1 << bit for bit in range(FINE_BITS)]:
-        codes += [(0, code, 1)] * FINE_HOLD
-    return codes, walk, fine
+    """The line run's written codes and final-stage pattern per cycle, and where each part of it sits.
+
+    Planned per cycle: warm-up and the chain code, one toggle a cycle with the final stage at 1010, then at
+    0101 (the first of these cycles holds the pattern change, so its even/odd is not read), one cycle with
+    the set path's cell switched in and the fine code at 0, then the coarse walk down to code 0. The walk
+    runs down, so that each line edge leaves earlier in its cycle than the last and never meets the
+    previous pulse.
+    """
+    code = Code(*CHAIN_CODE.get(corner, CHAIN_CODE_OTHER))
+    planned = [code] * (WARMUP + 1)
+    patterns = [0] * (WARMUP + 1)
+    chain = [(WARMUP, 0, "base")]
+    for pattern, toggles in ((0, FIRST_TOGGLES), (1, SECOND_TOGGLES)):
+        for name in toggles:
+            code = toggled(code, name)
+            chain.append((len(planned), pattern, name))
+            planned.append(code)
+            patterns.append(pattern)
+    changed = patterns.index(1)
+    switched = len(planned)
+    planned.append(Code(code.coarse, 0, 0, 1))
+    walk = len(planned)
+    planned += [Code(coarse, 0) for coarse in sorted(walk_codes(corner), reverse=True)]
+    patterns += [patterns[-1]] * (len(planned) - len(patterns))
+    return written(planned), patterns, {"chain": chain, "changed": changed, "switched": switched, "walk": walk}
 
 
 def line_stop(corner):
     """End of the line run in s, LINE_END after the last code's cycle."""
     codes, _, _ = measure_codes(corner)
     return FIRST_RISE + len(codes) * PERIOD + LINE_END
-
-
-def first_edges(clock, output, count, name):
-    """The output's rising edge for each of the first `count` clock edges, in order."""
-    clock = np.asarray(clock)[:count]
-    output = np.asarray(output)
-    output = output[output > clock[0]][:count]
-    if clock.size != count or output.size != count:
-        raise ClockError(f"{name} gave {output.size} edges for {clock.size} of {count} clock edges")
-    if np.any(np.diff(output) < 0.5 * PERIOD):
-        raise ClockError(f"{name} has rising edges closer than half a period")
-    return output
 
 
 def following(clock, output, name):
@@ -313,59 +509,221 @@ def following(clock, output, name):
     return np.array(delays)
 
 
-def line_delays(wave, vdd, corner):
-    """calib.LineDelays of this sample from the line run, delays in ps from the rising edge of ck."""
-    codes, walk, fine = measure_codes(corner)
-    time, half = wave["time"], vdd / 2
-    clock = measure.edges(time, wave["v(ck)"], half, 1)
-    line_rise = measure.edges(time, wave["v(line_out)"], half, 1)
-    set_rise = measure.edges(time, wave["v(set_out)"], half, 1)
-    if clock.size < len(codes):
-        raise ClockError(f"ck gave {clock.size} rising edges, {len(codes)} expected")
-    if time[-1] < clock[len(codes) - 1] + PERIOD:
+def line_edges(wave, vdd, corner):
+    """ck's rising edge in each cycle of the line run after the warm-up, the one within half a period after
+    its source edge. The receiver may still be settling in the warm-up cycles, which are never read."""
+    codes, _, _ = measure_codes(corner)
+    clock = measure.edges(wave["time"], wave["v(ck)"], vdd / 2, 1)
+    sources = FIRST_RISE + PERIOD * np.arange(WARMUP, len(codes))
+    found = []
+    for source in sources:
+        inside = clock[(clock > source) & (clock < source + UI)]
+        if inside.size != 1:
+            raise ClockError(f"ck gave {inside.size} rising edges in the half period after the source edge at "
+                             f"{source * 1e9:.1f} ns")
+        found.append(inside[0])
+    if wave["time"][-1] < found[-1] + PERIOD:
         raise ClockError("the run ends inside the last code's period")
+    return np.concatenate([np.full(WARMUP, np.nan), found])
 
-    walked = first_edges(clock, line_rise, walk[1], "line_out") - clock[:walk[1]]
-    coarse = walked[WARMUP - 1:] * 1e12
-    if np.any(np.diff(coarse) <= 0):
+
+def cycle_edges(wave, vdd, corner):
+    """Per cycle of the line run after the warm-up, ck's rising edge, the set path's and the line's, in s
+    (NaN in the warm-up cycles).
+
+    The set path's edge follows its ck edge within a period. The line's edge at the chain code leaves a
+    period or more after ck, so in the chain's cycles and the switched cycle it is the first line edge
+    after the set path's. The walk's edges are the ones that follow the switched cycle's, one a cycle.
+    """
+    codes, _, cycles = measure_codes(corner)
+    time, half = wave["time"], vdd / 2
+    clock = line_edges(wave, vdd, corner)
+    set_rise = measure.edges(time, wave["v(set_out)"], half, 1)
+    line_rise = measure.edges(time, wave["v(line_out)"], half, 1)
+    setp = np.full(len(codes), np.nan)
+    line = np.full(len(codes), np.nan)
+    setp[WARMUP:] = clock[WARMUP:] + following(clock[WARMUP:], set_rise, "set_out")
+    walk = cycles["walk"]
+    line[WARMUP:walk] = setp[WARMUP:walk] + following(setp[WARMUP:walk], line_rise, "line_out")
+    later = line_rise[line_rise > line[walk - 1]]
+    if later.size < len(codes) - walk:
+        raise ClockError(f"line_out gave {later.size} edges for the walk's {len(codes) - walk} cycles")
+    line[walk:] = later[:len(codes) - walk]
+    if np.any(np.diff(line[WARMUP:]) < 0.5 * PERIOD) or np.any(line[WARMUP:] < clock[WARMUP:]):
+        raise ClockError("the line's edges do not follow the walk one a cycle")
+    return clock, setp, line
+
+
+def fine_reading(codes, cycles, delay):
+    """The fine lead (see FINE_LEADS) under which the chain's steps read as a binary bank, with each bit's
+    weight and the half unit's step in ps, from the delays per cycle in ps."""
+    readings = []
+    for lead in FINE_LEADS:
+        runs = applied(codes, lead)
+        steps = {}
+        for cycle in range(WARMUP + 1, cycles["walk"]):
+            before, after = runs[cycle - 1], runs[cycle]
+            bits = before.fine ^ after.fine
+            if before.coarse != after.coarse or bits and before.half != after.half:
+                continue
+            if bits and not bits & (bits - 1):
+                name, sign = f"f{bits.bit_length() - 1}", 1 if after.fine > before.fine else -1
+            elif not bits and before.half != after.half:
+                name, sign = "fh", 1 if after.half else -1
+            else:
+                continue
+            steps.setdefault(name, []).append(sign * (delay[cycle] - delay[cycle - 1]))
+        names = [f"f{bit}" for bit in range(FINE_BITS)] + ["fh"]
+        if any(len(steps.get(name, [])) != 1 for name in names):
+            continue
+        weights = [steps[f"f{bit}"][0] for bit in range(FINE_BITS)]
+        half = steps["fh"][0]
+        ratios = [weights[bit + 1] / weights[bit] for bit in range(FINE_BITS - 1)] if min(weights) > 0 else [0]
+        if min(weights) > 0 and all(BIT_RATIO[0] <= ratio <= BIT_RATIO[1] for ratio in ratios[1:]) \
+                and HALF_RATIO[0] <= half / weights[0] <= HALF_RATIO[1]:
+            readings.append((lead, weights, half))
+    if len(readings) != 1:
+        raise ClockError(f"{len(readings)} readings of the chain cycles give a binary fine bank, one expected")
+    return readings[0]
+
+
+def line_delays(wave, vdd, corner):
+    """The coarse codes simulated and calib.LineDelays of this sample from the line run, delays in ps from
+    the rising edge of ck, PD offsets 0, and the fine lead that the run read."""
+    codes, _, cycles = measure_codes(corner)
+    time, half = wave["time"], vdd / 2
+    clock, setp, line = cycle_edges(wave, vdd, corner)
+    delay = (line - clock) * 1e12
+
+    walk = cycles["walk"]
+    walked = sorted(zip((code.coarse for code in codes[walk:]), delay[walk:]))
+    simulated = [code for code, _ in walked]
+    values = np.array([value for _, value in walked])
+    if np.any(np.diff(values) <= 0):
         raise ClockError("the line delay does not rise with the coarse code")
-    steps = np.diff(coarse)
-    extended = coarse[-1] + np.mean(steps) * np.arange(1, calib.COARSE_CODES - coarse.size + 1)
-    measured = coarse.size
-    coarse = np.concatenate([coarse, extended])
+    top = simulated[-1]
+    coarse = np.interp(np.arange(calib.COARSE_CODES), simulated, values)
+    coarse[top + 1:] = values[-1] + (values[-1] - values[0]) / top * np.arange(1, calib.COARSE_CODES - top)
 
-    set_delay = following(clock[1:walk[1]], set_rise, "set_out") * 1e12
-    switched = following(clock[fine:len(codes)], set_rise, "set_out") * 1e12
-    fine_delay = following(clock[fine:len(codes)], line_rise, "line_out")[FINE_HOLD - 1::FINE_HOLD] * 1e12
-    # Each bit of the bank is stepped alone, and the table assumes the bit weights add.
-    increments = fine_delay[1:] - fine_delay[0]
-    table = fine_delay[0] + np.array([sum(increments[bit] for bit in range(FINE_BITS) if code >> bit & 1)
-                                      for code in range(calib.FINE_CODES)])
+    unswitched = [cycle for cycle in range(WARMUP, len(codes)) if cycle != cycles["switched"]]
+    set_delay = (setp - clock)[unswitched] * 1e12
+    switched = (setp - clock)[cycles["switched"]] * 1e12
+
+    # The bit weights are taken to add, and are scaled so that the table meets the chain code's own delay
+    # over the walk's delay at its coarse code.
+    lead, weights, half_ps = fine_reading(codes, cycles, delay)
+    chain_code = CHAIN_CODE.get(corner, CHAIN_CODE_OTHER)
+    table = np.array([sum(weights[bit] for bit in range(FINE_BITS) if code >> bit & 1)
+                      for code in range(calib.FINE_CODES)])
+    if chain_code[0] not in simulated:
+        raise ClockError(f"the walk does not hold the chain code's coarse code {chain_code[0]}")
+    scale = (delay[WARMUP] - coarse[chain_code[0]]) / table[chain_code[1]]
+    if not ANCHOR[0] <= scale <= ANCHOR[1]:
+        raise ClockError(f"the fine bank's steps need a scale of {scale:.3f} to meet the chain code's delay")
 
     falls = measure.edges(time, wave["v(line_out)"], half, -1)
-    highs = [falls[falls > rise][0] - rise for rise in line_rise[1:WARMUP + 1] if np.any(falls > rise)]
-    if len(highs) != WARMUP:
+    rises = [line[cycle] for cycle, _, name in cycles["chain"] if name == "base"]
+    highs = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
+    if len(highs) != len(rises):
         raise ClockError("the line's output pulses do not fall")
-    return measured, calib.LineDelays(
-        coarse_ps=tuple(coarse), fine_ps=tuple(coarse[0] + table - table[0]), set_ps=float(np.mean(set_delay)),
-        set_switched_ps=float(np.mean(switched)), period_ps=PERIOD * 1e12, high_ps=float(np.mean(highs)) * 1e12)
+    return tuple(simulated), calib.LineDelays(
+        coarse_ps=tuple(coarse), fine_ps=tuple(coarse[0] + scale * table), set_ps=float(np.mean(set_delay)),
+        set_switched_ps=float(switched), period_ps=PERIOD * 1e12, high_ps=float(np.mean(highs)) * 1e12,
+        half_ps=float(scale * half_ps)), {"fine_lead": lead, "fine_scale": float(scale)}
 
 
-def calibrated(measured, delays):
-    """The code the logic's search settles at over these delays (PD offset taken as cancelled by its swap).
-    Every code that the walk and the load read must be among the first `measured` codes."""
+def chain_share(wave, vdd, corner):
+    """The open-loop and final-stage share of the even/odd, in ps, from the chain's cycles of the line run.
+
+    With the final stage's data held, cycle k crosses at the even boundary (t_e) after ck1g rises and at the
+    odd boundary (t_o) after ck1g_b rises. Its UI difference is E = 2 (t_o - t_e) - T, and the line's own
+    part of it is 2 (D - T/2) with D the line less the set path. So each cycle gives
+    chain = 2 ((t_o - t_e) - D). The pattern 1010 rises at the even boundary and 0101 falls there, so
+    the final stage's rise against fall enters the two patterns with opposite signs:
+    chain_ps = (chain_1010 + chain_0101) / 2 and pair_ps = (chain_1010 - chain_0101) / 2.
+    """
+    codes, _, cycles = measure_codes(corner)
+    time, half = wave["time"], vdd / 2
+    clock, setp, line = cycle_edges(wave, vdd, corner)
+    lead, _, _ = fine_reading(codes, cycles, (line - clock) * 1e12)
+    runs = applied(codes, lead)
+    even_rise = measure.edges(time, wave["v(ck1g)"], half, 1)
+    odd_rise = measure.edges(time, wave["v(ck1g_b)"], half, 1)
+    mux, direction = measure.crossings(time, wave["v(main_p)"] - wave["v(main_n)"], 0.0)
+
+    def crossing(after, sense):
+        later = np.nonzero(mux > after)[0]
+        if later.size == 0 or mux[later[0]] > after + UI or direction[later[0]] != sense:
+            raise ClockError("the final stage does not cross once, in the pattern's direction, after a clock edge")
+        return mux[later[0]]
+
+    def next_edge(edges, after, name):
+        later = edges[(edges > after) & (edges < after + UI)]
+        if later.size == 0:
+            raise ClockError(f"{name} does not rise within half a period after its input")
+        return later[0]
+
+    chain_fine = CHAIN_CODE.get(corner, CHAIN_CODE_OTHER)[1]
+    shares = {0: [], 1: []}
+    for cycle, pattern, name in cycles["chain"]:
+        if cycle == cycles["changed"] or abs(runs[cycle].fine - chain_fine) > CHAIN_BITS:
+            continue
+        even_at = crossing(next_edge(even_rise, setp[cycle], "ck1g"), 1 if pattern == 0 else -1)
+        odd_at = crossing(next_edge(odd_rise, line[cycle], "ck1g_b"), -1 if pattern == 0 else 1)
+        shares[pattern].append(2 * ((odd_at - even_at) - (line[cycle] - setp[cycle])) * 1e12)
+    if not shares[0] or not shares[1]:
+        raise ClockError("the chain cycles do not hold both patterns")
+    first, second = float(np.mean(shares[0])), float(np.mean(shares[1]))
+    spread = max(np.ptp(shares[0]), np.ptp(shares[1]))
+    return {"chain_ps": (first + second) / 2, "pair_ps": (first - second) / 2, "chain_spread_ps": float(spread)}
+
+
+def calibrated(simulated, delays):
+    """The code the logic's search settles at over these delays, with the PD offsets that they hold.
+    Every coarse code that the walk ends on, the searches read and the load uses must have been simulated."""
     found = calib.calibrate(delays)
     if found.span_error:
         raise ClockError(f"the line cannot be calibrated: {found.reason}")
-    if found.nc + 1 >= measured or found.coarse + 1 >= measured:
-        raise ClockError(f"the search reads coarse code {found.nc + 1}, beyond the {measured} codes simulated")
+    needed = {0, found.coarse, found.nc, found.walk_nc, found.walk_nc + 1}
+    if not needed <= set(simulated):
+        raise ClockError(f"the search reads coarse codes {sorted(needed - set(simulated))}, which were not simulated")
     return found
+
+
+# TRIM ON THE MODEL
+# The detector bench's short deck would give each sample's own detector, but it costs about 110 CPU s a
+# sample; its offsets cancel in the trim's four searches, so the corner's nominal figures serve.
+def detector_figures(corner):
+    """The detector at the corner's nominal figures, printed under names that say so."""
+    from bobsled import dcd
+
+    if corner not in dcd.DETECTORS:
+        raise ClockError(f"the detector has no figures for corner {corner!r}")
+    found = dcd.DETECTORS[corner]
+    return found, {f"dcd_nominal_{field.name}": float(getattr(found, field.name))
+                   for field in dataclasses.fields(found)}
+
+
+def trimmed(delays, found, share, sensor):
+    """The trim that the logic's four searches find on the model with this sample's line, chain share and
+    detector, the model's even/odd before and after it, and the live code it leaves."""
+    from bobsled import trim
+
+    result = trim.model_trim(delays, found.coarse, found.fine, share["chain_ps"], sensor, share["pair_ps"])
+    before = trim.even_odd_ps(delays, found.coarse, found.fine, 0, share["chain_ps"])
+    after = trim.even_odd_ps(delays, found.coarse, result.fine, result.half, share["chain_ps"])
+    return Code(found.coarse, result.fine, result.half), {
+        "dl_trim": result.t, "dl_trim_stuck": int(result.stuck), "dl_trim_range": int(result.out_of_range),
+        **{f"dl_trim_u{index + 1}": value for index, value in enumerate(result.u)},
+        "even_odd_before_ps": abs(before), "even_odd_before_signed_ps": before,
+        "even_odd_model_after_ps": abs(after), "even_odd_model_after_signed_ps": after,
+    }
 
 
 # REBUILT CLOCK AND FINAL MUXES
 REBUILD_COLUMNS = ["v(ck)", "v(set_out)", "v(line_out)", "v(ck1g)", "v(ck1g_b)", "v(main_even)", "v(main_odd)",
                    "v(main_p)", "v(main_n)"]
-LINE_COLUMNS = ["v(ck)", "v(set_out)", "v(line_out)"]
+LINE_COLUMNS = ["v(ck)", "v(set_out)", "v(line_out)", "v(ck1g)", "v(ck1g_b)", "v(main_p)", "v(main_n)"]
 
 
 def windows():
@@ -405,8 +763,30 @@ def segment_figures(wave, vdd):
     }
 
 
+def high_overlap(time, clock, clock_b, level, start):
+    """Least overlap of the two clocks above level, in s, over every hand-over after start.
+
+    At each rising edge of one clock the other must fall: the overlap is that fall less the rise, and a
+    fall before the rise (a gap) gives a negative overlap. Each rise takes the other clock's fall nearest
+    to it, which must lie within a quarter period.
+    """
+    overlaps = []
+    for rising, falling in ((clock_b, clock), (clock, clock_b)):
+        rises = measure.edges(time, rising, level, 1)
+        falls = measure.edges(time, falling, level, -1)
+        rises = rises[(rises > start) & (rises < time[-1] - PERIOD / 4)]
+        if rises.size < 2 or falls.size == 0:
+            raise ClockError("the rebuilt clocks have too few edges to read their overlap")
+        nearest = falls[np.argmin(np.abs(falls[None, :] - rises[:, None]), axis=1)]
+        if np.any(np.abs(nearest - rises) > PERIOD / 4):
+            raise ClockError("a rising edge of one rebuilt clock has no fall of the other near it")
+        overlaps.append(nearest - rises)
+    return float(np.min(np.concatenate(overlaps)))
+
+
 def rebuild_figures(wave, vdd):
-    """Even/odd at the main final mux, retime margins at both duties, half-period error and clock halves."""
+    """Even/odd at the main final mux, retime margins at both duties, half-period error, clock halves and
+    the rebuilt clocks' overlap."""
     half = vdd / 2
     first, second, narrow, *_ = windows()
     segments = segment_figures(wave, vdd)
@@ -424,6 +804,7 @@ def rebuild_figures(wave, vdd):
         figures[f"retime_margin_{tag}_ps"] = 1e12 * min(margins)
         figures[f"change_after_ck1g_{tag}_ps"] = 1e12 * float(np.mean(offsets))
 
+    figures["ck1g_overlap_ps"] = 1e12 * high_overlap(wave["time"], wave["v(ck1g)"], wave["v(ck1g_b)"], half, SETTLE)
     figures["open_loop_ps"] = figures["clock_halves_ps"] - 2 * figures["half_error_ps"]
     figures["final_mux_ps"] = figures["even_odd_signed_ps"] - figures["clock_halves_ps"]
     return figures
@@ -579,33 +960,36 @@ def latch_figures(wave, vdd):
 
 # CK250 THROUGH CALIBRATION
 def calibration_codes(corner):
-    """A whole calibration, then a reset in the middle of the next coarse walk; one code a cycle.
+    """A whole calibration, a trim, then a reset in the middle of the next coarse walk; one code a cycle.
 
     The searches take alternating decisions, which visits codes on both sides of each step.
     """
     nc = NOMINAL_NC.get(corner, 13)
-    codes = [(RESET_COARSE, RESET_FINE, 0)] * 3
-    codes += [(code, 0, 0) for code in range(1, nc + 2)]
+    base = CHAIN_CODE.get(corner, CHAIN_CODE_OTHER)
+    codes = [Code(RESET_COARSE, RESET_FINE)] * 3
+    codes += [Code(code, 0) for code in range(1, nc + 2)]
 
     def search(coarse, switched):
         found = []
         value = 0
         for bit in reversed(range(FINE_BITS)):
             trial = value | (1 << bit)
-            found.append((coarse, trial, switched))
+            found.append(Code(coarse, trial, 0, switched))
             if bit % 2:
                 value = trial
         return found
 
     for _ in range(2):
         codes += search(nc, 0)
-    codes += [(0, 0, 1)]
+    codes += [Code(0, 0, 0, 1)]
     for _ in range(2):
         codes += search(0, 1)
-    codes += [(0, 0, 0), (5, 90, 0), (5, 90, 0)]
-    walk = [(code, 0, 0) for code in range(1, nc // 2 + 3)]
+    codes += [Code(0, 0), Code(*base), Code(*base)]
+    for t in (-32, 15, -8, 4, -2, 1, 0):
+        codes.append(Code(base[0], base[1] + math.floor(t / 2), t % 2))
+    walk = [Code(code, 0) for code in range(1, nc // 2 + 3)]
     reset = len(codes) + len(walk)
-    codes += walk + [(RESET_COARSE, RESET_FINE, 0)] * 4
+    codes += walk + [Code(RESET_COARSE, RESET_FINE)] * 4
     return codes, reset
 
 
@@ -641,13 +1025,14 @@ DIVIDER_COLUMNS = ["v(ck)", "v(ck250)", "v(ck1g)", "v(line_out)"]
 
 
 def corner_run(header, netlist, run_dir, vdd, corner):
-    """ck250 through a calibration and a reset, and the retiming latch's setup and hold, at the corner."""
+    """ck250 through a calibration, a trim and a reset, and the retiming latch's setup and hold, at the
+    corner."""
     codes, reset = calibration_codes(corner)
     stop = FIRST_RISE + (len(codes) + 2) * PERIOD
     sources = clock_source(0.55, vdd) + code_sources(codes, vdd, {reset: 0.3})
     texts = {
-        "divider": deck("ck250 through a calibration and a reset", header, netlist, vdd, sources, "divider", stop,
-                        DIVIDER_STEP, DIVIDER_COLUMNS, "divider.txt"),
+        "divider": deck("ck250 through a calibration, a trim and a reset", header, netlist, vdd, sources, "divider",
+                        stop, DIVIDER_STEP, DIVIDER_COLUMNS, "divider.txt"),
         "latch": latch_deck(header, netlist, vdd, LATCH_CLOCK_LEAD),
     }
     usage = {name: {} for name in texts}
@@ -668,9 +1053,16 @@ def corner_run(header, netlist, run_dir, vdd, corner):
 
 # SAMPLE
 def small_header(header, netlist, run_dir):
-    texts = [Path(netlist).read_text()] + [(ROOT / "circuits" / "assembly" / f"{name}.sp").read_text()
-                                           for name in ASSEMBLY]
+    texts = [Path(netlist).read_text(), pd_deck(header, netlist, 1.8)]
+    texts += [(ROOT / "circuits" / "assembly" / f"{name}.sp").read_text() for name in ASSEMBLY]
     return spice.pruned_header(header, texts, Path(run_dir) / "models")
+
+
+def line_text(header, netlist, vdd, corner):
+    codes, patterns, _ = measure_codes(corner)
+    sources = clock_source(CALIBRATION_DUTY, vdd) + code_sources(codes, vdd) + held_data(vdd, patterns)
+    return deck("line delays and chain share of the sample", header, netlist, vdd, sources, "line",
+                line_stop(corner), LINE_STEP, LINE_COLUMNS, "line.txt")
 
 
 def run_sample(header, netlist, run_dir, vdd, corner):
@@ -685,24 +1077,35 @@ def run_sample(header, netlist, run_dir, vdd, corner):
         printed[name] = spice.run(text, run_dir, name, usage=own)
         usage[name] = own["cpu_s"]
 
-    # LINE DELAYS
-    codes, _, _ = measure_codes(corner)
-    stop = line_stop(corner)
-    line_text = deck("line delays of the sample", header, netlist, vdd,
-                     clock_source(CALIBRATION_DUTY, vdd) + code_sources(codes, vdd), "line", stop, LINE_STEP,
-                     LINE_COLUMNS, "line.txt")
-    simulate(line_text, "line")
+    # PD OFFSETS, LINE DELAYS AND CHAIN SHARE
+    texts = {"line": line_text(header, netlist, vdd, corner), "pd": pd_deck(header, netlist, vdd)}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(simulate, text, name) for name, text in texts.items()]
+        for job in jobs:
+            job.result()
+    offsets = pd_offsets(read_wave(run_dir / "pd.txt", PD_COLUMNS), vdd)
     line_wave = read_wave(run_dir / "line.txt", LINE_COLUMNS)
-    found = calibrated(*line_delays(line_wave, vdd, corner))
-    figures = {"dl_coarse_code": found.coarse, "dl_fine_code": found.fine, "dl_nc": found.nc, "dl_nr": found.nr,
-               "dl_nf": found.nf, "dl_predicted_error_ps": found.error_ps}
+    measured, delays, reading = line_delays(line_wave, vdd, corner)
+    delays = dataclasses.replace(delays, offset_normal_ps=offsets[0], offset_swapped_ps=offsets[1])
+    share = chain_share(line_wave, vdd, corner)
+    found = calibrated(measured, delays)
+    figures = {"pd_offset_normal_ps": offsets[0], "pd_offset_swapped_ps": offsets[1], "dl_coarse_code": found.coarse,
+               "dl_loaded_fine_code": found.fine, "dl_nc": found.nc, "dl_nr": found.nr, "dl_nf": found.nf,
+               "dl_redone": int(found.redone), "dl_predicted_error_ps": found.error_ps, "dl_half_ps": delays.half_ps,
+               "dl_fine_step_ps": delays.fine_ps[1] - delays.fine_ps[0], **reading, **share}
 
-    # REBUILT CLOCK AT THE CALIBRATED CODE
+    # TRIM ON THE MODEL
+    sensor, sensor_figures = detector_figures(corner)
+    code, trim_figures = trimmed(delays, found, share, sensor)
+    figures.update(sensor_figures)
+    figures.update(trim_figures)
+    figures.update({"dl_fine_code": code.fine, "dl_half": code.half})
+
+    # REBUILT CLOCK AT THE TRIMMED CODE
     *_, switch_at, duty_cycle, stop = windows()
     duties = [0.55] * duty_cycle + [0.45] * (math.ceil(stop / PERIOD) - duty_cycle)
-    sources = duty_clock(duties, vdd) + code_sources([(found.coarse, found.fine, 0)], vdd)
-    sources += pattern_sources(vdd, switch_at)
-    simulate(deck("rebuilt clock and final mux at the calibrated code", header, netlist, vdd, sources, "full", stop,
+    sources = duty_clock(duties, vdd) + code_sources([code], vdd) + pattern_sources(vdd, switch_at)
+    simulate(deck("rebuilt clock and final mux at the trimmed code", header, netlist, vdd, sources, "full", stop,
                   REBUILD_STEP, REBUILD_COLUMNS, "rebuild.txt"), "rebuild")
     wave = read_wave(run_dir / "rebuild.txt", REBUILD_COLUMNS)
     same_mismatch(fingerprint(printed["line"]), fingerprint(printed["rebuild"]))
@@ -714,7 +1117,7 @@ def run_sample(header, netlist, run_dir, vdd, corner):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    errors = (ClockError, calib.CalibrationError)
+    errors = (ClockError, calib.CalibrationError, ImportError)
     if argv == ["corner"]:
         return spice.bench_main("clock_corner", lambda c: corner_run(small_header(c.header, c.netlist, c.run_dir),
                                                                       c.netlist, c.run_dir, c.vdd, c.corner),
