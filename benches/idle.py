@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from bobsled import measure
-from benches import clock, dline, lane, skew, spice
+from bobsled import calib, measure
+from benches import dline, lane, skew, spice
 from benches.logic import sim
 
 UI = 500e-12
@@ -360,19 +360,17 @@ def read_pads(path, word_edges, streams, vdd):
 
 # CODES OF THE CORNER
 def line_code(header, netlist, run_dir, vdd, corner):
-    """The line code that the logic's search settles at, from the clock bench's short line run."""
-    codes, _, _ = clock.measure_codes(corner)
-    stop = clock.FIRST_RISE + (len(codes) + 1) * clock.PERIOD + 2e-9
-    text = clock.deck("line delays for the idle bench", header, netlist, vdd,
-                      clock.clock_source(clock.CALIBRATION_DUTY, vdd) + clock.code_sources(codes, vdd), "line",
-                      stop, clock.LINE_STEP, clock.LINE_COLUMNS, "line.txt")
-    spice.run(text, run_dir, "line")
-    wave = clock.read_wave(Path(run_dir) / "line.txt", clock.LINE_COLUMNS)
-    return clock.calibrated(*clock.line_delays(wave, vdd, corner))
+    """The line code that the logic's search loads, from the short line measurement of the lane bench. The
+    trim moves it by a few ps at most, which idle's word boundaries do not see, so it is left out here."""
+    delays = dline.measure_line(header, netlist, run_dir, vdd, fine_walk=False).delays()
+    found = calib.calibrate(delays)
+    if found.span_error:
+        raise IdleError(f"the line cannot be calibrated at corner {corner}: {found.reason}")
+    return found
 
 
 def lane_codes(found, trims, ps):
-    codes = {"pd_swap": 0, "dl_sw": 0}
+    codes = {"pd_swap": 0, "dl_sw": 0, "fh": 0, "dcd_en": 0, "dcd_sel": 0, "dcd_swap": 0}
     codes.update({f"c{index}": level for index, level in enumerate(dline.coarse_levels(found.coarse))})
     codes.update({f"f{index}": level for index, level in enumerate(dline.fine_levels(found.fine))})
     for bank, code in zip(("tpu", "tpd"), trims):
@@ -417,7 +415,7 @@ def run(header, netlist, run_dir, vdd, corner, streams=None):
 
 def main(argv=None):
     return spice.bench_main("idle", lambda c: run(c.header, c.netlist, c.run_dir, c.vdd, c.corner), argv,
-                            errors=(IdleError, clock.ClockError))
+                            errors=(IdleError, calib.CalibrationError))
 
 
 if __name__ == "__main__":

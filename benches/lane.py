@@ -35,7 +35,7 @@ LEAD = 4e-9  # the lane's first word edge is the first edge of ck250 after this
 TAIL = 13e-9
 EDGE = 30e-12
 
-ASSEMBLY = ["clk_div", "clk_rebuild", "dl_setpath", "dl_line", "ser_tree", "drv_side", "driver", "lane"]
+ASSEMBLY = ["clk_div", "clk_rebuild", "dl_setpath", "dl_line", "ser_tree", "dcd", "drv_side", "driver", "lane"]
 
 
 # STIMULUS
@@ -121,8 +121,9 @@ def word_clock_deck(header, netlist, vdd, stop, flop, codes, duty):
     loads here: the set path and the live line at the lane's codes, and both serializer trees with their
     data and rebuilt clocks held low.
     """
-    line_pins = " ".join([f"c{i}" for i in range(31)] + [f"f{i}" for i in range(7)])
-    held = " ".join(["0"] * 8)
+    code_pins = [f"c{i}" for i in range(31)] + [f"f{i}" for i in range(7)] + ["fh", "dl_sw"]
+    line_pins = " ".join(code_pins[:-1])
+    latched = " ".join(f"l{pin}" for pin in code_pins)
     return (
         "* ck250 edges and the launch timing of a kit flop for the lane's data sources\n"
         + includes(header, netlist, ["clk_div", "dl_setpath", "dl_line", "ser_tree"])
@@ -130,13 +131,14 @@ def word_clock_deck(header, netlist, vdd, stop, flop, codes, duty):
         + f"vsup vdd_lane 0 {vdd}\n"
         + clock_sources(duty)
         + "iref vdd_lane iref 100u\n"
-        + code_sources({net: level for net, level in codes.items() if net[0] in "cf" or net == "dl_sw"}, vdd)
+        + code_sources({net: level for net, level in codes.items() if net in code_pins}, vdd)
         + f".subckt lane_clocks ckp ckn iref ck250 q {line_pins} dl_sw vdd vss\n"
         + "xrx ckp ckn iref ck vdd vss clk_rx\n"
         + "xdiv ck ck500 ck250 word_clk vdd vss clk_div\n"
         + "cword word_clk vss 20f\n"
-        + "xset ck set_out dl_sw vdd vss dl_setpath\n"
-        + f"xline ck line_out {line_pins} vdd vss dl_line\n"
+        + f"xcodes ck {' '.join(code_pins)} {latched} vdd vss dl_code_latch\n"
+        + "xset ck set_out ldl_sw vdd vss dl_setpath\n"
+        + f"xline ck line_out {' '.join(f'l{pin}' for pin in code_pins[:-1])} vdd vss dl_line\n"
         + f"xser_main q {' '.join(['vss'] * 7)} ck250 ck500 vss vss main_p main_n vdd vss ser_tree\n"
         + f"xser_post {' '.join(['vss'] * 8)} ck250 ck500 vss vss post_p post_n vdd vss ser_tree\n"
         + ".ends\n"
@@ -184,8 +186,8 @@ def launch_timing(time, ck250, q, vdd, after):
 LANE_PINS = (
     "ckp ckn iref " + " ".join(f"md{i}" for i in range(8)) + " " + " ".join(f"pd{i}" for i in range(8))
     + " " + " ".join(f"c{i}" for i in range(31)) + " " + " ".join(f"f{i}" for i in range(7))
-    + " dl_sw pd_swap ps8 ps9 ps10 ps11 idle tpu0 tpu1 tpu2 tpu3 tpd0 tpd1 tpd2 tpd3"
-    + " txp txn ck250 word_clk pd_q"
+    + " fh dl_sw pd_swap ps8 ps9 ps10 ps11 idle tpu0 tpu1 tpu2 tpu3 tpd0 tpd1 tpd2 tpd3"
+    + " dcd_en dcd_sel dcd_swap txp txn ck250 word_clk pd_q dcd_q"
 )
 
 PROBES = [
@@ -273,15 +275,20 @@ def trained_codes(header, netlist, run_dir, vdd, corner):
     delays = dline.measure_line(header, netlist, run_dir / "dline", vdd, fine_walk=False).delays()
     sweep = driver.impedance_sweep(driver.small_header(header, netlist, run_dir / "trim"), netlist, run_dir / "trim",
                                    vdd)
+    # The trim sees the open-loop chain's own even/odd, from its block run at this corner
+    chain_figures = chain.run(header, netlist, run_dir / "chain", vdd)
     trained = train.train(run_dir / "training", delays, sweep, vdd,
-                          f"lane bench at corner {corner}: dline block run and the driver's impedance sweep")
-    codes = {"idle": 0, "pd_swap": 0, "dl_sw": trained.sw}
+                          f"lane bench at corner {corner}: dline block run, chain block run and the driver's "
+                          "impedance sweep", chain_ps=chain_figures["chain_even_odd_ps"], corner=corner)
+    codes = {"idle": 0, "pd_swap": 0, "dl_sw": trained.sw, "fh": trained.half_unit, "dcd_en": 0, "dcd_sel": 0,
+             "dcd_swap": 0}
     codes.update({f"c{index}": level for index, level in enumerate(dline.coarse_levels(trained.coarse))})
     codes.update({f"f{index}": level for index, level in enumerate(dline.fine_levels(trained.fine))})
     for bank, code in (("tpu", trained.pull_up), ("tpd", trained.pull_down)):
         codes.update({f"{bank}{bit}": level for bit, level in enumerate(driver.code_bits(code))})
     codes.update({f"ps{8 + bit}": (trained.ps >> bit) & 1 for bit in range(4)})
     report = trained.report(delays)
+    report["chain_even_odd_ps"] = chain_figures["chain_even_odd_ps"]
     report.update(trim_pull_up_ohm=sweep["pull_up"][trained.pull_up],
                   trim_pull_down_ohm=sweep["pull_down"][trained.pull_down])
     return codes, report, sweep
