@@ -627,3 +627,93 @@ Impedance calibration
   48 to 59 s at ss and 72 to 83 s at ff in the whole CI run of commit 4b49aa1, against 107 to 277 s at ff in
   that of commit 9e42046, and the codes moved with the impedances (ss pull-up 12 to 13 over the samples,
   against 11 to 13). KLU was not tried again after that change.
+
+Half-period trim
+----------------
+
+These notes come from block runs with ``signoff sim`` on the tree of the trim's work, one bench at one corner.
+
+Fine bank and half unit
+
+- The bank's comments gave a fine step of 0.93 ps at tt and 1.25 ps at ss. The ``dline`` bench reads bit 0
+  at 1.44, 2.0 and 1.08 ps at tt, ss and ff (largest step 1.53, 2.19 and 1.16 ps), so one code moves the UI
+  difference by 2.9 to 4.0 ps. We corrected the comments and added a unit of half weight rather than a finer
+  step, which would have doubled ``Nf`` and left no room above it in seven bits.
+- Bit 0 is already a minimum unit, so the half unit needed a smaller load that still tracks the coarse step.
+  A 0.84 um switch with no gate read 0.80 of bit 0, a 0.42 um switch with its gate 0.59 to 0.70, the unit on
+  the last node 0.37 at ss, and the unit beside bit 0 0.38. We took a 0.63 um precharge device, 0.42 to 0.54
+  over codes 0 and 64 and the corners (``dl_half_ratio``).
+- The load now leaves the fine code between ``3Nf/4`` and ``7Nf/4``, so the trim has room either way. The
+  typed corner sets of the logic bench still carry fine banks of ``Nf`` 76 to 81 from an older bank, where
+  ``7Nf/4`` passes code 127; the bench measures ``Nf`` near 50 and the typed sets need rescaling.
+
+Code latch
+
+- The line is longer than a period (the set path alone is 454 to 755 ps), so an edge is always somewhere in
+  it. A coarse code raised while ``ck`` is high makes a runt, because the turning cell's return falls until
+  the new cell's edge arrives, while with ``ck`` low every change only drives return nodes that are already
+  low. The fine bank holds the rising edge from 650 to 1000 ps after ``ck`` at tt and from 670 to 1140 ps at
+  ss, so a fine change made in the low phase lands on it. The coarse lines and ``sw`` pass a latch open while
+  ``ck`` is low, and the fine lines and ``fh`` a second latch open while ``ck`` is high.
+- A latch with a weak keeper could not be written at ss (the stored node reached 0.59 V), and after widening
+  the fight still moved the coarse lines 93 ps after the next rising edge of ``ck``. The latches are dynamic,
+  so ``ck`` must run whenever the codes matter. A transmission gate flips on its nfet one stage after ``ck``,
+  where a clocked inverter waited for its pfet two stages after, which gained 40 to 60 ps at ss.
+- On the first edge after a coarse step at ss with the bench clock at 55% duty, the reset edge sits 3.7 ps
+  beyond the span of the two codes' settled delays (1.15 ps with the codes straight from the sources). The
+  coarse lines then move about 200 ps before the next rising edge of ``ck``. Coarse steps come only with a
+  calibration in idle, so the project holds the figure for fine and half-unit steps (1.33 ps at ss) and prints
+  the coarse one. A faster coarse path is the next step if data-mode tracking is built.
+- The bank is 294 kit MOS and two MIM caps and adds about a quarter to the CPU of a short deck.
+
+Duty detector
+
+- ``zcal_comp`` kept its last decision over +-3.5 mV (about 1.9 ps of E), because its NAND output latch loaded
+  ``outp`` and ``outn`` by the state of ``q``. ``dcd_comp`` is the same StrongARM with an inverter-buffered
+  NOR latch, and its reads now dither at the null.
+- The 24 um input pair of ``zcal_comp`` took about 50 fC an evaluation, swung the filter's common mode by
+  400 mV and bent the sampled transfer. An 8 um pair with 0.1 pF at the comparator brought the swing to about
+  125 mV. Its offset (about 5 mV over eight samples at tt) is removed by the chopper.
+- With the selector's pfet at twice the nfet, the gate read 1.75 kohm high against 0.83 kohm low, which
+  shifted each side's average by about 25 mV, and the mismatch of the first resistor made 1.2 ps of E of it
+  in a sample. A pfet 4.2 times the nfet balances it, and the four reads cancel what is left.
+- Dropped: a wide first resistor (1.41 um) and large gates took the sample offset to 0.47 ps but loaded each
+  input with 9 to 10 fF; later stages of 75 and 50 fF settled in 28 cycles at ss but left 1.06 mV of ripple
+  and a 0.49 ps null at ff. Two RC stages settled 1.3 to 1.5 times slower than three at the same ripple.
+- The detector settles within 0.5 ps of E in 116, 148 and 96 ns at tt, ss and ff, not the 64 ns that the
+  trim first allowed, so the logic waits 44 cycles after each code, and the trim takes most of the bring-up
+  budget that the earlier steps left.
+
+Trim in the logic and the model
+
+- When all four searches agree, their midpoints tie and the trim lands on the first half step above the
+  null, so the residual is up to one trim step (1.2 to 1.4 ps of E). We kept the rule, because the searches
+  give no finer information.
+- Without the half unit the trim made nothing better on the model: at tt it took E from 1.17 to 1.70 ps and
+  at ss it stayed at 2.07 ps, since a whole fine step (2.9 ps of E) is coarser than the untrimmed error.
+- The trim's busy flag first put a four-input NOR ahead of the sequencer's wait counter (-0.92 ns after the
+  clock tree, before repair). The busy flags are registered, so a load wait after an abort starts one cycle
+  later. The trim's wait counter tested zero through its decrementer (-0.19 ns), and a flop now holds the
+  zero state.
+- The line fell back to the old trained codes for one or two cycles at each end of the trim. A hand-off
+  flag, set one edge early, now holds the search's load and then the trim's code. Decoding the hand-off from
+  the state cost -0.54 ns after the clock tree, an OR of three flops as the select -0.28 ns, and reordering
+  the multiplexers -0.48 ns, since synthesis shared the thermometer decoder again.
+
+Clock bench with the trim
+
+- Every deck of a sample now begins with the detector and the PD, so a short deck of those two alone draws the
+  same mismatch for them. The PD's offset in each position comes from such a deck with ideal edges, and the
+  search takes it through the logic's rules. The new order draws different mismatch from the old bench, so
+  the old worst sample (24.5 ps at tt sample 10) is not the same circuit any more.
+- The line's edge at the code near half a period leaves about 1.08 ns after ``ck``, so a code-0 edge straight
+  after it met the previous pulse and was lost. The walk now runs downward from the highest code.
+- The receiver missed or delayed its first edges in one deck order, so the warm-up cycles are never read and
+  each ``ck`` edge is found within half a period of its source edge.
+- The chain's share comes from the fine walk at the corner's calibrated coarse code, with the final stage's
+  data at 1010 for half of it and 0101 for the other half, so the pair's own rise and fall cancel. A toggled
+  bit shortens its own step by 4 to 15%, so the bit weights are scaled to the code's own delay.
+- Measuring each variant against the code and back did not help: the 64-unit return moved the next edge by
+  4.5 ps (the half unit read 4.5 ps instead of 0.7).
+- The detector's own short deck cost 114 CPU s a sample, so the trim on the model takes the corner's nominal
+  detector figures. The sample bench costs about 1.5 times its CPU before the trim, most of it the code latch.
