@@ -29,6 +29,10 @@ SEGMENT_WORDS = 4
 SEGMENT_SETTLE_BITS = 8
 LAUNCH_OHM = 200  # source resistance of the word sources, about a small kit flop's output
 SETTLE = 8e-9  # clock receiver and dividers before the launch timing is read
+# The receiver leaves its operating point within about 1.3 ns in the whole lane deck at ss and within 0.25 ns
+# in the clock run, so a first edge at 1 ns was missed by the lane alone and its dividers ran one ck period
+# late. Both decks see a first edge at 3 ns.
+FIRST_EDGE = 3e-9
 LEAD = 4e-9  # the lane's first word edge is the first edge of ck250 after this
 # The last segment bit reaches the pads 11.7 ns after the last word edge at a latency of 13 bits, so the
 # tail leaves 2.6 bits of latency in hand.
@@ -40,11 +44,12 @@ ASSEMBLY = ["clk_div", "clk_rebuild", "dl_setpath", "dl_line", "ser_tree", "dcd"
 
 # STIMULUS
 def clock_sources(duty=0.55):
-    """Bench clock: 50 ohm per side, each side 0.6 to 1.2 V open circuit, 30 ps edges."""
+    """Bench clock: 50 ohm per side, each side 0.6 to 1.2 V open circuit, 30 ps edges, first rising edge at
+    FIRST_EDGE."""
     width = duty * PERIOD - EDGE
     return (
-        f"vckp ckp_src 0 pulse(0.6 1.2 1n {EDGE} {EDGE} {width} {PERIOD})\n"
-        f"vckn ckn_src 0 pulse(1.2 0.6 1n {EDGE} {EDGE} {width} {PERIOD})\n"
+        f"vckp ckp_src 0 pulse(0.6 1.2 {FIRST_EDGE} {EDGE} {EDGE} {width} {PERIOD})\n"
+        f"vckn ckn_src 0 pulse(1.2 0.6 {FIRST_EDGE} {EDGE} {EDGE} {width} {PERIOD})\n"
         "rckp ckp_src ckp 50\n"
         "rckn ckn_src ckn 50\n"
     )
