@@ -1,3 +1,13 @@
+   * - 40
+     - A coarse trade in data mode brings in another cell's turn gate, about 7.9 ps sigma of UI difference,
+       which the trim had removed.
+     - medium
+     - No coarse trade in data mode. The load leaves the fine code in ``[3Nf/4, 7Nf/4)``, so the trim and
+       later tracking have room either way, and the trim's resolution comes from the half unit rather than a
+       finer step.
+     - Row ``dl_fine_load`` (2.1 coarse steps, for the load, 16 codes of trim and the half unit) from the
+       ``dline`` bench, and ``tests/test_calib.py`` for the load rule. Tracking itself is not built
+       (``dl_tracking`` in ``signoff/pending``).
 Design review
 =============
 
@@ -110,7 +120,8 @@ A second reading of the plan found five more cases. Each held for the plan as wr
      - Both lines must trade one coarse step for ``Nf`` fine steps during data, without a glitch, before a fine
        code reaches its end, and the master's start code is normalised like the live one. A temperature ramp
        over the whole range runs in the model.
-     - Not built yet (master line, logic, model); listed as ``tracking_handover`` in ``signoff/pending``.
+     - Not built yet. The plan now tracks with the duty detector and never trades a coarse step in data
+       mode; listed as ``dl_tracking`` and ``tracking_range_flag`` in ``signoff/pending``.
    * - 2
      - With its inputs swapped the PD samples the set path on the line's edge, so it reads 1 for
        ``D`` in ``(0, Th)`` and ``(T0, T0 + Th)``. The unswapped search rules then find the wrong edge (a
@@ -266,8 +277,8 @@ Review of the trained lane
 
 The lane as trained by its own logic, with the slice drawn and extracted, was read again with runs on copies
 at one corner at a time, and the plan was revised for what it found. The rows below are the logic's share,
-the proofs' cost and the order of the remaining work. Findings 28 to 36 and 40 belong to the half-period
-trim, the driver and the model package, and their rows come with those parts.
+the proofs' cost, the half-period trim and the order of the remaining work. Findings 31 to 36 belong to
+the driver and the model package, and their rows come with those parts.
 
 .. list-table::
    :header-rows: 1
@@ -332,18 +343,54 @@ trim, the driver and the model package, and their rows come with those parts.
        and ``recal_idle_exit`` (the abort flag is set, the results are kept, and the flag clears on a
        training request and on a later recalibration that applies its codes).
    * - 27
-     - Overrides of the line, trim and preset codes took effect while data flowed, and two time-outs could
-       never fire at their reset values.
+     - Overrides of the line, trim and preset codes took effect while data flowed, line codes reached the line
+       unretimed (a fine change from 63 to 64 or a coarse change with an edge in the line moved the reset
+       edge by up to 186 ps or made a runt), and two time-outs could never fire at their reset values.
      - high
      - Overrides and preset changes reach the outputs only while the driver idles with no data in the
        serializer. Each time-out's reset value sits at least twice above its step's longest run at any
-       corner's figures. The circuit's share (a latch for the line codes on a fixed phase of ``ck``, a slice
-       select that breaks before it makes) comes with the half-period trim and the driver.
-     - ``logic`` bench cases ``codes_wait_for_idle`` (an override and a preset written
-       while data flows move nothing until idle), ``override_readback`` and ``timeout_margin`` (each step at
-       most half its limit over the tt, ss, ff and boundary sets: reset 65 of 256 cycles, impedance 101 of 256,
-       delay line 888 of 2048, taps 33 of 128), with ``timeout_reset``, ``timeout_impedance``,
-       ``timeout_delay_line`` and ``timeout_taps`` each firing.
+       corner's figures. The line's 40 code lines pass ``dl_code_latch``: the coarse lines and ``sw`` a latch
+       open while ``ck`` is low, the fine lines and ``fh`` a second latch open while ``ck`` is high, so each
+       group moves when its own part of the line holds no rising edge. The slice select that breaks before it
+       makes comes with the driver.
+     - ``logic`` bench cases ``codes_wait_for_idle``, ``override_readback`` and ``timeout_margin``, with
+       ``timeout_reset``, ``timeout_impedance``, ``timeout_delay_line``, ``timeout_taps`` and ``trim_dither``
+       each firing. The ``code_step`` bench (codes launched 430 ps after ``ck`` as the logic's flops launch
+       them, fine 63 and 64 both ways, coarse up and down, the half unit and one fine code, at 55% and 45%
+       duty): rows ``code_step_edge_errors`` and ``code_step_runts`` at 0 and ``code_step_reset_jump_fine``
+       (5 ps). In runs of the bench by signoff sim without mismatch it found no missing or extra edge and no runt at tt, ss and ff, and the reset edge at most 0.14, 1.33 and 0.02 ps beyond its step on fine and half-unit changes (0.21, 3.69 and 0.03 ps on coarse changes, which come only with a calibration in idle).
+   * - 28
+     - Even/odd over mismatch came from the live line's loaded coarse cell, which calibration never measures:
+       5 of 30 samples over 10 ps, 24.5 ps at worst.
+     - high
+     - A half-period trim closes the loop after the PD search: the duty detector (``dcd``, a matched
+       selector on ``main_p`` and ``main_n``, two RC stages a side, a chopper and a StrongARM) reads a 1010 and
+       a 0101 pattern in both chopper positions, and the logic trims the live fine code and the half unit to
+       its null (``rtl/bobsled_trim.sv``, ``bobsled/trim.py``).
+     - Row ``clock_even_odd`` over 10 samples at tt, ss and ff, each sample at the code that the trim leaves
+       on the model with the sample's own line, chain share and PD, simulated on transistors, with the figure
+       before the trim from the model beside it. In runs of the bench by signoff sim, ss samples 1 and 2 read 4.2 and 1.4 ps after the trim on transistors against 26.0 and 21.4 ps before it on the model, and ff samples 1 and 2 read 1.2 and 0.1 ps against 4.4 and 9.5 ps. The first four tt samples of the whole CI run of commit 14338b3 read 1.2, 2.8, 0.6 and 0.3 ps against 16.8, 11.3, 10.6 and 3.1 ps. The least ck1g overlap in those runs was 81 ps (ff) and 158 ps (ss). Rows ``clock_trim_stuck`` and ``clock_trim_range``
+       at 0, ``model_even_odd`` and ``model_trim_flags`` from the ``model`` bench, the ``dcd`` bench's rows
+       ``dcd_null`` (1 ps), ``dcd_normal_errors``, ``dcd_swapped_errors``, ``dcd_settle``, ``dcd_start`` and
+       ``dcd_ripple``, and the fault ``dcd_chopper_stuck`` (the chopper left in one position, 32 of 32 reads
+       wrong in the swapped position at every corner). ``logic`` bench cases ``trim_plus``, ``trim_minus``,
+       ``trim_stuck_high``, ``trim_stuck_low``, ``trim_range``, ``trim_dither``, ``trim_restart`` and
+       ``trim_in_recal``, each holding the logic's trim to ``bobsled/trim.py`` and the UI difference left to
+       one half step of the best code, with the faults ``logic_trim_read``, ``logic_trim_settle`` and
+       ``logic_trim_handoff``.
+   * - 29
+     - The fine step measured 1.47 ps at tt and 2.0 ps at ss against 0.93 and 1.25 ps in the comments, so one
+       code moves the UI difference by 2.9 to 4.0 ps.
+     - low
+     - A unit of half the weight of bit 0 (``fh``) gives the trim half steps; the comments quote the bench.
+     - Row ``dl_half_ratio`` (0.3 to 0.7 of bit 0) from the ``dline`` bench. In the whole CI run of commit 14338b3: 0.51, 0.42 and 0.54 of bit 0 at tt, ss and ff.
+   * - 30
+     - The clock bench calibrated with a perfect PD.
+     - medium
+     - Each sample's PD is measured in both positions by a short deck that begins with the same devices as
+       the sample's other decks, and the search takes its offsets through the logic's rules.
+     - ``pd_offset_normal_ps`` and ``pd_offset_swapped_ps`` printed for every sample of the ``clock`` bench.
+       In the runs by signoff sim: normal -4.8 to 9.2 ps and swapped -5.8 to 3.8 ps over the ss and ff samples run.
    * - 37
      - Every unit of work added CPU to a CI that a 2-core machine could not finish: about 410 CPU minutes
        with the flow, against 240.
@@ -363,9 +410,10 @@ trim, the driver and the model package, and their rows come with those parts.
        ``err[3:0]`` was already full.
      - medium
      - The order of work is the logic and flow, the proofs' cost, the half-period trim, then the model
-       package, driver and datasheet. ``CAL_STATUS`` and two addresses are reserved for the trim.
-     - ``doc/register_map.rst`` (generated from ``rtl/regmap.toml``, ``tests/test_regmap.py``) shows the
-       reserved fields and addresses.
+       package, driver and datasheet. The trim's flags and search step sit in ``CAL_STATUS``, its code and
+       half bit in ``TRIM`` (0x0e) and its time-out in ``TRIM_TIMEOUT`` (0x0f).
+     - ``doc/register_map.rst`` (generated from ``rtl/regmap.toml``, ``tests/test_regmap.py``) and
+       ``doc/training_timing.rst`` with the trim step. Bring-up from the logic on its typed corner sets with the trim: 8.95, 9.57 and 9.19 µs at tt, ss and ff (``benches.training``), against the stretch row's 10 µs.
    * - 39
      - Running the sequencer on one cycle in four would push bring-up past 10 µs.
      - medium

@@ -10,8 +10,9 @@ latch through a set path, and the same edge sent through a calibrated delay line
 later, so the duty error of the bench clock (45/55) never reaches the output UI.
 
 The lane trains itself: the SystemVerilog logic in `rtl/` runs the impedance calibration against an external
-50 Ω resistor on `zq`, then the delay-line calibration, then loads the de-emphasis preset, and the Python
-package `bobsled` models the whole lane bit by bit.
+50 Ω resistor on `zq`, then the delay-line calibration, then trims the half period against a duty detector on
+the final stage, then loads the de-emphasis preset, and the Python package `bobsled` models the whole lane bit
+by bit.
 
 ```
  ckp/ckn ─► clk_rx ─► ck ─┬─► dl_setpath ──────────────► pulse_gen ─► S ┐
@@ -91,7 +92,7 @@ The other benches, from the same run unless the row names another.
 | Pull-down impedance after calibration, same samples | 48.0 to 51.3 Ω | 45 to 55 Ω | extracted, the same run |
 | Pull-up impedance after calibration without mismatch, tt / ss / ff | 50.1 / 49.7 / 49.3 Ω | 45 to 55 Ω (project row) | extracted, the same bench |
 | Trim codes found over the samples (pull-up, pull-down) | 7 to 8 at tt, 12 to 13 and 12 to 14 at ss, 2 to 3 at ff | 1 to 14 (project row) | extracted, the same run |
-| Even/odd at the final mux, each mismatch sample at its own calibrated code | 1.1 to 24.5 ps at tt (1 of 10 over 10 ps), 0.6 to 16.1 ps at ss (3 of 10 over), 0.5 to 11.1 ps at ff (1 of 10 over) | 10 ps (project row, listed) | schematic, `clock` bench |
+| Even/odd at the final mux, each mismatch sample at its own calibrated code (before the trim) | 1.1 to 24.5 ps at tt (1 of 10 over 10 ps), 0.6 to 16.1 ps at ss (3 of 10 over), 0.5 to 11.1 ps at ff (1 of 10 over) | 10 ps (project row) | schematic, `clock` bench |
 | Least retime margin over the samples, both duties, tt / ss / ff | 295 / 381 / 249 ps | 150 ps (project rows) | schematic, the same run |
 | Retiming latch setup at tt / ss / ff | 105 / 144 / 85 ps | | schematic, `clock_corner` bench |
 | `ck250` edges missing or extra through a calibration and a reset | 0 at every corner | 0 (project row) | schematic, `clock_corner` bench |
@@ -104,9 +105,30 @@ The other benches, from the same run unless the row names another.
 | Logic bench cases, failures, unknown outputs after reset | 43, 0, 0 | 10 or more, 0, 0 | `logic` bench |
 | Delay-line span at ff | 1728 ps | 1200 ps or more | schematic, `dline` bench |
 | Largest fine step at ss | 2.17 ps | 4 ps | schematic, the same run |
-| Fine range over the corners | 2.46 to 2.51 coarse steps | 1.25 or more (project row; the specification asks 1) | schematic, the same run |
+| Fine range over the corners | 2.46 to 2.51 coarse steps | 2.1 or more with the trim's load (project row; the specification asks 1) | schematic, the same run |
 | Channel loss at 1 GHz | 7.00 dB | 7.0 dB | `python3 -m benches.channel_spice --check` |
 | Channel near end behind an ideal 50 Ω source at the lane's step | 3.6 mVpp, 0.5 ps | 5 mVpp, 2 ps | the same check |
+
+### Half-period trim
+
+The trim (`doc/clocking.rst`, section Half-period trim) was added after the whole CI run above. Its figures
+come from single benches run by `signoff sim` on the committed tree and from the first samples of a whole CI
+run of commit 14338b3 that had not finished when these figures were written; the rows of the table above
+that the trim moves (lane eye, even/odd, energy, CPU) still quote commit 4b49aa1 except where this section
+says otherwise.
+
+| Figure | Value | Limit | Netlist and run |
+|---|---|---|---|
+| Even/odd at the final mux after the trim, transistors, against the model's figure before it | ss samples 1 and 2: 4.2 and 1.4 ps against 26.0 and 21.4 ps; ff samples 1 and 2: 1.2 and 0.1 ps against 4.4 and 9.5 ps (`signoff sim`); tt samples 1 to 4: 1.2, 2.8, 0.6 and 0.3 ps against 16.8, 11.3, 10.6 and 3.1 ps (CI run of commit 14338b3) | 10 ps (project row), 5 ps goal (stretch row) | schematic, `clock` bench |
+| Least ck1g and ck1g_b high overlap | 81 ps (ff), 158 ps (ss) | 50 ps (project row) | schematic, the same runs |
+| Detector null over both patterns and chopper positions, tt / ss / ff | 0.06 / 0.08 / 0.15 ps of E | ±1 ps (project row) | schematic, `dcd` bench by `signoff sim` |
+| Detector settling within 0.5 ps of E after a 50 ps step | 116 / 148 / 96 ns | 176 ns, the logic's 44 cycles (project row) | the same runs |
+| Half unit over bit 0, tt / ss / ff | 0.51 / 0.42 / 0.54 | 0.3 to 0.7 (project row) | schematic, `dline` bench, CI run of commit 14338b3 |
+| Code steps while the line carries edges: missing or extra edges, runts, reset-edge move beyond its step on fine changes | 0, 0, at most 1.33 ps (ss) | 0, 0, 5 ps (project rows) | schematic, `code_step` bench by `signoff sim` |
+| Lane at ss with the trim: bit errors, eye height, eye width, pair skew, energy | 0 of 256, 754 mVppd, 0.836 UI, -12.2 ps, 15.7 pJ/bit; trim -1 half step; 3044 CPU s | 0, 250, 0.6, ±20, 35 at tt | extracted slice, `lane` bench, CI run of commit 14338b3 |
+| Logic bench cases, failures | 51, 0 | 0 failures | `logic` bench, the same CI run |
+| Bring-up with the trim, logic on its typed corner sets | 8.95 / 9.57 / 9.19 µs | 10 µs (stretch) | `benches.training` |
+| Flow with the trim: worst slack at the slow corner, fast corner hold, route violations | -0.181 ns (setup, not met, listed), +0.027 ns, 0 | 0 or more | `flow` bench by `signoff sim`, 2946 CPU s |
 
 ### Logic
 
@@ -149,7 +171,9 @@ in `signoff/pending`.
 | `clk_rx` | `circuits/clk_rx.sp` | 50 Ω per side of kit poly to a decoupled centre tap, lvt NMOS pair biased from `iref` through a 1:10 mirror, CMOS output `ck` |
 | `div2` | `circuits/div2.sp` | master-slave divider; `clk_div` makes `ck500`, `ck250` and `word_clk`, each stage on the rising edge of the one before, starting from `ck` |
 | `dl_coarse_cell` | `circuits/dl_coarse_cell.sp` | one coarse step of the live line, two NAND gates, with the clock broadcast to every cell |
-| `dl_fine_bank` | `circuits/dl_fine_bank.sp` | 7-bit binary bank of switched MOS gate loads |
+| `dl_fine_bank` | `circuits/dl_fine_bank.sp` | 7-bit binary bank of switched MOS gate loads and a unit of half the weight of bit 0 (`fh`) for the trim |
+| `dl_code_latch` | `circuits/dl_code_latch.sp` | the line's 40 code lines behind dynamic latches, coarse lines and `sw` open while `ck` is low, fine lines and `fh` through a second latch open while `ck` is high |
+| `dcd_front`, `dcd_comp` | `circuits/dcd_front.sp`, `circuits/dcd_comp.sp` | duty detector: matched selector on `main_p`/`main_n` (or `ck1g`/`ck1g_b`), two RC stages a side, a chopper, and a StrongARM with a NOR output latch; `dcd` in `circuits/assembly/` |
 | `dl_out_buf` | `circuits/dl_out_buf.sp` | output stage shared in shape by the line and the set path |
 | `pd_bb` | `circuits/pd_bb.sp` | bang-bang phase detector with matched swap switches |
 | `pulse_gen`, `sr_latch`, `ck1g_buf` | `circuits/*.sp` | set and reset pulses, NAND latch, matched `ck1g` and `ck1g_b` buffers |
@@ -160,7 +184,7 @@ in `signoff/pending`.
 | `pad_esd` | `circuits/pad_esd.sp` | ESD diodes and pad metal, 200 fF per pad |
 | `zcal_pu_unit`, `zcal_pd_unit`, `zcal_half_pu`, `zcal_half_pd` | `circuits/zcal_*.sp` | replica legs with the slice's own resistors and switches, and the half-step legs |
 | `zcal_leg_drv`, `zcal_ladder`, `zcal_select`, `zcal_comp`, `zcal_ctrl` | `circuits/zcal_*.sp` | replica gate drivers, the VDD/3 ladder of kit resistors, the matched input selector, the untrimmed StrongARM comparator and the replica enable decoder |
-| logic | `rtl/*.sv`, `rtl/regmap.toml`, `flow/` | sequencer with time-outs, impedance and delay-line searches, PRBS7 and PRBS15, 16:8 serializer, registers, periodic recalibration in idle, electrical idle after the serializer's latency; the register map's source and the flow script |
+| logic | `rtl/*.sv`, `rtl/regmap.toml`, `flow/` | sequencer with time-outs, impedance and delay-line searches, the half-period trim, PRBS7 and PRBS15, 16:8 serializer, registers, periodic recalibration in idle, electrical idle after the serializer's latency; the register map's source and the flow script |
 | model | `bobsled/` | channel, driver, calibration blocks and the bit-by-bit lane; `python3 -m bobsled --params FILE` |
 
 The parents (`clk_div`, `clk_rebuild`, `dl_line`, `dl_setpath`, `ser_tree`, `drv_side`, `driver`, `zcal`,
