@@ -195,21 +195,29 @@ def save(path, corners, source):
     Path(path).write_text(json.dumps(document, indent=1) + "\n")
 
 
-def load(path, corner=None):
-    """Parameters of one corner from a parameter file; the only corner in it when `corner` is None."""
+def read_document(path, kind, file_format, version, error):
+    """A JSON document of the model's own files, with its format and version checked; `error` is raised with a
+    message naming the file as a `kind` file."""
     path = Path(path)
     try:
         document = json.loads(path.read_text())
     except FileNotFoundError:
-        raise ParameterError(f"parameter file {path} does not exist") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise ParameterError(f"parameter file {path} cannot be read: {error}") from None
-    except json.JSONDecodeError as error:
-        raise ParameterError(f"parameter file {path} is not valid JSON: {error}") from None
-    if not isinstance(document, dict) or document.get("format") != FORMAT:
-        raise ParameterError(f"{path} is not a {FORMAT} file")
-    if document.get("version") != VERSION:
-        raise ParameterError(f"{path} has version {document.get('version')!r}, this model reads {VERSION}")
+        raise error(f"{kind} file {path} does not exist") from None
+    except (OSError, UnicodeDecodeError) as failure:
+        raise error(f"{kind} file {path} cannot be read: {failure}") from None
+    except json.JSONDecodeError as failure:
+        raise error(f"{kind} file {path} is not valid JSON: {failure}") from None
+    if not isinstance(document, dict) or document.get("format") != file_format:
+        raise error(f"{path} is not a {file_format} file")
+    if document.get("version") != version:
+        raise error(f"{path} has version {document.get('version')!r}, this model reads {version}")
+    return document
+
+
+def load(path, corner=None):
+    """Parameters of one corner from a parameter file; the only corner in it when `corner` is None."""
+    path = Path(path)
+    document = read_document(path, "parameter", FORMAT, VERSION, ParameterError)
     corners = document.get("corners")
     if not isinstance(corners, dict) or not corners:
         raise ParameterError(f"{path} holds no corners")

@@ -6,7 +6,7 @@ import numbers
 from dataclasses import dataclass
 from pathlib import Path
 
-from bobsled import calib, dcd
+from bobsled import calib, dcd, driver
 
 TRIM_BITS = 6
 TRIM_CODES = 1 << TRIM_BITS
@@ -184,18 +184,7 @@ def _plain(value):
 def load_line(path):
     """(corner, delays, coarse, fine, chain_ps) from a line file."""
     path = Path(path)
-    try:
-        document = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise TrimError(f"line file {path} does not exist") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise TrimError(f"line file {path} cannot be read: {error}") from None
-    except json.JSONDecodeError as error:
-        raise TrimError(f"line file {path} is not valid JSON: {error}") from None
-    if not isinstance(document, dict) or document.get("format") != LINE_FORMAT:
-        raise TrimError(f"{path} is not a {LINE_FORMAT} file")
-    if document.get("version") != LINE_VERSION:
-        raise TrimError(f"{path} has version {document.get('version')!r}, this model reads {LINE_VERSION}")
+    document = driver.read_document(path, "line", LINE_FORMAT, LINE_VERSION, TrimError)
     missing = [name for name in ("corner", "delays", "coarse", "fine", "chain_ps") if name not in document]
     if missing:
         raise TrimError(f"{path} has no {', '.join(missing)}")
