@@ -445,14 +445,31 @@ def run(header, netlist, run_dir, vdd):
         jobs = {name: pool.submit(spice.run, text, run_dir, name) for name, text in decks.items()}
         results = {name: job.result() for name, job in jobs.items()}
 
+    return run_figures(run_dir, programs, vdd, input_load(results["input"]))
+
+
+def run_figures(run_dir, programs, vdd, input_ff):
+    """The figures of a run folder. The truth table of both chopper positions and the input load come
+    first; the transfer (flips, null, gain, settling, ripple) follows only where both positions turn over
+    the ramp. A detector with no flip in one position (a stuck chopper) prints its truth table, and the
+    transfer's rows get no value, which signoff fails: the missing figures are named on stderr."""
     waves = {swap: spice.load_wrdata(run_dir / f"swap{swap}.txt", COLUMNS) for swap in (0, 1)}
     found = {swap: reads(waves[swap], programs[swap], vdd) for swap in (0, 1)}
     errors = {swap: truth_errors(found[swap], programs[swap]) for swap in (0, 1)}
+    figures = {
+        "dcd_normal_errors": errors[0][0],
+        "dcd_normal_reads": errors[0][1],
+        "dcd_swapped_errors": errors[1][0],
+        "dcd_swapped_reads": errors[1][1],
+        "dcd_input_ff": input_ff,
+    }
     try:
         flips = {swap: chopper_flips(found[swap], programs[swap])[swap] for swap in (0, 1)}
     except MeasurementError as error:
         wrong = ", ".join(f"{errors[swap][0]} of {errors[swap][1]} reads wrong in position {swap}" for swap in (0, 1))
-        raise MeasurementError(f"{error} (truth table: {wrong})") from None
+        print(f"dcd bench: transfer not measured, {error} (truth table: {wrong}); "
+              "offsets, null, gain, settling, start and ripple are not printed", file=sys.stderr)
+        return figures
     slope = gain(hold_levels(found[0], programs[0]) + hold_levels(found[1], programs[1]))
 
     program = programs[0]
@@ -485,11 +502,7 @@ def run(header, netlist, run_dir, vdd):
         "dcd_settle_ns": settle * 1e9,
         "dcd_settle_tau_ns": tau * 1e9,
         "dcd_start_ns": start * 1e9,
-        "dcd_normal_errors": errors[0][0],
-        "dcd_normal_reads": errors[0][1],
-        "dcd_swapped_errors": errors[1][0],
-        "dcd_swapped_reads": errors[1][1],
-        "dcd_input_ff": input_load(results["input"]),
+        **figures,
     }
 
 

@@ -224,6 +224,36 @@ def test_transfer_reads_a_run_folder(tmp_path):
     assert dcd.transfer(tmp_path)["offset_ps"] == pytest.approx(1.0, abs=0.1)
 
 
+def save_wave(path, wave):
+    """A waveform in wrdata's layout: a time column ahead of every signal."""
+    columns = []
+    for name in dcd.COLUMNS:
+        columns += [wave["time"], wave[name]]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_a_stuck_chopper_prints_its_truth_table_and_no_transfer(tmp_path, capsys):
+    programs = {swap: dcd.bench_program(swap) for swap in (0, 1)}
+    save_wave(tmp_path / "swap0.txt", synthetic_wave(programs[0], {0: 0.5}))
+    stuck = synthetic_wave(programs[1], {1: 0.5})
+    stuck["v(q)"] = VDD - stuck["v(q)"]  # every read of the swapped position inverted
+    save_wave(tmp_path / "swap1.txt", stuck)
+    figures = dcd.run_figures(tmp_path, programs, VDD, 3.0)
+    reads = 4 * dcd.HOLD_READS
+    assert (figures["dcd_normal_errors"], figures["dcd_normal_reads"]) == (0, reads)
+    assert (figures["dcd_swapped_errors"], figures["dcd_swapped_reads"]) == (reads, reads)
+    assert figures["dcd_input_ff"] == 3.0
+    assert "dcd_null_ps" not in figures and "dcd_gain_mv_per_ps" not in figures
+    assert "transfer not measured" in capsys.readouterr().err
+
+
+def test_run_figures_refuse_a_missing_position(tmp_path):
+    programs = {swap: dcd.bench_program(swap) for swap in (0, 1)}
+    save_wave(tmp_path / "swap0.txt", synthetic_wave(programs[0], {0: 0.5}))
+    with pytest.raises(OSError):
+        dcd.run_figures(tmp_path, programs, VDD, 3.0)
+
+
 def test_transfer_refuses_a_missing_file(tmp_path):
     with pytest.raises(OSError):
         dcd.transfer(tmp_path / "probe.txt")
