@@ -680,6 +680,11 @@ Duty detector
 - Dropped: a wide first resistor (1.41 um) and large gates took the sample offset to 0.47 ps but loaded each
   input with 9 to 10 fF; later stages of 75 and 50 fF settled in 28 cycles at ss but left 1.06 mV of ripple
   and a 0.49 ps null at ff. Two RC stages settled 1.3 to 1.5 times slower than three at the same ripple.
+- In the whole CI run of commit 14338b3 the stuck-chopper fault was not caught: with the switches held, the
+  swapped position never turns over the ramp, the bench stopped on the missing flip and exited 1, and a run
+  with no value cannot move a row from pass to fail. The bench now prints the truth table of both positions
+  first and leaves the transfer's rows without a value when a position has no flip (signoff sim on a patched
+  copy at tt: 32 of 32 swapped reads wrong, the null, settling, start and ripple rows not measured).
 - The detector settles within 0.5 ps of E in 116, 148 and 96 ns at tt, ss and ff, not the 64 ns that the
   trim first allowed, so the logic waits 44 cycles after each code, and the trim takes most of the bring-up
   budget that the earlier steps left.
