@@ -214,22 +214,18 @@ def test_transfer_refuses_a_garbled_file():
         dcd.transfer(CASES / "garbled_wave.txt")
 
 
-def test_transfer_reads_a_run_folder(tmp_path):
-    program = dcd.probe_program()
-    wave = synthetic_wave(program, {0: 1.0, 1: 1.0})
-    columns = [wave["time"]]
-    for name in dcd.COLUMNS:
-        columns += [wave["time"], wave[name]]
-    np.savetxt(tmp_path / "probe.txt", np.column_stack(columns[1:]))
-    assert dcd.transfer(tmp_path)["offset_ps"] == pytest.approx(1.0, abs=0.1)
-
-
 def save_wave(path, wave):
     """A waveform in wrdata's layout: a time column ahead of every signal."""
     columns = []
     for name in dcd.COLUMNS:
         columns += [wave["time"], wave[name]]
     np.savetxt(path, np.column_stack(columns))
+
+
+def test_transfer_reads_a_run_folder(tmp_path):
+    program = dcd.probe_program()
+    save_wave(tmp_path / "probe.txt", synthetic_wave(program, {0: 1.0, 1: 1.0}))
+    assert dcd.transfer(tmp_path)["offset_ps"] == pytest.approx(1.0, abs=0.1)
 
 
 def test_a_stuck_chopper_prints_its_truth_table_and_no_transfer(tmp_path, capsys):
