@@ -46,6 +46,15 @@ OPTIONS = "klu bypass=1"
 ASSEMBLY = ("dl_line", "dl_setpath", "clk_rebuild")
 COLUMNS = ["v(ck)", "v(set_out)", "v(line_out)", "v(ck1g)", "v(ck1g_b)"]
 
+# FINE WINDOW
+# A rising edge is inside the fine bank from its first driver's input rising (drive0) to the bank's last
+# node falling (fine_out). The switch gates (fb0 to fb6 and fbh) must move after the previous edge has left
+# and before the next one enters.
+BANK_ENTRY = "v(xline.xfine.drive0)"
+BANK_EXIT = "v(xline.fine_out)"
+SWITCH_GATES = [f"v(xline.xfine.fb{bit})" for bit in range(FINE_BITS)] + ["v(xline.xfine.fbh)"]
+WINDOW_COLUMNS = [BANK_ENTRY, BANK_EXIT] + SWITCH_GATES
+
 
 class StepError(RuntimeError):
     pass
@@ -59,12 +68,19 @@ def code_levels(coarse, fine, half, switched=0):
             + [half, switched])
 
 
+def process(corner):
+    """The corner of CALIBRATED and RECEIVER_DELAY that serves a corner: its own, or for a crossing such as
+    ss_cold the process before the underscore."""
+    for name in (corner, corner.split("_")[0]):
+        if name in CALIBRATED:
+            return name
+    raise StepError(f"no calibrated code for corner {corner!r}")
+
+
 def states(corner):
     """Codes (coarse, fine, fh) held in turn: fine 63/64 both ways, coarse up and down by one, the half unit
     and one fine code."""
-    if corner not in CALIBRATED:
-        raise StepError(f"no calibrated code for corner {corner!r}")
-    coarse, fine = CALIBRATED[corner]
+    coarse, fine = CALIBRATED[process(corner)]
     return [(coarse, 63, 0), (coarse, 64, 0), (coarse, 63, 0), (coarse, fine, 0), (coarse + 1, fine, 0),
             (coarse, fine, 0), (coarse - 1, fine, 0), (coarse, fine, 0), (coarse, fine, 1), (coarse, fine, 0),
             (coarse, fine + 1, 0), (coarse, fine, 0)]
@@ -104,7 +120,7 @@ def code_sources(codes, launch_times, vdd):
 
 def deck(header, netlist, vdd, corner, latched=True, extra=()):
     codes, duties, _ = schedule(corner)
-    launches = FIRST_RISE + PERIOD * np.arange(len(codes)) + RECEIVER_DELAY[corner] + LAUNCH
+    launches = FIRST_RISE + PERIOD * np.arange(len(codes)) + RECEIVER_DELAY[process(corner)] + LAUNCH
     inputs = [f"{'q' if latched else 'd'}{line}" for line in range(CODE_LINES)]
     includes = [Path(header).resolve(), Path(netlist).resolve()]
     includes += [ROOT / "circuits" / "assembly" / f"{name}.sp" for name in ASSEMBLY]
@@ -241,6 +257,30 @@ def reset_jump(delays, starts, hold=HOLD, counted=None):
     return worst
 
 
+def window_margins(time, entry, exit, gates, vdd, start):
+    """Least margin (s) of any switch-gate move after start to the bank's free window: (early) from the exit
+    of the last rising edge that entered before the move, negative while that edge is still inside, and
+    (late) to the entry of the next one. Edges enter when `entry` rises through vdd/2 and leave when `exit`
+    next falls through it; a gate moves when it crosses vdd/2 either way."""
+    entries = measure.edges(time, entry, vdd / 2, 1)
+    exits = measure.edges(time, exit, vdd / 2, -1)
+    moves = np.sort(np.concatenate([measure.crossings(time, gate, vdd / 2)[0] for gate in gates]))
+    moves = moves[moves > start]
+    if moves.size == 0:
+        raise StepError("no fine line moves after the start")
+    early, late = np.inf, np.inf
+    for move in moves:
+        before, after = entries[entries < move], entries[entries > move]
+        if before.size == 0 or after.size == 0:
+            raise StepError(f"no bank edge on both sides of the move at {move * 1e9:.3f} ns")
+        leaving = exits[exits > before[-1]]
+        if leaving.size == 0:
+            raise StepError(f"the edge that entered the bank at {before[-1] * 1e9:.3f} ns never leaves it")
+        early = min(early, move - leaving[0])
+        late = min(late, after[0] - move)
+    return float(early), float(late)
+
+
 def launch_phase(clock_rises, launches):
     """Mean time (s) from each launch to the latest rising edge of ck before it."""
     clock_rises = np.sort(np.asarray(clock_rises, dtype=float))
@@ -270,9 +310,11 @@ def figures(wave, vdd, corner, launches):
     jump = max(reset_jump(delays, starts) for starts in blocks)
     jump_fine = max(reset_jump(delays, starts, counted=fine) for starts in blocks)
     jump_coarse = max(reset_jump(delays, starts, counted=coarse) for starts in blocks)
+    early, late = window_margins(time, wave[BANK_ENTRY], wave[BANK_EXIT], [wave[name] for name in SWITCH_GATES],
+                                 vdd, start)
     return {"ck1g_edge_errors": errors, "ck1g_runts": count, "reset_edge_jump_ps": jump * 1e12,
             "reset_edge_jump_fine_ps": jump_fine * 1e12, "reset_edge_jump_coarse_ps": jump_coarse * 1e12,
-            "code_launch_ps": phase * 1e12}
+            "code_launch_ps": phase * 1e12, "fine_window_early_ps": early * 1e12, "fine_window_late_ps": late * 1e12}
 
 
 def fine_steps(corner):
@@ -295,11 +337,11 @@ def small_header(header, netlist, run_dir, text):
 def measure_steps(header, netlist, run_dir, vdd, corner, latched=True, usage=None):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    text, launches = deck(header, netlist, vdd, corner, latched)
+    text, launches = deck(header, netlist, vdd, corner, latched, WINDOW_COLUMNS)
     small = small_header(header, netlist, run_dir, text)
-    text, launches = deck(small, netlist, vdd, corner, latched)
+    text, launches = deck(small, netlist, vdd, corner, latched, WINDOW_COLUMNS)
     spice.run(text, run_dir, "steps", usage=usage)
-    wave = clock.read_wave(run_dir / "steps.txt", COLUMNS)
+    wave = clock.read_wave(run_dir / "steps.txt", COLUMNS + WINDOW_COLUMNS)
     return figures(wave, vdd, corner, launches)
 
 

@@ -11,7 +11,7 @@ from benches.spice import FIGURE, ROOT
 
 CONFIG = Path("corners/crossed.toml")
 ROW_FILES = [Path("signoff/lane.limits.toml"), Path("signoff/lane.toml")]
-BENCHES = ["dline", "deemph", "model", "zcal", "skew", "clock", "clock_corner"]
+BENCHES = ["dline", "deemph", "model", "zcal", "skew", "clock", "clock_corner", "code_step"]
 OUT = ROOT / "build" / "crossed"
 
 # Signoff takes no single sample, so the benches with mismatch rows run its smallest draw.

@@ -170,6 +170,63 @@ def test_reset_jump_skips_a_transition_without_a_pair_but_not_a_settled_one():
         code_step.reset_jump({0: 500e-12}, [0])
 
 
+# FINE WINDOW
+
+WINDOW_STOP = 11e-9
+
+
+def bank(enter_after, leave_after, cycles=8):
+    """drive0 rising enter_after each ck edge and the bank's last node falling leave_after it (may pass the
+    next edge), both as level waveforms."""
+    entry = clock_edges(cycles, first=1e-9 + enter_after, high=200e-12)
+    exit_edges = []
+    for cycle in range(cycles):
+        fall = 1e-9 + cycle * 1e-9 + leave_after
+        exit_edges += [(fall - 300e-12, VDD), (fall, 0.0)]
+    time, entry = square(entry, WINDOW_STOP)
+    return time, entry, square(sorted(exit_edges), WINDOW_STOP)[1]
+
+
+def gate(moves):
+    edges = [(at, VDD if index % 2 == 0 else 0.0) for index, at in enumerate(sorted(moves))]
+    return square(edges, WINDOW_STOP)[1]
+
+
+def test_window_margins_read_a_known_window():
+    time, entry, exit_ = bank(650e-12, 1140e-12)
+    gates = [gate([4.3e-9, 5.3e-9]), gate([4.45e-9, 5.45e-9])]
+    early, late = code_step.window_margins(time, entry, exit_, gates, VDD, 2e-9)
+    assert early == pytest.approx(160e-12, abs=2e-12)
+    assert late == pytest.approx(200e-12, abs=2e-12)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_window_margins_take_the_worst_move_in_either_order(order):
+    time, entry, exit_ = bank(650e-12, 1140e-12)
+    gates = [gate([4.2e-9]), gate([5.6e-9])]
+    gates = [gates[index] for index in order]
+    early, late = code_step.window_margins(time, entry, exit_, gates, VDD, 2e-9)
+    assert early == pytest.approx(60e-12, abs=2e-12)
+    assert late == pytest.approx(50e-12, abs=2e-12)
+
+
+def test_a_move_while_the_last_edge_is_in_the_bank_has_a_negative_margin():
+    time, entry, exit_ = bank(650e-12, 1140e-12)
+    early, late = code_step.window_margins(time, entry, exit_, [gate([4.08e-9])], VDD, 2e-9)
+    assert early == pytest.approx(-60e-12, abs=2e-12)
+    assert late == pytest.approx(570e-12, abs=2e-12)
+
+
+def test_window_margins_refuse_no_move_or_no_edge_after_it():
+    time, entry, exit_ = bank(650e-12, 1140e-12)
+    with pytest.raises(code_step.StepError):
+        code_step.window_margins(time, entry, exit_, [gate([])], VDD, 2e-9)
+    with pytest.raises(code_step.StepError):
+        code_step.window_margins(time, entry, exit_, [gate([10.5e-9])], VDD, 2e-9)
+    with pytest.raises(ValueError):
+        code_step.window_margins(time, entry[:-1], exit_, [gate([4.3e-9])], VDD, 2e-9)
+
+
 # SCHEDULE AND DECK
 
 def test_launch_phase_reads_the_time_after_ck():
@@ -177,6 +234,14 @@ def test_launch_phase_reads_the_time_after_ck():
     assert code_step.launch_phase(clock, clock[:4] + 430e-12) == pytest.approx(430e-12)
     with pytest.raises(code_step.StepError):
         code_step.launch_phase(clock, [0.5e-9])
+
+
+def test_a_crossing_takes_the_codes_of_its_process():
+    assert code_step.states("ss_cold") == code_step.states("ss")
+    assert code_step.process("ff_hot_low") == "ff"
+    for corner in ("nokit", "cold_ss", ""):
+        with pytest.raises(code_step.StepError):
+            code_step.states(corner)
 
 
 def test_code_levels_follow_the_line_order():
