@@ -41,6 +41,9 @@ RECEIVER_LAG = 190e-12  # bench source edge to ck, 150 to 220 ps over the corner
 # cycle: behind the code latch, a drop of three codes (8 to 5, 3 to 0) lost the next line edge.
 WALK_CODES = {"tt": (0, 5, 6, 7, 12, 13, 14, 15), "ss": tuple(range(12)), "ff": (0, 7, 8, 9, 16, 17, 18, 19)}
 WALK_CODES_OTHER = tuple(range(23))
+# Each walk code is held two cycles and read in the second. A code change cuts the previous cycle's pulse
+# short, and in the cycle after it at ss the line read up to 25 ps slow at one code in some samples.
+WALK_HOLD = 2
 # The fine bits, the half unit and the chain's share are read around the corner's nominal calibrated code,
 # where the rebuilt clock and the final stage run as in data. Each chain cycle toggles one bit of the code
 # before it, so each step between two cycles is one bit's weight and any disturbance of the edge by the
@@ -58,10 +61,9 @@ CHAIN_BITS = 16  # cycles further than this many fine steps from the chain code 
 FINE_LEADS = (1, 0)
 BIT_RATIO = (1.4, 2.8)  # bit weight over the next lower bit's, bits 1 to 6
 HALF_RATIO = (0.2, 0.9)  # half unit over bit 0
-# Scale that brings the bit weights onto the chain code's own delay, 1.04 to 1.15 at tt and ff. At ss the fine
-# lines reach the bank's last stage while the previous cycle's edge is still inside it, so a toggle every
-# cycle moves two edges, and one sample read 0.79.
-ANCHOR = (0.7, 1.3)
+# Scale that brings the bit weights onto the chain code's own delay, 1.002 to 1.018 over the samples at tt, ss
+# and ff. A walk read in the cycle after each code change put it at 0.64 to 1.15.
+ANCHOR = (0.9, 1.1)
 CALIBRATION_DUTY = 0.55  # the duty of the even/odd windows, so the line is calibrated at the duty it then runs at
 LINE_END = 500e-12  # after the last code's cycle, as ck lags the source by up to 220 ps (ss)
 
@@ -486,7 +488,7 @@ def measure_codes(corner):
     switched = len(planned)
     planned.append(Code(code.coarse, 0, 0, 1))
     walk = len(planned)
-    planned += [Code(coarse, 0) for coarse in sorted(walk_codes(corner), reverse=True)]
+    planned += [Code(coarse, 0) for coarse in sorted(walk_codes(corner), reverse=True) for _ in range(WALK_HOLD)]
     patterns += [patterns[-1]] * (len(planned) - len(patterns))
     return written(planned), patterns, {"chain": chain, "changed": changed, "switched": switched, "walk": walk}
 
@@ -596,7 +598,8 @@ def line_delays(wave, vdd, corner):
     delay = (line - clock) * 1e12
 
     walk = cycles["walk"]
-    walked = sorted(zip((code.coarse for code in codes[walk:]), delay[walk:]))
+    read = range(walk + WALK_HOLD - 1, len(codes), WALK_HOLD)
+    walked = sorted((codes[cycle].coarse, delay[cycle]) for cycle in read)
     simulated = [code for code, _ in walked]
     values = np.array([value for _, value in walked])
     if np.any(np.diff(values) <= 0):

@@ -131,14 +131,15 @@ def fine_delay(fine):
     return sum(weight for bit, weight in enumerate(FINE_WEIGHTS) if fine >> bit & 1)
 
 
-def line_run(corner, coarse_step, rise=120e-12, fall=120e-12, fine_weights=None, lead=1, kick=0.0):
+def line_run(corner, coarse_step, rise=120e-12, fall=120e-12, fine_weights=None, lead=1, kick=0.0, cut=None):
     """Waveforms of the line run for an ideal line and chain.
 
     Each coarse code adds coarse_step, each fine bit its weight, the half unit HALF_STEP and the set path's
     cell one coarse step; the fine part of a written code serves the cycle `lead` earlier. A fine change
     moves its own cycle's edge by `kick` times the units it switches in (out makes it later). ck1g rises
     EVEN_DELAY after set_out and ck1g_b ODD_DELAY after line_out; the final stage crosses `rise` after a
-    clock edge when it rises and `fall` when it falls, in the cycles before the switched one.
+    clock edge when it rises and `fall` when it falls, in the cycles before the switched one. A change to
+    coarse code k makes its own cycle's edge cut[k] later.
     """
     weights = fine_weights or FINE_WEIGHTS
     codes, patterns, cycles = clock.measure_codes(corner)
@@ -150,7 +151,8 @@ def line_run(corner, coarse_step, rise=120e-12, fall=120e-12, fine_weights=None,
     for edge, code in zip(ck, runs):
         fine = sum(weight for bit, weight in enumerate(weights) if code.fine >> bit & 1)
         units = code.fine - previous.fine + 0.5 * (code.half - previous.half)
-        line.append(edge + SET_DELAY + code.coarse * coarse_step + fine + code.half * HALF_STEP - kick * units)
+        line.append(edge + SET_DELAY + code.coarse * coarse_step + fine + code.half * HALF_STEP - kick * units
+                    + (cut or {}).get(code.coarse, 0.0) * (code.coarse != previous.coarse))
         setp.append(edge + SET_DELAY + code.switched * coarse_step)
         previous = code
     even, odd, mux = [], [], []
@@ -170,6 +172,13 @@ def line_run(corner, coarse_step, rise=120e-12, fall=120e-12, fine_weights=None,
     _, wave["v(main_p)"] = waveform(wave["time"], mux)
     wave["v(main_n)"] = VDD - wave["v(main_p)"]
     return wave
+
+
+def walk_edge(corner, index):
+    """Time of the line edge in walk cycle `index` of line_run(corner, 73.1 ps)."""
+    codes, _, cycles = clock.measure_codes(corner)
+    cycle = cycles["walk"] + index
+    return clock.FIRST_RISE + cycle * clock.PERIOD + RECEIVER + SET_DELAY + codes[cycle].coarse * 73.1e-12
 
 
 def test_code_levels_follow_the_latch_bit_order():
@@ -199,7 +208,8 @@ def test_measure_codes_toggle_one_bit_a_cycle_around_the_chain_code():
         assert {pattern for _, pattern, _ in cycles["chain"]} == {0, 1}
         assert runs[cycles["switched"]] == clock.Code(base.coarse, 0, 0, 1)
         walk = runs[cycles["walk"]:]
-        assert [code.coarse for code in walk] == sorted(clock.walk_codes(corner), reverse=True)
+        held = sorted(clock.walk_codes(corner), reverse=True)
+        assert [code.coarse for code in walk] == [code for code in held for _ in range(clock.WALK_HOLD)]
         assert all(code.fine == 0 and not code.half for code in clock.applied(codes, 0)[cycles["walk"]:])
 
 
@@ -231,12 +241,25 @@ def test_line_delays_known_answer(lead):
     assert found.nc == 13 and found.coarse == 6
 
 
+def test_line_delays_read_each_walk_code_after_it_has_settled():
+    _, delays, reading = clock.line_delays(line_run("tt", 73.1e-12, cut={6: 20e-12, 13: -15e-12}), VDD, "tt")
+    for code in (5, 6, 7, 13, 15):
+        assert delays.coarse_ps[code] - delays.coarse_ps[0] == pytest.approx(code * 73.1, abs=0.3)
+    assert reading["fine_scale"] == pytest.approx(1.0, abs=1e-3)
+
+
 def test_line_delays_scale_out_the_kick_of_a_toggle():
-    _, delays, reading = clock.line_delays(line_run("tt", 73.1e-12, kick=0.08e-12), VDD, "tt")
-    # each step reads 0.08 ps a unit short, and the chain code's own delay brings the table back
+    _, delays, reading = clock.line_delays(line_run("tt", 73.1e-12, kick=0.04e-12), VDD, "tt")
+    # each step reads 0.04 ps a unit short, and the chain code's own delay brings the table back
     assert reading["fine_scale"] > 1.03
     assert delays.fine_ps[43] - delays.fine_ps[0] == pytest.approx(fine_delay(43) * 1e12, abs=0.05)
-    assert delays.fine_ps[59] - delays.fine_ps[43] == pytest.approx(fine_delay(16) * 1e12, abs=0.5)
+    assert delays.fine_ps[59] - delays.fine_ps[43] == pytest.approx(fine_delay(16) * 1e12, abs=0.3)
+
+
+def test_line_delays_refuse_a_scale_outside_the_anchor():
+    # 0.08 ps a unit needs a scale near 1.12
+    with pytest.raises(clock.ClockError, match="scale"):
+        clock.line_delays(line_run("tt", 73.1e-12, kick=0.08e-12), VDD, "tt")
 
 
 def test_line_delays_refuse_a_bank_that_is_not_binary():
@@ -255,9 +278,8 @@ def test_line_delays_refuse_a_bit_that_takes_delay_away():
 
 def test_line_delays_rejects_a_lost_edge():
     wave = line_run("tt", 73.1e-12)
-    _, _, cycles = clock.measure_codes("tt")
-    lost = clock.FIRST_RISE + (cycles["walk"] + 6) * clock.PERIOD + RECEIVER + SET_DELAY + 6 * 73.1e-12
-    cut = (wave["time"] > lost - 0.2e-9) & (wave["time"] < lost + 0.2e-9)
+    lost = walk_edge("tt", 6)
+    cut = (wave["time"] > lost - 0.2e-9) & (wave["time"] < lost + 0.7e-9)
     wave["v(line_out)"] = np.where(cut, 0.0, wave["v(line_out)"])
     with pytest.raises(clock.ClockError):
         clock.line_delays(wave, VDD, "tt")
@@ -294,8 +316,7 @@ def test_calibrated_refuses_codes_that_were_not_simulated():
 
 def test_line_delays_refuse_a_walk_that_does_not_rise():
     wave = line_run("tt", 73.1e-12)
-    _, _, cycles = clock.measure_codes("tt")
-    lost = clock.FIRST_RISE + (cycles["walk"] + 1) * clock.PERIOD + RECEIVER + SET_DELAY + 14 * 73.1e-12
+    lost = walk_edge("tt", 2 * clock.WALK_HOLD - 1)
     late = (wave["time"] > lost - 0.1e-9) & (wave["time"] < lost + 0.3e-9)
     wave["v(line_out)"] = np.where(late, 0.0, wave["v(line_out)"])
     with pytest.raises(clock.ClockError):
