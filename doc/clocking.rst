@@ -55,12 +55,59 @@ The line is longer than a period (the set path alone takes 454 to 755 ps over th
 always somewhere inside it, and its 40 code lines pass ``dl_code_latch`` on fixed phases of ``ck``. The
 coarse lines and ``sw`` pass a latch open while ``ck`` is low: a coarse code raised while ``ck`` is high makes
 a runt, while with ``ck`` low a change only drives return nodes that are already low. The fine lines and ``fh``
-pass that latch and a second one open while ``ck`` is high, so they move 40 to 180 ps after ``ck`` rises, when
-the rising edge has left the fine bank. The latches are dynamic, so ``ck`` must run whenever the codes matter.
+pass flops of their own, clocked by ``ck`` delayed by two inverters, and the bank's switch gates move inside
+the bank's free window, after the previous rising edge has left the bank and before the next one enters it.
+The latches are dynamic, so ``ck`` must run whenever the codes matter.
 
 The ``code_step`` bench writes codes as the logic's flops launch them (430 ps after ``ck``) while the line
 carries edges: the fine code across 63 and 64 both ways, the coarse code up and down by one, the half unit and
-one fine code, at 55% and 45% duty. In runs of the bench by signoff sim without mismatch it found no missing or extra edge and no runt at tt, ss and ff, and the reset edge at most 0.14, 1.33 and 0.02 ps beyond its step on fine and half-unit changes (0.21, 3.69 and 0.03 ps on coarse changes, which come only with a calibration in idle).
+one fine code, at 55% and 45% duty. It also reads the free window, from the previous edge leaving the bank
+(``fine_out`` falling) to the next one entering it (the first stage's driver input rising), against every
+move of a switch gate. The table gives the bench in the whole CI run of commit 04733d2, schematic, without
+mismatch.
+
+.. list-table:: Code steps while the line carries edges, ``code_step`` bench
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit (project rows)
+   * - Missing or extra edges, runts
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Reset edge beyond its step, fine and half-unit changes (ps)
+     - 0.15
+     - 1.14
+     - 0.02
+     - 5
+   * - The same on coarse changes, which come only with a calibration in idle (ps)
+     - 0.22
+     - 3.31
+     - 0.04
+     -
+   * - Switch gates move after ``ck`` rises (ps)
+     - 183 to 380
+     - 258 to 525
+     - 133 to 282
+     -
+   * - Margin to the previous edge leaving the bank (ps)
+     - 181
+     - 113
+     - 248
+     - 50
+   * - Margin to the next edge entering it (ps)
+     - 249
+     - 131
+     - 309
+     - 50
+
+With the fine flops on ``ck`` itself the switch gates moved 110 to 313 ps after ``ck`` at tt and 164 to
+435 ps at ss, 18 ps after the previous edge had left the bank at ss. At the crossing of ss with -40 C the
+delayed flops leave 172 and 112 ps (signoff sim on the tree of commit d175f19).
 
 Calibration
 -----------
@@ -118,7 +165,42 @@ detector settles within 0.5 ps of E in 96 to 148 ns) and 64 after the enable and
 The ``clock`` bench runs each mismatch sample through the trim as the lane would: the sample's PD in both
 positions from a short deck, the line and the chain's share from the line run, the search and the trim on the
 model with that sample's figures, and the rebuilt clock and final stage on transistors at the code that the
-trim leaves. In runs of the bench by signoff sim, ss samples 1 and 2 read 4.2 and 1.4 ps after the trim on transistors against 26.0 and 21.4 ps before it on the model, and ff samples 1 and 2 read 1.2 and 0.1 ps against 4.4 and 9.5 ps. The first four tt samples of the whole CI run of commit 14338b3 read 1.2, 2.8, 0.6 and 0.3 ps against 16.8, 11.3, 10.6 and 3.1 ps. The least ck1g overlap in those runs was 81 ps (ff) and 158 ps (ss).
+trim leaves. The line run walks the coarse codes with each code held two cycles and read in the second,
+because the cycle right after a coarse change read up to 25 ps slow at ss. The fine bits are then scaled onto
+the chain code's own delay, a scale of 1.002 to 1.018 over every sample.
+
+.. list-table:: Even/odd at the main final mux over 10 mismatch samples a corner, ``clock`` bench, whole CI run of commit 04733d2
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - After the trim, transistors (ps)
+     - 0.03 to 0.94
+     - 0.74 to 6.08
+     - 0.25 to 1.02
+     - 10 (project row), 5 (goal)
+   * - Before it, the model with each sample's figures (ps)
+     - 0.02 to 19.0
+     - 0.12 to 43.4
+     - 0.03 to 26.2
+     -
+   * - Least ``ck1g`` and ``ck1g_b`` high overlap (ps)
+     - 108
+     - 151
+     - 79
+     - 50 (project row)
+   * - Least retime margin, both duties (ps)
+     - 292
+     - 379
+     - 245
+     - 150 (project rows)
+
+Two ss samples miss the 5 ps goal (samples 1 and 2, 5.08 and 6.08 ps), and the trim's flags stayed clear in
+all 30. The lane itself still takes its trim from the block runs' clock and
+reads 3.4, 3.0 and 7.8 ps at the near-end pads at tt, ss and ff in the same run.
 
 Tracking and periodic recalibration
 -----------------------------------

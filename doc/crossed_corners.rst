@@ -10,7 +10,8 @@ corners are closed. The crossings are not part of CI and do not change the locke
 ``corners/crossed.toml`` includes the lane's own configuration and adds only the four crossings below, so the
 benches, cells and rows are those of the lane. ``make crossed`` runs ``python3 -m benches.crossed``, which
 calls ``signoff sim corners/crossed.toml BENCH --corner NAME`` for the ``dline``, ``deemph``, ``model``,
-``zcal``, ``skew``, ``clock`` and ``clock_corner`` benches at every crossing, one bench at a time. ``zcal`` and
+``zcal``, ``skew``, ``clock``, ``clock_corner`` and ``code_step`` benches at every crossing, one bench at a
+time. ``zcal`` and
 ``clock`` run two mismatch samples, because signoff takes no single sample. Each row is judged by signoff
 against the lane's own limits, and the figures of the ``skew`` bench and the model's bit errors, which no row
 reads, are held to the row that judges the same quantity in the lane. A bench that stops is a failure. The
@@ -54,6 +55,11 @@ What failed, and the mend
   ss_passive_low (preset 4), over the 10 ps of ``post_tap_timing``, which CI holds at ss. The post route's
   dummy load in ``drv_ctrl`` is now six predriver inputs in place of eight, and the worst preset reads 5.1 ps
   late there and within 6.3 ps at every other crossing and corner (third pass).
+- ``code_step`` joined the crossings with the fine flops' delayed clock and has run only at ss_cold so far
+  (signoff sim on the tree of commit d175f19): 172 ps from the previous edge leaving the fine bank to the
+  first fine move and 112 ps from the last move to the next edge entering it, against 50 ps rows. With the
+  fine flops on ``ck`` itself (the latch of commit 455f7f1) the same crossing read 82 and 196 ps, more room
+  on the early side than the 18 ps of the locked ss corner.
 
 Results
 -------

@@ -722,3 +722,28 @@ Clock bench with the trim
   4.5 ps (the half unit read 4.5 ps instead of 0.7).
 - The detector's own short deck cost 114 CPU s a sample, so the trim on the model takes the corner's nominal
   detector figures. The sample bench costs about 1.5 times its CPU before the trim, most of it the code latch.
+
+Fine window and the line walk at ss
+
+- The ``clock`` bench's line run read the fine bank at ss with a scale of 0.64 to 0.86 on the bit weights, and
+  one sample gave no value. We first measured the bank's free window in the ``code_step`` bench (the switch
+  gates ``fb0`` to ``fbh`` against the previous rising edge leaving ``fine_out`` and the next one raising
+  ``drive0``). With the fine slaves on ``ck`` the gates moved 110 to 310 ps after ``ck`` at tt and 160 to
+  435 ps at ss, where the previous edge leaves the bank about 140 ps after ``ck``: 18 ps of margin at ss and
+  82 ps at ss with -40 C (signoff sim, no mismatch).
+- We moved the fine masters and slaves onto ``ck`` delayed by two inverters (``ck_f``), so that a code
+  launched 430 ps after ``ck`` waits in the closed master. A kit cap of 3 by 3 um behind a minimum inverter
+  delayed the gates by 240 ps at tt and 300 ps at ss and ran them into the next edge. Without the cap and
+  with both inverters half as wide as now, ss kept 84 ps to the next edge. The drawn sizes leave 181 and
+  249 ps at tt, 113 and 131 ps at ss, 248 and 309 ps at ff and 172 and 112 ps at ss with -40 C (early and
+  late margins), held by the rows ``code_step_window_early`` and ``code_step_window_late`` at 50 ps.
+- The window was not the cause of the misread. With the new latch the ss samples still read scales of 0.69
+  to 0.92 and two gave no value. The walk stepped the coarse code every cycle and was read in the cycle right
+  after each change. In ss sample 3 the walk put code 4 at 1181.0 ps while the chain cycles at coarse 4 read
+  1174.8 ps at fine code 12, about 23 ps of fine delay below it. Each walk code is now held two cycles and
+  read in the second. The ten ss samples then read scales of 1.010 to 1.018, every one gave a value, and the
+  trimmed even/odd spread over both signs (-2.3 to +6.1 ps) where the earlier ss samples all landed at +1.4
+  to +6.2 ps. The scale of 1.04 to 1.15 at tt and ff, which we had put down to a toggle shortening its own
+  step, came from the same reading: with the held walk tt reads 1.006 to 1.012 and ff 1.002 to 1.011. We
+  did not simulate what disturbs the cycle after a coarse change. The held walk took the ss
+  sample from 114 to 134 CPU s on average (two runs of the ss samples by signoff sim, not side by side).

@@ -1,13 +1,3 @@
-   * - 40
-     - A coarse trade in data mode brings in another cell's turn gate, about 7.9 ps sigma of UI difference,
-       which the trim had removed.
-     - medium
-     - No coarse trade in data mode. The load leaves the fine code in ``[3Nf/4, 7Nf/4)``, so the trim and
-       later tracking have room either way, and the trim's resolution comes from the half unit rather than a
-       finer step.
-     - Row ``dl_fine_load`` (2.1 coarse steps, for the load, 16 codes of trim and the half unit) from the
-       ``dline`` bench, and ``tests/test_calib.py`` for the load rule. Tracking itself is not built
-       (``dl_tracking`` in ``signoff/pending``).
 Design review
 =============
 
@@ -350,15 +340,20 @@ the driver and the model package, and their rows come with those parts.
      - Overrides and preset changes reach the outputs only while the driver idles with no data in the
        serializer. Each time-out's reset value sits at least twice above its step's longest run at any
        corner's figures. The line's 40 code lines pass ``dl_code_latch``: the coarse lines and ``sw`` a latch
-       open while ``ck`` is low, the fine lines and ``fh`` a second latch open while ``ck`` is high, so each
-       group moves when its own part of the line holds no rising edge. The slice select that breaks before it
-       makes comes with the driver.
+       open while ``ck`` is low, the fine lines and ``fh`` flops of their own on ``ck`` delayed by two
+       inverters, so each group moves when its own part of the line holds no rising edge. The slice select
+       that breaks before it makes comes with the driver.
      - ``logic`` bench cases ``codes_wait_for_idle``, ``override_readback`` and ``timeout_margin``, with
        ``timeout_reset``, ``timeout_impedance``, ``timeout_delay_line``, ``timeout_taps`` and ``trim_dither``
        each firing. The ``code_step`` bench (codes launched 430 ps after ``ck`` as the logic's flops launch
        them, fine 63 and 64 both ways, coarse up and down, the half unit and one fine code, at 55% and 45%
        duty): rows ``code_step_edge_errors`` and ``code_step_runts`` at 0 and ``code_step_reset_jump_fine``
-       (5 ps). In runs of the bench by signoff sim without mismatch it found no missing or extra edge and no runt at tt, ss and ff, and the reset edge at most 0.14, 1.33 and 0.02 ps beyond its step on fine and half-unit changes (0.21, 3.69 and 0.03 ps on coarse changes, which come only with a calibration in idle).
+       (5 ps), and ``code_step_window_early`` and ``code_step_window_late`` (50 ps) on the fine bank's free
+       window. In runs of the bench by signoff sim on the tree of commit d175f19 without mismatch it found no
+       missing or extra edge and no runt at tt, ss and ff, the reset edge at most 0.15, 1.14 and 0.02 ps
+       beyond its step on fine and half-unit changes (0.22, 3.31 and 0.04 ps on coarse changes, which come
+       only with a calibration in idle), and window margins of 181 and 249 ps, 113 and 131 ps and 248 and
+       309 ps.
    * - 28
      - Even/odd over mismatch came from the live line's loaded coarse cell, which calibration never measures:
        5 of 30 samples over 10 ps, 24.5 ps at worst.
@@ -369,7 +364,10 @@ the driver and the model package, and their rows come with those parts.
        its null (``rtl/bobsled_trim.sv``, ``bobsled/trim.py``).
      - Row ``clock_even_odd`` over 10 samples at tt, ss and ff, each sample at the code that the trim leaves
        on the model with the sample's own line, chain share and PD, simulated on transistors, with the figure
-       before the trim from the model beside it. In runs of the bench by signoff sim, ss samples 1 and 2 read 4.2 and 1.4 ps after the trim on transistors against 26.0 and 21.4 ps before it on the model, and ff samples 1 and 2 read 1.2 and 0.1 ps against 4.4 and 9.5 ps. The first four tt samples of the whole CI run of commit 14338b3 read 1.2, 2.8, 0.6 and 0.3 ps against 16.8, 11.3, 10.6 and 3.1 ps. The least ck1g overlap in those runs was 81 ps (ff) and 158 ps (ss). Rows ``clock_trim_stuck`` and ``clock_trim_range``
+       before the trim from the model beside it. In the whole CI run of commit 04733d2 the 30 samples read
+       0.03 to 0.94 ps at tt, 0.74 to 6.08 ps at ss and 0.25 to 1.02 ps at ff after the trim on transistors,
+       where 14 of them were over 10 ps before it on the model (43.4 ps at worst). The least ``ck1g`` overlap
+       was 108, 151 and 79 ps (row ``clock_ck1g_overlap``, 50 ps). Rows ``clock_trim_stuck`` and ``clock_trim_range``
        at 0, ``model_even_odd`` and ``model_trim_flags`` from the ``model`` bench, the ``dcd`` bench's rows
        ``dcd_null`` (1 ps), ``dcd_normal_errors``, ``dcd_swapped_errors``, ``dcd_settle``, ``dcd_start`` and
        ``dcd_ripple``, and the fault ``dcd_chopper_stuck`` (the chopper left in one position, 32 of 32 reads
@@ -390,7 +388,8 @@ the driver and the model package, and their rows come with those parts.
      - Each sample's PD is measured in both positions by a short deck that begins with the same devices as
        the sample's other decks, and the search takes its offsets through the logic's rules.
      - ``pd_offset_normal_ps`` and ``pd_offset_swapped_ps`` printed for every sample of the ``clock`` bench.
-       In the runs by signoff sim: normal -4.8 to 9.2 ps and swapped -5.8 to 3.8 ps over the ss and ff samples run.
+       In the whole CI run of commit 04733d2: normal -10.8 to 9.2 ps and swapped -5.8 to 13.1 ps over the 30
+       samples.
    * - 37
      - Every unit of work added CPU to a CI that a 2-core machine could not finish: about 410 CPU minutes
        with the flow, against 240.
@@ -421,3 +420,45 @@ the driver and the model package, and their rows come with those parts.
        read-back became registered steps.
      - Bring-up from the logic on the model at each corner's block figures: 3.28, 3.90 and 3.52 µs at tt, ss and ff
        (``doc/training_timing.rst``), against a budget of 4 µs before the trim and the stretch row's 10 µs.
+   * - 40
+     - A coarse trade in data mode brings in another cell's turn gate, about 7.9 ps sigma of UI difference,
+       which the trim had removed.
+     - medium
+     - No coarse trade in data mode. The load leaves the fine code in ``[3Nf/4, 7Nf/4)``, so the trim and
+       later tracking have room either way, and the trim's resolution comes from the half unit rather than a
+       finer step.
+     - Row ``dl_fine_load`` (2.1 coarse steps, for the load, 16 codes of trim and the half unit) from the
+       ``dline`` bench, and ``tests/test_calib.py`` for the load rule. Tracking itself is not built
+       (``dl_tracking`` in ``signoff/pending``).
+
+Review of the half-period trim
+------------------------------
+
+The trim as landed was read again by reading and arithmetic, with each finding checked against the files it
+names. The findings not listed here are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 43
+     - The fine lines moved 40 to 180 ps after ``ck`` rose while the previous edge stays in the fine bank until
+       about 140 ps after ``ck`` at ss. The ``clock`` bench read the bank at ss with a bit-weight scale of
+       0.64 to 0.86, one sample gave no value, and the ss samples landed at +1.4 to +6.2 ps after the trim,
+       all of one sign.
+     - high
+     - The fine flops run on ``ck`` delayed by two inverters, so the bank's switch gates move inside its
+       free window at every corner. The misread itself came from the bench: its walk was read in the cycle
+       right after each coarse change, which put one code up to 25 ps slow at ss. Each walk code is now held
+       two cycles and read in the second.
+     - Rows ``code_step_window_early`` and ``code_step_window_late`` (50 ps) from the ``code_step`` bench: in
+       the whole CI run of commit 04733d2, 181 and 249 ps at tt, 113 and 131 ps at ss and 248 and 309 ps at
+       ff, against 18 ps on the early side at ss with the fine flops on ``ck``; 172 and 112 ps at ss with
+       -40 C by signoff sim (``make crossed`` runs the bench at every crossing). In the same CI run every
+       ``clock`` sample gave a value, the scale read 1.002 to 1.018, and the ss samples read -2.3 to +6.1 ps
+       after the trim.

@@ -111,24 +111,39 @@ The other benches, from the same run unless the row names another.
 
 ### Half-period trim
 
-The trim (`doc/clocking.rst`, section Half-period trim) was added after the whole CI run above. Its figures
-come from single benches run by `signoff sim` on the committed tree and from the first samples of a whole CI
-run of commit 14338b3 that had not finished when these figures were written; the rows of the table above
-that the trim moves (lane eye, even/odd, energy, CPU) still quote commit 4b49aa1 except where this section
-says otherwise.
+The trim (`doc/clocking.rst`, section Half-period trim) was added after the whole CI run above. The figures
+below come from one whole `.ci/run` of commit 04733d2 on a clean clone on this machine (8 cores) on
+2026-12-22, which ended with the lane configuration SIGNOFF OPEN (58 of 59 rows met, `flow_slack_slow`
+listed) and all 9 faults caught. The `lane` rows of the first table that the trim moves are given here again
+from that run.
 
-| Figure | Value | Limit | Netlist and run |
-|---|---|---|---|
-| Even/odd at the final mux after the trim, transistors, against the model's figure before it | ss samples 1 and 2: 4.2 and 1.4 ps against 26.0 and 21.4 ps; ff samples 1 and 2: 1.2 and 0.1 ps against 4.4 and 9.5 ps (`signoff sim`); tt samples 1 to 4: 1.2, 2.8, 0.6 and 0.3 ps against 16.8, 11.3, 10.6 and 3.1 ps (CI run of commit 14338b3) | 10 ps (project row), 5 ps goal (stretch row) | schematic, `clock` bench |
-| Least ck1g and ck1g_b high overlap | 81 ps (ff), 158 ps (ss) | 50 ps (project row) | schematic, the same runs |
-| Detector null over both patterns and chopper positions, tt / ss / ff | 0.06 / 0.08 / 0.15 ps of E | ±1 ps (project row) | schematic, `dcd` bench by `signoff sim` |
-| Detector settling within 0.5 ps of E after a 50 ps step | 116 / 148 / 96 ns | 176 ns, the logic's 44 cycles (project row) | the same runs |
-| Half unit over bit 0, tt / ss / ff | 0.51 / 0.42 / 0.54 | 0.3 to 0.7 (project row) | schematic, `dline` bench, CI run of commit 14338b3 |
-| Code steps while the line carries edges: missing or extra edges, runts, reset-edge move beyond its step on fine changes | 0, 0, at most 1.33 ps (ss) | 0, 0, 5 ps (project rows) | schematic, `code_step` bench by `signoff sim` |
-| Lane at ss with the trim: bit errors, eye height, eye width, pair skew, energy | 0 of 256, 754 mVppd, 0.836 UI, -12.2 ps, 15.7 pJ/bit; trim -1 half step; 3044 CPU s | 0, 250, 0.6, ±20, 35 at tt | extracted slice, `lane` bench, CI run of commit 14338b3 |
-| Logic bench cases, failures | 51, 0 | 0 failures | `logic` bench, the same CI run |
-| Bring-up with the trim, logic on its typed corner sets | 8.95 / 9.57 / 9.19 µs | 10 µs (stretch) | `benches.training` |
-| Flow with the trim: worst slack at the slow corner, fast corner hold, route violations | -0.181 ns (setup, not met, listed), +0.027 ns, 0 | 0 or more | `flow` bench by `signoff sim`, 2946 CPU s |
+| Figure | tt | ss | ff | Limit | Netlist and bench |
+|---|---|---|---|---|---|
+| Even/odd at the main final mux after the trim, 10 mismatch samples a corner | 0.03 to 0.94 ps | 0.74 to 6.08 ps | 0.25 to 1.02 ps | 10 ps (project row), 5 ps goal (stretch row) | schematic, `clock` |
+| The same samples before the trim, on the model with each sample's figures | 0.02 to 19.0 ps (6 over 10) | 0.12 to 43.4 ps (4 over 10) | 0.03 to 26.2 ps (4 over 10) | | model, `clock` |
+| Least retime margin over the samples, both duties | 292 ps | 379 ps | 245 ps | 150 ps (project rows) | schematic, `clock` |
+| Least `ck1g` and `ck1g_b` high overlap | 108 ps | 151 ps | 79 ps | 50 ps (project row) | schematic, `clock` |
+| Trim flags over the samples (stuck, out of range) | 0, 0 | 0, 0 | 0, 0 | 0 (project rows) | model, `clock` |
+| Lane: bit errors in 256 PRBS7 bits, eye height, eye width | 0, 809 mVppd, 0.850 UI | 0, 754 mVppd, 0.836 UI | 0, 853 mVppd, 0.850 UI | 0, 250 and 0.6 at ss | extracted slice, `lane` |
+| Lane: even/odd at the near-end pads, at the final mux, at `ck1g` | 3.39, 2.20, 3.18 ps | 3.01, 1.22, 0.63 ps | 7.77, 6.31, 5.51 ps | 10 ps at the pads | extracted slice, `lane` |
+| Lane: energy, calibration idle | 16.6 pJ/bit | 15.7 pJ/bit | 17.7 pJ/bit | 35 at tt | extracted slice, `lane` |
+| Lane: trim code in half steps, pair skew | +1, -6.4 ps | -1, -12.1 ps | -1, -16.9 ps | ±20 ps (project row) | extracted slice, `lane` |
+| Model against the lane's transistors, eye height and width | 5.8%, 5.4% | 6.9%, 6.7% | 6.4%, 5.4% | 20% | `lane` |
+| Model even/odd after the trim (before it) | 0.31 (1.23) ps | 0.42 (2.01) ps | 0.21 (0.74) ps | 10 ps (project row) | model, `model` |
+| Bring-up with the trim, logic on the model of the corner | 8.95 µs | 9.57 µs | 9.19 µs | 10 µs (stretch) | model, `model` |
+| Detector null over both patterns and chopper positions | 0.06 ps of E | 0.08 ps of E | 0.15 ps of E | ±1 ps (project row) | schematic, `dcd` |
+| Detector settling within 0.5 ps of E after a 50 ps step | 116 ns | 148 ns | 96 ns | 176 ns, the logic's 44 cycles (project row) | schematic, `dcd` |
+| Half unit over bit 0 | 0.51 | 0.42 | 0.54 | 0.3 to 0.7 (project row) | schematic, `dline` |
+| Code steps while the line carries edges: missing or extra edges, runts, reset-edge move beyond its step on fine changes | 0, 0, 0.15 ps | 0, 0, 1.14 ps | 0, 0, 0.02 ps | 0, 0, 5 ps (project rows) | schematic, `code_step` |
+| Fine bank's free window: margin to the previous edge leaving it and to the next entering it | 181, 249 ps | 113, 131 ps | 248, 309 ps | 50 ps (project rows) | schematic, `code_step` |
+
+The lane's even/odd at ff rose from 6.01 ps in the whole CI run of commit c786049 to 7.77 ps here. That run
+had the fine slaves' gates on `ck`, which the delayed fine clock now takes off it. The lane still takes its
+trim from the block runs' clock rather than its own, so its final stage keeps a few picoseconds that the
+detector would remove on silicon. The logic bench held 51 cases with 0 failures. The flow read 0 route
+violations, -0.180 ns of setup slack at the slow corner (listed in `signoff/pending`) and +0.027 ns of hold
+slack at the fast corner, in 1253 CPU s. The whole CI took 258.6 CPU minutes (`make ci-cpu`, faults
+included) and 2273 s on 8 cores: lane 73.1, clock 88.2, flow 20.9, zcal 17.3, faults 21.8, the rest 37.1.
 
 ### Logic
 
@@ -172,7 +187,7 @@ in `signoff/pending`.
 | `div2` | `circuits/div2.sp` | master-slave divider; `clk_div` makes `ck500`, `ck250` and `word_clk`, each stage on the rising edge of the one before, starting from `ck` |
 | `dl_coarse_cell` | `circuits/dl_coarse_cell.sp` | one coarse step of the live line, two NAND gates, with the clock broadcast to every cell |
 | `dl_fine_bank` | `circuits/dl_fine_bank.sp` | 7-bit binary bank of switched MOS gate loads and a unit of half the weight of bit 0 (`fh`) for the trim |
-| `dl_code_latch` | `circuits/dl_code_latch.sp` | the line's 40 code lines behind dynamic latches, coarse lines and `sw` open while `ck` is low, fine lines and `fh` through a second latch open while `ck` is high |
+| `dl_code_latch` | `circuits/dl_code_latch.sp` | the line's 40 code lines behind dynamic latches, coarse lines and `sw` open while `ck` is low, fine lines and `fh` through flops of their own on `ck` delayed by two inverters |
 | `dcd_front`, `dcd_comp` | `circuits/dcd_front.sp`, `circuits/dcd_comp.sp` | duty detector: matched selector on `main_p`/`main_n` (or `ck1g`/`ck1g_b`), two RC stages a side, a chopper, and a StrongARM with a NOR output latch; `dcd` in `circuits/assembly/` |
 | `dl_out_buf` | `circuits/dl_out_buf.sp` | output stage shared in shape by the line and the set path |
 | `pd_bb` | `circuits/pd_bb.sp` | bang-bang phase detector with matched swap switches |
