@@ -41,8 +41,8 @@ RECEIVER_LAG = 190e-12  # bench source edge to ck, 150 to 220 ps over the corner
 # cycle: behind the code latch, a drop of three codes (8 to 5, 3 to 0) lost the next line edge.
 WALK_CODES = {"tt": (0, 5, 6, 7, 12, 13, 14, 15), "ss": tuple(range(12)), "ff": (0, 7, 8, 9, 16, 17, 18, 19)}
 WALK_CODES_OTHER = tuple(range(23))
-# Each walk code is held two cycles and read in the second. A code change cuts the previous cycle's pulse
-# short, and in the cycle after it at ss the line read up to 25 ps slow at one code in some samples.
+# Each walk code is held two cycles and read in the second. In the cycle right after a code change the line
+# read up to 25 ps slow at one code in some ss samples.
 WALK_HOLD = 2
 # The fine bits, the half unit and the chain's share are read around the corner's nominal calibrated code,
 # where the rebuilt clock and the final stage run as in data. Each chain cycle toggles one bit of the code
@@ -470,9 +470,9 @@ def measure_codes(corner):
 
     Planned per cycle: warm-up and the chain code, one toggle a cycle with the final stage at 1010, then at
     0101 (the first of these cycles holds the pattern change, so its even/odd is not read), one cycle with
-    the set path's cell switched in and the fine code at 0, then the coarse walk down to code 0. The walk
-    runs down, so that each line edge leaves earlier in its cycle than the last and never meets the
-    previous pulse.
+    the set path's cell switched in and the fine code at 0, then the coarse walk down to code 0, each code
+    held WALK_HOLD cycles. The walk runs down, so that each line edge leaves earlier in its cycle than the
+    last and never meets the previous pulse.
     """
     code = Code(*CHAIN_CODE.get(corner, CHAIN_CODE_OTHER))
     planned = [code] * (WARMUP + 1)

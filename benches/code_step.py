@@ -257,13 +257,13 @@ def reset_jump(delays, starts, hold=HOLD, counted=None):
     return worst
 
 
-def window_margins(time, entry, exit, gates, vdd, start):
+def window_margins(time, entry, leaving, gates, vdd, start):
     """Least margin (s) of any switch-gate move after start to the bank's free window: (early) from the exit
     of the last rising edge that entered before the move, negative while that edge is still inside, and
-    (late) to the entry of the next one. Edges enter when `entry` rises through vdd/2 and leave when `exit`
-    next falls through it; a gate moves when it crosses vdd/2 either way."""
+    (late) to the entry of the next one. Edges enter when `entry` rises through vdd/2 and leave when
+    `leaving` next falls through it; a gate moves when it crosses vdd/2 either way."""
     entries = measure.edges(time, entry, vdd / 2, 1)
-    exits = measure.edges(time, exit, vdd / 2, -1)
+    exits = measure.edges(time, leaving, vdd / 2, -1)
     moves = np.sort(np.concatenate([measure.crossings(time, gate, vdd / 2)[0] for gate in gates]))
     moves = moves[moves > start]
     if moves.size == 0:
@@ -273,10 +273,10 @@ def window_margins(time, entry, exit, gates, vdd, start):
         before, after = entries[entries < move], entries[entries > move]
         if before.size == 0 or after.size == 0:
             raise StepError(f"no bank edge on both sides of the move at {move * 1e9:.3f} ns")
-        leaving = exits[exits > before[-1]]
-        if leaving.size == 0:
+        left = exits[exits > before[-1]]
+        if left.size == 0:
             raise StepError(f"the edge that entered the bank at {before[-1] * 1e9:.3f} ns never leaves it")
-        early = min(early, move - leaving[0])
+        early = min(early, move - left[0])
         late = min(late, after[0] - move)
     return float(early), float(late)
 
