@@ -21,7 +21,7 @@ xckb1p ck_b ck vdd vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=1.096 as=1.096 p
 xckb1n ck_b ck vss vss sky130_fd_pr__nfet_01v8 w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36  $ one stage, so the coarse lines move early in the low phase
 xckb2p ck_d ck_b vdd vdd sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 ad=2.192 as=2.192 pd=15.7 ps=15.7
 xckb2n ck_d ck_b vss vss sky130_fd_pr__nfet_01v8 w=3.78 l=0.15 ad=1.096 as=1.096 pd=8.14 ps=8.14
-xwck_b ck_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ kit cap for the route along 40 latches
+xwck_b ck_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ kit cap for the route along the latches
 xwck_d ck_d vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * FINE FLOP CLOCK
