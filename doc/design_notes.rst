@@ -739,11 +739,11 @@ Fine window and the line walk at ss
   late margins), held by the rows ``code_step_window_early`` and ``code_step_window_late`` at 50 ps.
 - The window was not the cause of the misread. With the new latch the ss samples still read scales of 0.69
   to 0.92 and two gave no value. The walk stepped the coarse code every cycle and was read in the cycle right
-  after each change. In ss sample 3 the walk put code 4 at 1181.0 ps while the chain cycles at coarse 4 read
-  1174.8 ps at fine code 12, about 23 ps of fine delay below it. Each walk code is now held two cycles and
-  read in the second. The ten ss samples then read scales of 1.010 to 1.018, every one gave a value, and the
-  trimmed even/odd spread over both signs (-2.3 to +6.1 ps) where the earlier ss samples all landed at +1.4
-  to +6.2 ps. The scale of 1.04 to 1.15 at tt and ff, which we had put down to a toggle shortening its own
+  after each change. In ss sample 3 the walk put code 4 at fine code 0 at 1181.0 ps, while the chain cycles
+  read 1174.8 ps at coarse 4 and fine code 12, which should be about 23 ps above fine code 0. Each walk code
+  is now held two cycles and read in the second. The ten ss samples then read scales of 1.010 to 1.018,
+  every one gave a value, and the trimmed even/odd spread over both signs (-2.3 to +6.1 ps) where the
+  earlier ss samples all landed at +1.4 to +6.2 ps. The scale of 1.04 to 1.15 at tt and ff, which we had put down to a toggle shortening its own
   step, came from the same reading: with the held walk tt reads 1.006 to 1.012 and ff 1.002 to 1.011. We
-  did not simulate what disturbs the cycle after a coarse change. The held walk took the ss
-  sample from 114 to 134 CPU s on average (two runs of the ss samples by signoff sim, not side by side).
+  did not simulate what disturbs the cycle after a coarse change. The held walk took the ss sample from 114
+  to 134 CPU s on average (two runs of the ss samples by signoff sim, not side by side).
