@@ -66,7 +66,6 @@ same 256 bits and codes, with the same corner's block figures.
 | Delay-line code found by the logic (coarse/fine), its half-period error | 6/42, -0.55 ps | 4/51, 1.11 ps | 8/50, 0.41 ps | |
 | Trim codes found by the logic (pull-up/pull-down) | 7/7 | 12/13 | 3/2 | |
 | Post-cursor slices (the preset register's reset value) | 1 | 1 | 1 | |
-| Bring-up time, RTL on the model of the corner | 3.29 µs | 3.90 µs | 3.52 µs | 10 µs (stretch) |
 | ngspice CPU per simulated bit, lane runs | 4.8 s | 4.6 s | 5.2 s | goal 3.5 s |
 | CPU of the whole bench | 2321 s | 2132 s | 2388 s | 40 minutes a bench run |
 | Peak memory of one lane run | 500 MB | 500 MB | 500 MB | goal 0.5 GB |
@@ -140,36 +139,36 @@ from that run.
 The lane's even/odd at ff rose from 6.01 ps in the whole CI run of commit c786049 to 7.77 ps here. That run
 had the fine slaves' gates on `ck`, which the delayed fine clock now takes off it. The lane still takes its
 trim from the block runs' clock rather than its own, so its final stage keeps a few picoseconds that the
-detector would remove on silicon. The logic bench held 51 cases with 0 failures. The flow read 0 route
-violations, -0.180 ns of setup slack at the slow corner (listed in `signoff/pending`) and +0.027 ns of hold
-slack at the fast corner, in 1253 CPU s. The whole CI took 258.6 CPU minutes (`make ci-cpu`, faults
+detector would remove on silicon. The logic bench held 51 cases with 0 failures, and the flow's figures from
+this run are in the Logic table below. The whole CI took 258.6 CPU minutes (`make ci-cpu`, faults
 included) and 2273 s on 8 cores: lane 73.1, clock 88.2, flow 20.9, zcal 17.3, faults 21.8, the rest 37.1.
 
 ### Logic
 
 The training logic (`rtl/`) goes through the kit's stock OpenROAD flow on sky130hd by `flow/run.sh` (the
-`flow` bench), on one thread with jemalloc. The figures below come from the `flow` bench in the same whole CI
-run. The register map is `doc/register_map.rst`, generated with the RTL's package from
+`flow` bench), on one thread with jemalloc. The last column names the whole CI run that gave each figure:
+commit 04733d2, whose RTL holds the half-period trim, or commit 4b49aa1, before the trim, for the rows not
+quoted from the later run. The register map is `doc/register_map.rst`, generated with the RTL's package from
 `rtl/regmap.toml`, and the training timing is `doc/training_timing.rst`.
 
-| Figure | Value | Limit |
-|---|---|---|
-| Violations after detailed routing | 0 | 0 |
-| Worst slack at the slow corner (ss, 1.60 V, 100 C), routed, extracted, 5% derate | +0.164 ns (setup) | 0 or more |
-| Worst slack at the fast corner (ff, 1.95 V, -40 C), the same | +0.099 ns (hold) | 0 or more |
-| Cells after synthesis, after routing (tap cells in, fillers out) | 5,234, 6,142 | |
-| Area, utilisation | 53,594 µm², 43.8% | |
-| Power at the slow corner, the flow's default switching activity | 18.2 mW | |
-| CPU and wall time of the flow | 1574 CPU s, 32 minutes beside the rest of CI | 40 minutes a bench run |
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Violations after detailed routing | 0 | 0 | 04733d2 |
+| Worst slack at the slow corner (ss, 1.60 V, 100 C), routed, extracted, 5% derate | -0.180 ns (setup), not met, listed in `signoff/pending` as `flow_slack_slow` | 0 or more | 04733d2 |
+| Worst slack at the fast corner (ff, 1.95 V, -40 C), the same | +0.027 ns (hold) | 0 or more | 04733d2 |
+| CPU of the flow | 1253 CPU s | 40 minutes a bench run | 04733d2 |
+| Cells after synthesis, after routing (tap cells in, fillers out) | 5,234, 6,142 | | 4b49aa1, before the trim |
+| Area, utilisation | 53,594 µm², 43.8% | | 4b49aa1, before the trim |
+| Power at the slow corner, the flow's default switching activity | 18.2 mW | | 4b49aa1, before the trim |
 
-| Figure (logic on the model, each corner's block figures) | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Bring-up, reset release to ready | 3.28 µs | 3.90 µs | 3.52 µs | 10 µs (stretch), 4 µs budgeted before the half-period trim |
-| Rest searches run (4 where the boundary rule redoes them) | 2 | 4 | 2 | |
+| Figure (logic with the half-period trim on the model, each corner's block figures) | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Bring-up, reset release to ready | 8.95 µs | 9.57 µs | 9.19 µs | 10 µs (stretch) | `model` bench, 04733d2 |
+| Rest searches run (4 where the boundary rule redoes them) | 2 | 4 | 2 | | `python3 -m benches.training` on the block figures of 4b49aa1 (`doc/training_timing.rst`) |
 
 The model's calibration, swept over ±15 ps of PD offset and ±5% of line speed on a corner's measured line,
-keeps the half-period error within 1.25, 2.39 and 1.35 ps at tt, ss and ff (the `model` bench in the same
-whole CI run) and within 0.80, 1.19 and 0.83 ps on the typed tt, ss and ff sets of the logic bench.
+keeps the half-period error within 1.25, 2.39 and 1.35 ps at tt, ss and ff (the `model` bench in the whole
+CI run of commit 4b49aa1) and within 0.80, 1.19 and 0.83 ps on the typed tt, ss and ff sets of the logic bench.
 
 ![Far-end eye at tt, first run of 128 bits, lane bench with the slice extracted, whole CI run of commit 39bd93d](doc/plots/eye_tt.png)
 
@@ -183,7 +182,7 @@ in `signoff/pending`.
 
 | Block | File | What it is |
 |---|---|---|
-| `clk_rx` | `circuits/clk_rx.sp` | 50 Ω per side of kit poly to a decoupled centre tap, lvt NMOS pair biased from `iref` through a 1:10 mirror, CMOS output `ck` |
+| `clk_rx` | `circuits/clk_rx.sp` | 50 Ω per side of kit poly to a decoupled centre tap, lvt NMOS pair biased from `iref` through a 1:10 mirror, CMOS output `ck`. The bench clock must be DC-coupled: only a capacitor holds the centre tap, so the source sets the pair's common mode. The benches drive each pin 0.6 to 1.2 V open circuit through 50 Ω (0.9 V common mode), and 100 µA into `iref` |
 | `div2` | `circuits/div2.sp` | master-slave divider; `clk_div` makes `ck500`, `ck250` and `word_clk`, each stage on the rising edge of the one before, starting from `ck` |
 | `dl_coarse_cell` | `circuits/dl_coarse_cell.sp` | one coarse step of the live line, two NAND gates, with the clock broadcast to every cell |
 | `dl_fine_bank` | `circuits/dl_fine_bank.sp` | 7-bit binary bank of switched MOS gate loads and a unit of half the weight of bit 0 (`fh`) for the trim |
