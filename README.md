@@ -154,7 +154,7 @@ quoted from the later run. The register map is `doc/register_map.rst`, generated
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | Violations after detailed routing | 0 | 0 | 04733d2 |
-| Worst slack at the slow corner (ss, 1.60 V, 100 C), routed, extracted, 5% derate | -0.180 ns (setup), not met, listed in `signoff/pending` as `flow_slack_slow` | 0 or more | 04733d2 |
+| Worst slack at the slow corner (ss, 1.60 V, 100 C), routed, extracted, 5% derate | -0.180 ns (setup), not met, listed in `signoff/pending` as `flow_slack_slow`; -0.192 ns in the whole CI run of commit eeeb7ce, on the same RTL and flow script | 0 or more | 04733d2 |
 | Worst slack at the fast corner (ff, 1.95 V, -40 C), the same | +0.027 ns (hold) | 0 or more | 04733d2 |
 | CPU of the flow | 1253 CPU s | 40 minutes a bench run | 04733d2 |
 | Cells after synthesis, after routing (tap cells in, fillers out) | 5,234, 6,142 | | 4b49aa1, before the trim |
