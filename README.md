@@ -168,7 +168,7 @@ quoted from the later run. The register map is `doc/register_map.rst`, generated
 
 The model's calibration, swept over ±15 ps of PD offset and ±5% of line speed on a corner's measured line,
 keeps the half-period error within 1.25, 2.39 and 1.35 ps at tt, ss and ff (the `model` bench in the whole
-CI run of commit 4b49aa1) and within 0.80, 1.19 and 0.83 ps on the typed tt, ss and ff sets of the logic bench.
+CI run of commit 4b49aa1) and within 0.80, 1.19 and 0.83 ps on the typed tt, ss and ff sets of the logic bench (tree of commit 15d851a).
 
 ![Far-end eye at tt, first run of 128 bits, lane bench with the slice extracted, whole CI run of commit 39bd93d](doc/plots/eye_tt.png)
 
